@@ -20,7 +20,7 @@ QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-
 # um, because the kit's subcircuits take w and l in um.
 
 OPERATING = {
-    "vddh":          ("V", 1.0, 3.96),
+    "vddh":          ("V", 1.2, 3.96),
     "vdd":           ("V", 1.0, 1.98),
     "pulse_current": ("A", 0.01, 10.0),
     "pulse_width":   ("s", 1e-9, 1e-6),

@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# Makefile : netlists, layouts, tests and signoff of hutch-rail
+# ----------------------------------------------------------------------------
+
+PYTHON   ?= python3
+MAGIC    ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+BLOCKS   := rail_clamp_2x
+BENCHES  := standby powerup pulse
+PACKAGE  := $(wildcard hutch_rail/*.py)
+
+export PDK_ROOT
+
+# ----------------------------------------------------------------------------
+# Build
+# ----------------------------------------------------------------------------
+
+.PHONY: all netlists layout test pytest signoff clean
+
+all: netlists layout
+
+netlists: $(foreach b,$(BLOCKS),cells/$(b).spice $(foreach n,$(BENCHES),benches/$(b)_$(n).sp))
+
+cells/%.spice: targets/%.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
+	$(PYTHON) -m hutch_rail render $<
+
+# one render writes the cell and all its benches
+define bench_rule
+benches/$(1)_%.sp: cells/$(1).spice
+	@test -f $$@
+endef
+$(foreach b,$(BLOCKS),$(eval $(call bench_rule,$(b))))
+
+layout: $(foreach b,$(BLOCKS),build/gds/$(b).gds)
+
+build/gds/%.gds: targets/%.toml $(PACKAGE) $(wildcard templates/layout/*)
+	@mkdir -p build/layout build/gds
+	$(PYTHON) -m hutch_rail layout $< --out build/layout/$*.tcl --gds $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
+		|| { tail -20 build/layout/$*.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and signoff
+# ----------------------------------------------------------------------------
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for block in $(BLOCKS); do \
+		start=$$(date +%s); \
+		signoff run signoff/$$block.toml; status=$$?; \
+		echo "signoff run of $$block took $$(( $$(date +%s) - start )) s"; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+# ----------------------------------------------------------------------------
+# sim.py : runs a bench deck at one corner in batch ngspice
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_LIB = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
+FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+ERROR = re.compile(r"(?mi)^(error\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*)$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    temp: float
+    vdd: float
+    res: str = "typ"
+    cap: str = "typ"
+    params: dict = field(default_factory=dict, hash=False, compare=False)
+
+
+def corners(limits=ROOT / "signoff" / "rail_clamp_2x.limits.toml"):
+    table = tomllib.loads(Path(limits).read_text())
+    return [Corner(entry["name"], entry["process"], entry["temp"], entry["vdd"],
+                   entry.get("res", "typ"), entry.get("cap", "typ"), dict(entry.get("params", {})))
+            for entry in table["corner"]]
+
+
+def corner(name, limits=ROOT / "signoff" / "rail_clamp_2x.limits.toml"):
+    for entry in corners(limits):
+        if entry.name == name:
+            return entry
+    raise SimulationError(f"no corner named {name} in {limits}")
+
+
+# ----------------------------------------------------------------------------
+# Model cards
+# ----------------------------------------------------------------------------
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(root, "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    if not path.exists():
+        raise SimulationError(f"{path} does not exist")
+    return path
+
+
+def section(path, name):
+    text = path.read_text()
+    match = re.search(rf"(?ms)^\.lib {name}[ \t]*$(.*?)^\.endl", text)
+    if not match:
+        raise SimulationError(f"{path} has no section {name}")
+    for line in match[1].split("\n"):
+        words = line.split()
+        if line.startswith(".lib "):
+            yield from section(path.parent / words[1].strip("\"'"), words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1].strip(chr(34) + chr(39))}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(point, mismatch=False):
+    """The kit pairs passive corners with typical transistors only, so the
+    resistor and capacitor parameter files are swapped into the section."""
+    name = point.process + ("_mm" if mismatch else "")
+    text = "\n".join(section(kit_library(), name))
+    if point.res != "typ" or point.cap != "typ":
+        if "res_nom" not in text:
+            raise SimulationError(f"section {name} names no passive corner to swap")
+        text = text.replace("res_nom", f"res_{point.res}").replace("cap_nom", f"cap_{point.cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{point.res}__cap_{point.cap}")
+    return text.split("\n")
+
+
+# ----------------------------------------------------------------------------
+# Running
+# ----------------------------------------------------------------------------
+
+def prepare(deck, point, folder, cell=None, seed=None, params=None):
+    deck, folder = Path(deck), Path(folder)
+    text = deck.read_text()
+    if not KIT_LIB.search(text):
+        raise SimulationError(f"{deck} loads no sky130.lib.spice section")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "models.spice").write_text("\n".join(model_lines(point, seed is not None)) + "\n")
+    text = KIT_LIB.sub(".include models.spice", text, count=1)
+    if cell is not None:
+        text = re.sub(r"(?im)^\.include\s+\S*cells/\S+\.spice\s*$", f".include {Path(cell).resolve()}", text)
+    else:
+        text = re.sub(r"(?im)^(\.include\s+)(\.\./\S+)", lambda m: m[1] + str((deck.parent / m[2]).resolve()), text)
+    extra = [f".option seed={seed or 1}", f".temp {point.temp}", f".param vdd={point.vdd}"]
+    extra += [f".param {key}={value}" for key, value in {**point.params, **(params or {})}.items()]
+    lines = text.rstrip().split("\n")
+    end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)
+    lines[end:end] = extra
+    (folder / "deck.sp").write_text("\n".join(lines) + "\n.end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+    return folder / "deck.sp"
+
+
+def run(deck, point, folder, cell=None, seed=None, params=None):
+    """Figures that the deck prints as 'name = number'. Any ngspice error fails."""
+    path = prepare(deck, point, folder, cell, seed, params)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    output = done.stdout + done.stderr
+    (path.parent / "run.log").write_text(output)
+    errors = ERROR.findall(output)
+    if done.returncode != 0 or errors:
+        shown = errors[0] if errors else f"exit {done.returncode}"
+        raise SimulationError(f"{path}: {shown}")
+    figures = {name: float(value) for name, value in FIGURE.findall(output)}
+    if not figures:
+        raise SimulationError(f"{path}: the run printed no figure")
+    return figures

@@ -1,0 +1,188 @@
+# ----------------------------------------------------------------------------
+# test_target.py : the target reader accepts good files and names faults
+# ----------------------------------------------------------------------------
+
+import re
+import tomllib
+
+import pytest
+
+from conftest import CASES, ROOT
+from hutch_rail import render, target
+
+BASE = CASES / "targets" / "base.toml"
+
+
+def edited(tmp_path, old, new, name="edited.toml"):
+    text = BASE.read_text()
+    assert old in text, old
+    path = tmp_path / name
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def failure(path):
+    with pytest.raises(target.TargetError) as caught:
+        target.load(path)
+    return str(caught.value)
+
+
+# ----------------------------------------------------------------------------
+# Good files
+# ----------------------------------------------------------------------------
+
+def test_base_case_reads():
+    loaded = target.load(BASE)
+    assert loaded.name == "rail_clamp_2x"
+    assert loaded.operating["vddh"] == pytest.approx(3.3)
+    assert loaded.operating["pulse_width"] == pytest.approx(100e-9)
+    assert loaded.operating["powerup_time"] == pytest.approx(1e-3)
+    assert loaded.fets["MT"] == {"w": 4.0, "l": 0.15, "fingers": 300}
+    assert loaded.first_cut
+
+
+def test_project_target_reads():
+    assert target.load(ROOT / "targets" / "rail_clamp_2x.toml").name == "rail_clamp_2x"
+
+
+@pytest.mark.parametrize("text, unit, value", [
+    ("100 ns", "s", 100e-9), ("0.1 us", "s", 100e-9), ("1e-7 s", "s", 100e-9),
+    ("1 ms", "s", 1e-3), ("4 um", "m", 4e-6), ("3.3V", "V", 3.3), ("500 mA", "A", 0.5),
+])
+def test_quantities(text, unit, value):
+    assert target.quantity(text, unit, "here") == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text, unit", [("3.3", "V"), ("V", "V"), ("3.3 v", "V"), ("1 xs", "s"),
+                                        ("1 ms", "V"), (3.3, "V"), ("3.3 V V", "V")])
+def test_bad_quantities(text, unit):
+    with pytest.raises(target.TargetError, match="here"):
+        target.quantity(text, unit, "here")
+
+
+# ----------------------------------------------------------------------------
+# Faulty files
+# ----------------------------------------------------------------------------
+
+def test_missing_key_named():
+    message = failure(CASES / "targets" / "missing_key.toml")
+    assert "pulse_width" in message and "missing_key.toml" in message
+
+
+def test_wrong_unit_named():
+    message = failure(CASES / "targets" / "wrong_unit.toml")
+    assert "operating.vdd" in message and "not in V" in message and "wrong_unit.toml" in message
+
+
+def test_garbled_file():
+    message = failure(CASES / "targets" / "garbled.toml")
+    assert "garbled.toml" in message and "not a valid TOML" in message
+
+
+def test_binary_file():
+    assert "binary.toml" in failure(CASES / "targets" / "binary.toml")
+
+
+def test_absent_file(tmp_path):
+    assert "no such target file" in failure(tmp_path / "absent.toml")
+
+
+def test_unknown_kit():
+    message = failure(CASES / "targets" / "nokit.toml")
+    assert "block.kit" in message and "nokit" in message
+
+
+def test_unknown_key(tmp_path):
+    assert "unknown key 'fingerz'" in failure(edited(tmp_path, "fingers = 300", "fingerz = 300"))
+
+
+def test_missing_device(tmp_path):
+    path = edited(tmp_path, "[sizes.MK]", "[sizes.MX]")
+    assert "sizes" in failure(path)
+
+
+def test_number_for_string(tmp_path):
+    assert "operating.vddh" in failure(edited(tmp_path, 'vddh          = "3.3 V"', "vddh = 3.3"))
+
+
+def test_whole_number_required(tmp_path):
+    assert "whole number" in failure(edited(tmp_path, "fingers = 300", "fingers = 300.5"))
+
+
+def test_odd_resistor_width(tmp_path):
+    path = edited(tmp_path, '[sizes.R1]\nw        = "0.35 um"', '[sizes.R1]\nw        = "0.5 um"')
+    assert "sizes.R1.w" in failure(path)
+
+
+def test_vdd_above_vddh(tmp_path):
+    path = edited(tmp_path, 'vddh          = "3.3 V"', 'vddh          = "1.7 V"')
+    assert "vdd" in failure(path)
+
+
+def test_edges_wider_than_pulse(tmp_path):
+    path = edited(tmp_path, 'pulse_edge    = "2 ns"', 'pulse_edge    = "20 ns"')
+    path.write_text(path.read_text().replace('pulse_width   = "100 ns"', 'pulse_width   = "30 ns"'))
+    assert "pulse_edge" in failure(path)
+
+
+# ----------------------------------------------------------------------------
+# Bounds, just inside and just past each one
+# ----------------------------------------------------------------------------
+
+def bound_cases():
+    cases = []
+    for key, (unit, least, greatest) in target.OPERATING.items():
+        cases.append(("operating", key, unit, least, greatest))
+    for key, bounds in (("w", target.FET_W), ("l", target.FET_L)):
+        cases.append(("sizes.MT", key, "m", bounds[0] * 1e-6, bounds[1] * 1e-6))
+    cases.append(("sizes.C1", "w", "m", target.MIM_SIDE[0] * 1e-6, target.MIM_SIDE[1] * 1e-6))
+    cases.append(("sizes.R1", "l", "m", target.RES_L[0] * 1e-6, target.RES_L[1] * 1e-6))
+    return cases
+
+
+def with_value(tmp_path, section, key, text):
+    raw = tomllib.loads(BASE.read_text())
+    where = raw
+    for part in section.split("."):
+        where = where[part]
+    where[key] = text
+    # keep the cross-checks out of the way of single bounds
+    if section == "operating" and key == "vdd":
+        raw["operating"]["vddh"] = "3.96 V"
+    if section == "operating" and key == "vddh":
+        raw["operating"]["vdd"] = "1 V"
+    if section == "operating" and key in ("pulse_width", "pulse_edge"):
+        raw["operating"]["pulse_width"] = raw["operating"]["pulse_width"] if key == "pulse_width" else "1 us"
+        raw["operating"]["pulse_edge"] = raw["operating"]["pulse_edge"] if key == "pulse_edge" else "0.1 ns"
+        raw["operating"][key] = text
+    return target.parse(raw)
+
+
+@pytest.mark.parametrize("section, key, unit, least, greatest", bound_cases())
+def test_bounds(tmp_path, section, key, unit, least, greatest):
+    with_value(tmp_path, section, key, f"{least:.10g} {unit}")
+    with_value(tmp_path, section, key, f"{greatest:.10g} {unit}")
+    for value in (least * 0.99, greatest * 1.01):
+        with pytest.raises(target.TargetError, match=re.escape(f"{section}.{key}")):
+            with_value(tmp_path, section, key, f"{value:.10g} {unit}")
+
+
+@pytest.mark.parametrize("value, good", [(1, True), (0, False), (2000, True), (2001, False)])
+def test_finger_bounds(tmp_path, value, good):
+    raw = tomllib.loads(BASE.read_text())
+    raw["sizes"]["MB"]["fingers"] = value
+    if good:
+        assert target.parse(raw).fets["MB"]["fingers"] == value
+    else:
+        with pytest.raises(target.TargetError, match="sizes.MB.fingers"):
+            target.parse(raw)
+
+
+# ----------------------------------------------------------------------------
+# A bad target writes nothing
+# ----------------------------------------------------------------------------
+
+def test_bad_target_writes_nothing(tmp_path):
+    with pytest.raises(target.TargetError):
+        render.render(CASES / "targets" / "wrong_unit.toml", root=tmp_path)
+    assert not any(tmp_path.rglob("*.sp*"))
