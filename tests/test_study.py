@@ -1,0 +1,35 @@
+# ----------------------------------------------------------------------------
+# test_study.py : helpers of the schematic studies
+# ----------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from hutch_rail import study
+
+KIT = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+
+
+def test_devices_carry_their_terminals():
+    found = dict(study.devices())
+    assert found["MR"] == ["top", "rc", "VDD", "VDD"]
+    assert found["R1_4"] == ["r1_3", "rc", "VDD"]
+    assert found["C2"] == ["cmid", "VSS"]
+    assert "VSS" in study.nets() and study.probe("VSS") is None
+
+
+@KIT
+def test_cut_cell_leaves_a_tenth_of_the_capacitance(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    path, side = study.cut_cell()
+    assert "XC1   rc    cmid  sky130_fd_pr__cap_mim_m3_1 w=12.9653" in path.read_text()
+    assert study.mim_capacitance_ratio("ss_125", side) == pytest.approx(0.1, rel=0.02)
+
+
+@KIT
+def test_hand_tau_spread_matches_the_plan():
+    nominal = study.hand_tau("tt_27")["tau"]
+    assert nominal == pytest.approx(1e-6, rel=0.05)
+    assert study.hand_tau("ss_125")["tau"] / nominal == pytest.approx(0.60, abs=0.01)
+    assert study.hand_tau("ff_m40")["tau"] / nominal == pytest.approx(1.52, abs=0.02)
