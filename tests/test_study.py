@@ -2,14 +2,9 @@
 # test_study.py : helpers of the schematic studies
 # ----------------------------------------------------------------------------
 
-import os
-
 import pytest
 
 from hutch_rail import study
-
-KIT = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
-
 
 def test_devices_carry_their_terminals():
     found = dict(study.devices())
@@ -19,7 +14,6 @@ def test_devices_carry_their_terminals():
     assert "VSS" in study.nets() and study.probe("VSS") is None
 
 
-@KIT
 def test_cut_cell_leaves_a_tenth_of_the_capacitance(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "BUILD", tmp_path)
     path, side = study.cut_cell()
@@ -27,7 +21,6 @@ def test_cut_cell_leaves_a_tenth_of_the_capacitance(tmp_path, monkeypatch):
     assert study.mim_capacitance_ratio("ss_125", side) == pytest.approx(0.1, rel=0.02)
 
 
-@KIT
 def test_hand_tau_spread_matches_the_plan():
     nominal = study.hand_tau("tt_27")["tau"]
     assert nominal == pytest.approx(1e-6, rel=0.05)

@@ -1,0 +1,253 @@
+# ----------------------------------------------------------------------------
+# stress.py : worst voltage across any device terminal pair
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import target as targets
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TERMINALS = [
+    (re.compile(r"sky130_fd_pr__[np]fet_\w+"), ("d", "g", "s", "b")),
+    (re.compile(r"sky130_fd_pr__res_\w+"), ("r0", "r1", "sub")),
+    (re.compile(r"sky130_fd_pr__cap_mim_\w+"), ("c0", "c1")),
+    (re.compile(r"sky130_fd_pr__cap_var\w*"), ("c0", "c1", "b")),
+    (re.compile(r"sky130_fd_pr__diode_\w+"), ("a", "k")),
+]
+KIT_MODEL = re.compile(r"(?i)^sky130_fd_pr__\w+$")
+PORTS = {"VDD_H": "vddh", "VDD": "vdd", "VSS": "0"}
+
+
+class StressError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    terminals: dict
+
+
+@dataclass
+class Worst:
+    volts: float
+    device: str
+    pair: str
+    phase: str
+    time: float
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise StressError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def devices(text, cell):
+    """Kit devices of a flat subcircuit, with their terminals' nodes."""
+    found, ports, inside = [], None, False
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == cell.lower():
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+            continue
+        if not inside:
+            continue
+        if head == ".ends":
+            break
+        if head[0] != "x":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop() if nodes else ""
+        if not KIT_MODEL.match(model):
+            raise StressError(f"{words[0]}: {model or 'nothing'} is not a kit device, and only flat netlists are read")
+        names = next((names for pattern, names in TERMINALS if pattern.fullmatch(model)), None)
+        if names is None:
+            raise StressError(f"{words[0]}: no terminal list for {model}")
+        if len(nodes) != len(names):
+            raise StressError(f"{words[0]}: {model} takes {len(names)} terminals, the line gives {len(nodes)}")
+        found.append(Device(words[0], model, dict(zip(names, nodes))))
+    if ports is None:
+        raise StressError(f"no subcircuit {cell} in the netlist")
+    if not found:
+        raise StressError(f"subcircuit {cell} holds no kit device")
+    return ports, found
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def deck(header, netlist, cell, ports, stimulus, analysis, raw):
+    pins = " ".join(PORTS[port.upper()] for port in ports)
+    return "\n".join([
+        f"* stress : {cell} device terminals, {raw.stem}",
+        f".include {header}",
+        f".include {netlist}",
+        f"Xdut {pins} {cell}",
+        *stimulus,
+        ".control",
+        "set filetype=binary",
+        analysis,
+        f"write {raw.name}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def phases(vddh, vdd, ramp):
+    standby = ([f"Vvddh vddh 0 {vddh}", f"Vvdd vdd 0 {vdd}"], "op")
+    powerup = ([f"Vvddh vddh 0 PWL(0 0 {ramp:g} {vddh})", f"Vvdd vdd 0 PWL(0 0 {ramp:g} {vdd})"],
+               f"tran {ramp / 1000:g} {1.2 * ramp:g} 0 {ramp / 500:g}")
+    return {"standby": standby, "powerup": powerup}
+
+
+# ----------------------------------------------------------------------------
+# Raw files
+# ----------------------------------------------------------------------------
+
+def read_raw(path):
+    """Names and values of an ngspice binary raw file with one real plot."""
+    data = Path(path).read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise StressError(f"{path}: not a binary raw file")
+    header = data[:marker].decode(errors="replace")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)", header)
+    points = re.search(r"(?m)^No\. Points:\s*(\d+)", header)
+    if not count or not points or "complex" in header.split("Variables:")[0].lower():
+        raise StressError(f"{path}: raw header not understood")
+    count, points = int(count[1]), int(points[1])
+    listing = header.split("Variables:\n", 1)[1].splitlines()[:count]
+    names = [line.split()[1].lower() for line in listing]
+    body = data[marker + 8:]
+    if len(body) != 8 * count * points:
+        raise StressError(f"{path}: {len(body) / 8:g} values for {count} variables over {points} points")
+    values = numpy.frombuffer(body, dtype="<f8")
+    return names, values.reshape(points, count)
+
+
+def voltage_of(names, values):
+    columns = {name: index for index, name in enumerate(names)}
+
+    def lookup(node):
+        node = node.lower()
+        if node in ("0", "gnd"):
+            return numpy.zeros(len(values))
+        for key in (f"v({node})", node):
+            if key in columns:
+                return values[:, columns[key]]
+        raise StressError(f"node {node} is not in the simulation output")
+
+    return lookup
+
+
+def ranking(devices_found, phase_results):
+    """Largest |V(a) - V(b)| of every terminal pair over both phases, worst first."""
+    spans = {}
+    for phase, (names, values) in phase_results.items():
+        lookup = voltage_of(names, values)
+        times = values[:, 0] if names[0] == "time" else numpy.zeros(len(values))
+        for device in devices_found:
+            nodes = {terminal: lookup(inner(node)) for terminal, node in device.terminals.items()}
+            for first, second in itertools.combinations(device.terminals, 2):
+                span = numpy.abs(nodes[first] - nodes[second])
+                index = int(numpy.argmax(span))
+                key = (device.name, f"{first}-{second}")
+                if key not in spans or span[index] > spans[key].volts:
+                    spans[key] = Worst(float(span[index]), device.name, key[1], phase, float(times[index]))
+    if not spans:
+        raise StressError("no terminal pair was measured")
+    return sorted(spans.values(), key=lambda worst: -worst.volts)
+
+
+def worst_pair(devices_found, phase_results):
+    return ranking(devices_found, phase_results)[0]
+
+
+def inner(node):
+    return PORTS[node.upper()] if node.upper() in PORTS else f"xdut.{node}"
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def measure(header, netlist, cell, vddh, vdd, ramp, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(netlist).read_text()
+    ports, found = devices(text, cell)
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise StressError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    results = {}
+    for phase, (stimulus, analysis) in phases(vddh, vdd, ramp).items():
+        raw = folder / f"stress_{phase}.raw"
+        path = folder / f"stress_{phase}.sp"
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, stimulus, analysis, raw))
+        raw.unlink(missing_ok=True)
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        (folder / f"stress_{phase}.out").write_text(done.stdout + done.stderr)
+        errors = re.findall(r"(?mi)^(error\b.*|.*timestep too small.*|.*singular matrix.*)$", done.stdout + done.stderr)
+        if done.returncode != 0 or errors or not raw.exists():
+            raise StressError(f"ngspice failed in the {phase} run: {errors[0] if errors else f'exit {done.returncode}'}")
+        results[phase] = read_raw(raw)
+        raw.unlink()
+    return ranking(found, results), len(found)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="hutch_rail.stress")
+    parser.add_argument("--target", default=str(ROOT / "targets" / "rail_clamp_2x.toml"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/stress"))
+    parser.add_argument("--show", type=int, default=5, help="how many of the worst pairs to list")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.header or not arguments.netlist:
+            raise StressError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        goal = targets.load(arguments.target)
+        vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
+        vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
+        ranked, count = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
+                               goal.operating["powerup_time"], arguments.folder)
+    except (StressError, targets.TargetError, OSError, ValueError) as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    print(f"v_pair_max_v = {ranked[0].volts:.6g}")
+    print(f"Worst pairs of {count} devices:")
+    for worst in ranked[:arguments.show]:
+        print(f"  {worst.volts:8.4f} V  {worst.device} {worst.pair} in {worst.phase} at {worst.time * 1e6:.4g} us")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

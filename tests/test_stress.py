@@ -1,0 +1,125 @@
+# ----------------------------------------------------------------------------
+# test_stress.py : terminal-pair stress measure
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT
+from hutch_rail import sim, stress
+
+STRESS = CASES / "stress"
+
+
+def phase(nodes, rows):
+    names = ["time"] + [f"v(xdut.{node})" if node not in ("vddh", "vdd") else f"v({node})" for node in nodes]
+    return names, numpy.array(rows, dtype=float)
+
+
+# ----------------------------------------------------------------------------
+# Netlist reading
+# ----------------------------------------------------------------------------
+
+def test_flat_cell_read():
+    ports, found = stress.devices((STRESS / "flat.spice").read_text(), "demo")
+    assert ports == ["VDD_H", "VDD", "VSS"]
+    assert [device.name for device in found] == ["X1", "X2", "X3", "X4"]
+    assert found[1].terminals == {"d": "top", "g": "rc", "s": "VDD_H", "b": "VDD_H"}
+    assert found[2].terminals == {"r0": "VDD_H", "r1": "rc", "sub": "VDD"}
+
+
+def test_short_line_fails():
+    with pytest.raises(stress.StressError, match="takes 4 terminals"):
+        stress.devices((STRESS / "short_line.spice").read_text(), "demo")
+
+
+def test_nested_cell_fails():
+    with pytest.raises(stress.StressError, match="not a kit device"):
+        stress.devices((STRESS / "nested.spice").read_text(), "demo")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(stress.StressError, match="no subcircuit other"):
+        stress.devices((STRESS / "flat.spice").read_text(), "other")
+
+
+def test_truncated_raw_fails():
+    with pytest.raises(stress.StressError, match="values for 3 variables"):
+        stress.read_raw(STRESS / "truncated.raw")
+
+
+def test_text_file_is_no_raw():
+    with pytest.raises(stress.StressError, match="not a binary raw file"):
+        stress.read_raw(STRESS / "flat.spice")
+
+
+# ----------------------------------------------------------------------------
+# Worst pair
+# ----------------------------------------------------------------------------
+
+def two_devices():
+    return [stress.Device("XA", "sky130_fd_pr__cap_mim_m3_1", {"c0": "a", "c1": "b"}),
+            stress.Device("XB", "sky130_fd_pr__cap_mim_m3_1", {"c0": "c", "c1": "VSS"})]
+
+
+@pytest.mark.parametrize("a_span, c_span, device", [(1.9, 1.7, "XA"), (1.7, 1.9, "XB")])
+def test_worst_in_both_orders(a_span, c_span, device):
+    rows = [[0.0, 0.0, 0.0, 0.0], [1e-6, a_span, 0.0, c_span], [2e-6, 0.1, 0.0, 0.1]]
+    worst = stress.worst_pair(two_devices(), {"powerup": phase(["a", "b", "c"], rows)})
+    assert worst.device == device and worst.volts == pytest.approx(max(a_span, c_span))
+    assert worst.time == pytest.approx(1e-6)
+
+
+@pytest.mark.parametrize("first, second, phase_name", [(1.2, 1.6, "powerup"), (1.6, 1.2, "standby")])
+def test_worst_over_phases(first, second, phase_name):
+    standby = (["v(xdut.a)", "v(xdut.b)", "v(xdut.c)"], numpy.array([[first, 0.0, 0.0]]))
+    powerup = phase(["a", "b", "c"], [[0.0, 0.0, 0.0, 0.0], [1e-6, -second, 0.0, 0.0]])
+    worst = stress.worst_pair(two_devices(), {"standby": standby, "powerup": powerup})
+    assert worst.phase == phase_name and worst.volts == pytest.approx(max(first, second))
+
+
+def test_negative_difference_counts():
+    rows = [[0.0, -0.5, 1.5, 0.0]]
+    assert stress.worst_pair(two_devices(), {"powerup": phase(["a", "b", "c"], rows)}).volts == pytest.approx(2.0)
+
+
+def test_missing_node_fails():
+    with pytest.raises(stress.StressError, match="node xdut.c"):
+        stress.worst_pair(two_devices(), {"powerup": phase(["a", "b"], [[0.0, 1.0, 0.0]])})
+
+
+def test_no_inputs_fail(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert stress.main([]) == 1
+    assert "no header or netlist" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------------
+# Against a second simulation
+# ----------------------------------------------------------------------------
+
+def test_standby_pairs_match_operating_point(tmp_path):
+    """MB's drain-source and MT's drain-gate from the stress run against a plain op print."""
+    point = sim.corner("tt_27")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(sim.model_lines(point)) + "\n.temp 27\n.param vdd=1.8 vddh=3.3\n")
+    cell = ROOT / "cells" / "rail_clamp_2x.spice"
+    ranked, count = stress.measure(header, cell, "rail_clamp_2x", 3.3, 1.8, 1e-3, tmp_path / "stress")
+    spans = {(worst.device, worst.pair): worst for worst in ranked}
+
+    deck = tmp_path / "op.sp"
+    deck.write_text(f"* op\n.include {header}\n.include {cell}\nXdut vddh vdd 0 rail_clamp_2x\n"
+                    "Vvddh vddh 0 3.3\nVvdd vdd 0 1.8\n.control\nop\nprint v(xdut.mid) v(xdut.top)\n.endc\n.end\n")
+    text = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True).stdout
+    mid = float(re.search(r"v\(xdut\.mid\) = (\S+)", text)[1])
+    top = float(re.search(r"v\(xdut\.top\) = (\S+)", text)[1])
+
+    assert count == 20
+    assert spans[("XMB", "d-s")].volts >= mid - 1e-6
+    assert spans[("XMB", "d-s")].phase == "standby" and spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
+    assert spans[("XMT", "d-g")].volts >= 3.3 - top - 1e-6
