@@ -128,6 +128,31 @@ def phases(vddh, vdd, ramp):
     return {"standby": standby, "powerup": powerup}
 
 
+def sequence_phases(vddh, vdd, ramp, apart=1.9):
+    """Rails at the edges of the power sequence rule: VDD_H at most 'apart'
+    above VDD, and VDD never above VDD_H, up and down at VDD_H's ramp rate."""
+    rate = vddh / ramp
+    late = apart / rate
+    level = vdd / rate
+    held = (vdd - (vddh - apart)) / rate
+    edges = {
+        "vddh_first_up":   ([(0, 0), (ramp, vddh)], [(0, 0), (late, 0), (late + level, vdd)]),
+        "vdd_first_up":    ([(0, 0), (ramp, vddh)], [(0, 0), (level, vdd)]),
+        "vddh_first_down": ([(0, vddh), (ramp, 0)], [(0, vdd), (ramp - level, vdd), (ramp, 0)]),
+        "vdd_first_down":  ([(0, vddh), (held, vddh), (held + ramp, 0)], [(0, vdd), (level, 0)]),
+    }
+
+    def pwl(points):
+        return "PWL(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
+
+    result = {}
+    for name, (high, low) in edges.items():
+        end = 1.2 * max(time for time, _ in high + low)
+        result[name] = ([f"Vvddh vddh 0 {pwl(high)}", f"Vvdd vdd 0 {pwl(low)}"],
+                        f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}")
+    return result
+
+
 # ----------------------------------------------------------------------------
 # Raw files
 # ----------------------------------------------------------------------------
@@ -199,7 +224,7 @@ def inner(node):
 # Run
 # ----------------------------------------------------------------------------
 
-def measure(header, netlist, cell, vddh, vdd, ramp, folder):
+def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
@@ -207,7 +232,8 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder):
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise StressError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     results = {}
-    for phase, (stimulus, analysis) in phases(vddh, vdd, ramp).items():
+    runs = sequence_phases(vddh, vdd, ramp, sequence) if sequence else phases(vddh, vdd, ramp)
+    for phase, (stimulus, analysis) in runs.items():
         raw = folder / f"stress_{phase}.raw"
         path = folder / f"stress_{phase}.sp"
         path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, stimulus, analysis, raw))
@@ -229,6 +255,8 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/stress"))
     parser.add_argument("--show", type=int, default=5, help="how many of the worst pairs to list")
+    parser.add_argument("--sequence", type=float, metavar="VOLTS",
+                        help="rails at the edges of the power sequence rule, VDD_H at most VOLTS above VDD")
     arguments = parser.parse_args(argv)
 
     try:
@@ -238,11 +266,11 @@ def main(argv=None):
         vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
         ranked, count = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
-                               goal.operating["powerup_time"], arguments.folder)
+                               goal.operating["powerup_time"], arguments.folder, arguments.sequence)
     except (StressError, targets.TargetError, OSError, ValueError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"v_pair_max_v = {ranked[0].volts:.6g}")
+    print(f"{'v_pair_sequence_v' if arguments.sequence else 'v_pair_max_v'} = {ranked[0].volts:.6g}")
     print(f"Worst pairs of {count} devices:")
     for worst in ranked[:arguments.show]:
         print(f"  {worst.volts:8.4f} V  {worst.device} {worst.pair} in {worst.phase} at {worst.time * 1e6:.4g} us")

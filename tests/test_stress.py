@@ -123,3 +123,31 @@ def test_standby_pairs_match_operating_point(tmp_path):
     assert spans[("XMB", "d-s")].volts >= mid - 1e-6
     assert spans[("XMB", "d-s")].phase == "standby" and spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
     assert spans[("XMT", "d-g")].volts >= 3.3 - top - 1e-6
+
+
+# ----------------------------------------------------------------------------
+# Power sequence edges
+# ----------------------------------------------------------------------------
+
+def waveform(line):
+    numbers = [float(word) for word in re.search(r"PWL\(([^)]*)\)", line)[1].split()]
+    return numpy.array(numbers[0::2]), numpy.array(numbers[1::2])
+
+
+@pytest.mark.parametrize("apart", [1.5, 1.9])
+def test_sequence_edges_keep_to_the_rule(apart):
+    runs = stress.sequence_phases(3.3, 1.8, 1e-3, apart)
+    assert set(runs) == {"vddh_first_up", "vdd_first_up", "vddh_first_down", "vdd_first_down"}
+    reached = {}
+    for name, (stimulus, analysis) in runs.items():
+        high, low = (waveform(line) for line in stimulus)
+        times = numpy.linspace(0, max(high[0][-1], low[0][-1]), 20001)
+        vddh, vdd = numpy.interp(times, *high), numpy.interp(times, *low)
+        assert (vddh - vdd).max() <= apart + 1e-9, name
+        assert (vdd - vddh).max() <= 1e-9, name
+        assert {vddh[0], vddh[-1]} == {0.0, 3.3} and {vdd[0], vdd[-1]} == {0.0, 1.8}, name
+        reached[name] = ((vddh - vdd).max(), (vdd - vddh).max())
+    assert reached["vddh_first_up"][0] == pytest.approx(apart, abs=1e-3)
+    assert reached["vdd_first_down"][0] == pytest.approx(apart, abs=1e-3)
+    assert reached["vdd_first_up"][1] == pytest.approx(0, abs=1e-3)
+    assert reached["vddh_first_down"][1] == pytest.approx(0, abs=1e-3)
