@@ -17,21 +17,22 @@ export PDK_ROOT
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists layout test pytest signoff clean
+.PHONY: all netlists views layout test pytest signoff clean
 
 all: netlists layout
 
-netlists: $(foreach b,$(BLOCKS),cells/$(b).spice $(foreach n,$(BENCHES),benches/$(b)_$(n).sp))
+# Netlists are built into build/rendered, which signoff reads. The copies
+# in cells/ and benches/ are committed views, refreshed by 'make views' and
+# compared with the built ones by signoff's rebuilt check.
+RENDERED := build/rendered
 
-cells/%.spice: targets/%.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
-	$(PYTHON) -m hutch_rail render $<
+netlists: $(foreach b,$(BLOCKS),$(RENDERED)/cells/$(b).spice)
 
-# one render writes the cell and all its benches
-define bench_rule
-benches/$(1)_%.sp: cells/$(1).spice
-	@test -f $$@
-endef
-$(foreach b,$(BLOCKS),$(eval $(call bench_rule,$(b))))
+$(RENDERED)/cells/%.spice: targets/%.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
+	$(PYTHON) -m hutch_rail render $< --root $(RENDERED)
+
+views: netlists
+	$(foreach b,$(BLOCKS),$(PYTHON) -m hutch_rail render targets/$(b).toml;)
 
 layout: $(foreach b,$(BLOCKS),build/gds/$(b).gds)
 

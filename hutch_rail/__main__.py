@@ -13,6 +13,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     command = commands.add_parser("render", help="write the cell and bench netlists of a target")
     command.add_argument("target")
+    command.add_argument("--root", default=str(render.ROOT), help="folder that receives cells/ and benches/")
     command = commands.add_parser("layout", help="write the Magic Tcl that draws a target's layout")
     command.add_argument("target")
     command.add_argument("--out", required=True)
@@ -21,7 +22,7 @@ def main(argv=None):
 
     try:
         if arguments.command == "render":
-            for path in render.render(arguments.target):
+            for path in render.render(arguments.target, root=arguments.root):
                 print(f"wrote {path}")
         elif arguments.command == "layout":
             from . import layout

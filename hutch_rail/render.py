@@ -94,9 +94,9 @@ def bench_text(target, bench, target_path):
 def render(target_path, root=ROOT):
     """Reads the whole target first, so that a bad file writes nothing."""
     target = targets.load(target_path)
-    shown = Path(target_path)
-    if shown.is_absolute() and shown.is_relative_to(root):
-        shown = shown.relative_to(root)
+    shown = Path(target_path).resolve()
+    if shown.is_relative_to(ROOT):
+        shown = shown.relative_to(ROOT)
     outputs = {Path(root, "cells", f"{target.name}.spice"): cell_text(target, shown)}
     for bench in BENCHES:
         outputs[Path(root, "benches", f"{target.name}_{bench}.sp")] = bench_text(target, bench, shown)
