@@ -24,7 +24,7 @@ the following table. A pending item is named by its row in the signoff pending l
      - Release device MR (20/0.15 um, own p-well at VDD) from top to VDD, gated by rc
      - Pending: hutch_rail:fault:mim_cut_tenfold, failing pulse_peak_vddh on the
        RC-extracted netlist (signoff run). The schematic run in the report "RC
-       capacitance cut at ss 125 C" gave 5.83 V for the cut against 5.16 V nominal,
+       capacitance cut at ss 125 C" gave 5.11 V for the cut against 4.77 V nominal,
        but MR did not release within the 100 ns pulse, and the cut is caught only
        through its turn-on spike.
    * - 2
@@ -51,8 +51,10 @@ the following table. A pending item is named by its row in the signoff pending l
      - The pulse peak is a turn-on spike near 0.3 ns
      - Medium
      - Pulse bench measures from t = 0 with a 10 ps step over the first 5 ns
-     - The committed pulse bench. The spike at ss 125 C is 5.16 V on the present
-       schematic, above the 5.0 V limit (report "RC capacitance cut at ss 125 C").
+     - The committed pulse bench. The spike at ss 125 C is 4.77 V on the present
+       schematic (report "RC capacitance cut at ss 125 C"). It was 5.16 V before R2
+       was cut to about 1.6 kOhm, because MP2's gate followed top through its gate
+       capacitance and turned MP2 off.
        Pending: hutch_rail:sizing:prediction_vs_ngspice for the spike prediction.
    * - 6
      - RC spread of 2.5x across corners, with ff -40 C as the long-RC corner

@@ -266,7 +266,8 @@ def write_mim_report(rows, corner, side):
         verdict = (f"The cut peak is not above the {LIMIT_PEAK:.1f} V limit of pulse_peak_vddh, "
                    "so the row misses the fault.")
     spike = textwrap.fill(
-        f"{verdict} Both peaks are the turn-on spike near 0.3 ns, not a climb after a release. "
+        f"{verdict} Both peaks are the turn-on spike, at {nominal['peak_at'] * 1e9:.2f} ns and "
+        f"{cut['peak_at'] * 1e9:.2f} ns, not a climb after a release. "
         f"In the cut run rc followed VDD_H up to {cut['rc_early']:.2f} V within the first 0.1 ns "
         f"(against {nominal['rc_early']:.2f} V in the nominal run), so MP1 was driven less hard and MR "
         f"conducted from the start. Top trailed the nominal run ({cut['top_early']:.2f} V against "

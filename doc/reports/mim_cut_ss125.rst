@@ -33,10 +33,10 @@ cut      5.11 V  0.17 ns  3.87 V   187 ns
 =======  ======  =======  =======  =======
 
 Only the cut peak is above the 5.0 V limit of pulse_peak_vddh. Both peaks are the turn-
-on spike near 0.3 ns, not a climb after a release. In the cut run rc followed VDD_H up
-to 1.91 V within the first 0.1 ns (against 0.36 V in the nominal run), so MP1 was driven
-less hard and MR conducted from the start. Top trailed the nominal run (3.98 V against
-4.16 V at 0.1 ns).
+on spike, at 0.09 ns and 0.17 ns, not a climb after a release. In the cut run rc
+followed VDD_H up to 1.91 V within the first 0.1 ns (against 0.36 V in the nominal run),
+so MP1 was driven less hard and MR conducted from the start. Top trailed the nominal run
+(3.98 V against 4.16 V at 0.1 ns).
 
 3. Release
 ==========
