@@ -10,7 +10,7 @@ from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("standby", "powerup", "pulse")
+BENCHES = ("standby", "powerup", "pulse", "esd_ramp")
 
 TICK = 10e-12
 TICK_SPAN = 5e-9
