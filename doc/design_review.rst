@@ -88,9 +88,11 @@ table.
      - At tt 27 C with VDD at 0 V, MR, MT, MP1 and R1 see 3.30 V, above 1.98 V.
        With VDD_H at 0 V no pair exceeds 1.80 V, but 6.76 mA flows from VDD into
        VDD_H (report "Rail order at tt 27 C").
-     - Sequence rule for the user in the port table of the rail_clamp_2x datasheet.
-       The stress run at the rule's limits waits for the stress bench and is not a
-       signoff row yet.
+     - Sequence rule for the user in the port table of the rail_clamp_2x datasheet:
+       VDD_H at most 1.8 V above VDD, and VDD never above VDD_H. At the edges of
+       that rule the stress measure gave at most 1.952 V over the nine corners on
+       the schematic, while a 1.9 V gap reached 2.008 V at ff -40 C (same report,
+       section 5). The edges are not a signoff row.
    * - 2, tau window
      - Hand tau is 597 ns at ss 125 C and 1518 ns at ff -40 C. The power-up lag at
        ff -40 C is 5.0 mV against the 0.75 V that turns MP1 on, and the on-time at

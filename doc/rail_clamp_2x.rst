@@ -15,7 +15,7 @@ table.
 =======  =========  =======  ==========================================================
 Port     Direction  Nominal  Description
 =======  =========  =======  ==========================================================
-VDD_H    inout      3.3 V    Protected rail. VDD_H - VDD must never exceed 1.98 V.
+VDD_H    inout      3.3 V    Protected rail. VDD_H - VDD must never exceed 1.8 V.
 VDD      input      1.8 V    Bias rail, floating during an ESD event. VDD must never
                              exceed VDD_H.
 VSS      inout      0 V      Ground and substrate
@@ -24,11 +24,12 @@ VSS      inout      0 V      Ground and substrate
 2. Power sequence
 =================
 
-The two rails must ramp together. VDD_H minus VDD must never exceed 1.98 V, and VDD
+The two rails must ramp together. VDD_H minus VDD must never exceed 1.8 V, and VDD
 must never exceed VDD_H, during power-up, power-down and any fault of either supply.
 With VDD held at 0 V and VDD_H at 3.3 V, MR, MT, MP1 and R1 see 3.3 V across a
 terminal pair. With VDD at 1.8 V and VDD_H at 0 V, the clamp draws milliamperes from
 VDD into VDD_H. Both cases are given in the report "Rail order at tt 27 C".
 
-The stress at the limits of this rule has not been run, and it cannot be a signoff
-row yet, because the stress bench is not built.
+At the edges of this rule no terminal pair exceeded 1.952 V at any corner of the
+schematic, while a gap of 1.9 V let MT's drain-source pair reach 2.008 V at ff -40 C
+(report "Rail order at tt 27 C", section 5). The edges are not a signoff row.

@@ -128,7 +128,7 @@ def phases(vddh, vdd, ramp):
     return {"standby": standby, "powerup": powerup}
 
 
-def sequence_phases(vddh, vdd, ramp, apart=1.9):
+def sequence_phases(vddh, vdd, ramp, apart=1.8):
     """Rails at the edges of the power sequence rule: VDD_H at most 'apart'
     above VDD, and VDD never above VDD_H, up and down at VDD_H's ramp rate."""
     rate = vddh / ramp
@@ -255,11 +255,23 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/stress"))
     parser.add_argument("--show", type=int, default=5, help="how many of the worst pairs to list")
+    parser.add_argument("--corner", help="build the header for this corner of the locked limits")
     parser.add_argument("--sequence", type=float, metavar="VOLTS",
                         help="rails at the edges of the power sequence rule, VDD_H at most VOLTS above VDD")
     arguments = parser.parse_args(argv)
 
     try:
+        if arguments.corner:
+            from . import sim
+            point = sim.corner(arguments.corner)
+            Path(arguments.folder).mkdir(parents=True, exist_ok=True)
+            arguments.header = str(Path(arguments.folder) / "header.spice")
+            lines = sim.model_lines(point) + [f".temp {point.temp}", f".param vdd={point.vdd}"]
+            lines += [f".param {key}={value}" for key, value in point.params.items()]
+            Path(arguments.header).write_text("\n".join(lines) + "\n")
+            os.environ["SIGNOFF_VDD"] = str(point.vdd)
+            if "vddh" in point.params:
+                os.environ["SIGNOFF_VDDH"] = str(point.params["vddh"])
         if not arguments.header or not arguments.netlist:
             raise StressError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         goal = targets.load(arguments.target)
@@ -267,7 +279,7 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
         ranked, count = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
                                goal.operating["powerup_time"], arguments.folder, arguments.sequence)
-    except (StressError, targets.TargetError, OSError, ValueError) as error:
+    except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     print(f"{'v_pair_sequence_v' if arguments.sequence else 'v_pair_max_v'} = {ranked[0].volts:.6g}")

@@ -77,8 +77,46 @@ VDD to VDD_H that the schematic does not hold.
 The first order breaks the 1.98 V limit on MR, MT, MP1 and R1 by 1.3 V, and the second
 draws milliamperes from VDD. The plan's bias scheme
 does not cover either case, so the sequence is given to the user as a rule in the
-datasheet of rail_clamp_2x. VDD_H minus VDD must never exceed 1.98 V, and VDD must never exceed
-VDD_H, in power-up and power-down alike.
+datasheet of rail_clamp_2x. VDD_H minus VDD must never exceed 1.8 V, and VDD must
+never exceed VDD_H, in power-up and power-down alike. Section 5 gives the reason for
+1.8 V rather than the 1.98 V device limit.
 
-The stress at the edges of that rule (VDD_H = VDD + 1.98 V, and VDD = VDD_H) has not
-been run. It cannot be a signoff row yet, because the stress bench is not built.
+5. At the edges of the rule
+===========================
+
+The stress measure was then run with the rails at the edges of a sequence rule, at
+all nine corners on the schematic. Four ramps at VDD_H's rate of 3.3 V/ms were run:
+VDD_H first up with VDD trailing by the allowed gap, VDD first up with VDD equal to
+VDD_H until it reaches 1.8 V, and the same two orders going down. The worst pairs for
+two gaps are listed in the following table.
+
+==========  =========================  =========================
+Corner      Gap 1.9 V                  Gap 1.8 V
+==========  =========================  =========================
+tt_27       not run                    1.824 V (MT drain-source)
+tt_m40      1.999 V (MT drain-source)  1.943 V (MT drain-source)
+tt_125      1.903 V (MR gate-source)   1.842 V (MP2 drain-source)
+ss_m40      1.981 V (MT drain-source)  1.933 V (MT drain-source)
+ss_27       1.955 V (MT drain-source)  1.860 V (MT drain-source)
+ss_125      1.902 V (MR gate-source)   1.808 V (MP2 drain-source)
+ff_m40      2.008 V (MT drain-source)  1.923 V (MT drain-source)
+ff_27       1.904 V (MR gate-source)   1.806 V (MT drain-source)
+ff_125      1.952 V (MP2 drain-source) 1.952 V (MP2 drain-source)
+==========  =========================  =========================
+
+With a gap of 1.98 V at tt_27 the worst pair was 1.994 V (MT drain-source). The
+clamp mid node settles below VDD by up to 0.14 V when cold, so MT's drain-source
+pair exceeds the gap. A gap of 1.8 V keeps every pair at or below 1.952 V at every
+corner, so the rule given to the user is that VDD_H never exceeds VDD by more than
+1.8 V. The second limit, VDD never above VDD_H, is run at its edge in both gap
+columns. The figures were printed by the following command, once for each corner and
+gap.
+
+.. code-block:: console
+
+   python3 -m hutch_rail.stress --netlist cells/rail_clamp_2x.spice --corner tt_27 \
+       --sequence 1.8 --folder build/sequence/tt_27
+
+These runs are on the schematic only. The signoff rows device_stress and
+device_stress_mismatch judge standby and power-up with the rails together, not the
+sequence edges.
