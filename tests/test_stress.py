@@ -151,3 +151,8 @@ def test_sequence_edges_keep_to_the_rule(apart):
     assert reached["vdd_first_down"][0] == pytest.approx(apart, abs=1e-3)
     assert reached["vdd_first_up"][1] == pytest.approx(0, abs=1e-3)
     assert reached["vddh_first_down"][1] == pytest.approx(0, abs=1e-3)
+
+
+def test_unknown_corner_fails(tmp_path, capsys):
+    code = stress.main(["--corner", "nocorner", "--netlist", str(STRESS / "flat.spice"), "--folder", str(tmp_path)])
+    assert code == 1 and "no corner named nocorner" in capsys.readouterr().err
