@@ -23,11 +23,11 @@ DIFF_TAP      = 270     # diffusion to tap
 TAP_WIDTH     = 410     # tap column, contact plus 0.12 um each side
 STRIP         = 260     # metal1 over a diffusion contact column
 PAD           = 330     # poly pad around a gate contact
-PAD_GAP       = 110     # gate edge to poly pad
-PAD_BAR       = (160, 390)   # metal1 gate bar, from the diffusion edge
+PAD_GAP       = 160     # gate edge to poly pad, for 0.235 um from contact to p-diffusion
+PAD_BAR       = (PAD_GAP + 50, PAD_GAP + 280)   # metal1 gate bar, from the diffusion edge
 BAR_REACH     = 200     # gate verticals beyond the outer bars
 VERTICAL_GAP  = 140     # tap column to gate vertical, less the strip inset
-ROW_GAP       = 1100    # diffusion edge to the next row's diffusion
+ROW_GAP       = 1200    # diffusion edge to the next row's diffusion
 BAND_GAP      = 300     # source band to drain band
 
 WELL_DIFF     = 340     # n-well to n-diffusion
@@ -38,7 +38,8 @@ DNWELL_NWELL  = 4500    # deep n-well to an unrelated n-well
 
 # Metal stacks: contact tile inset inside the metal that holds it
 INSET = {"mcon": 60, "via1": 30, "via2": 45, "via3": 30}
-SMALLEST = {"mcon": 170, "via1": 260, "via2": 280, "via3": 320}
+SMALLEST = {"mcon": 170, "via1": 260, "via2": 280, "via3": 320, "ndc": 170, "pdc": 170, "psc": 170,
+            "nsc": 170, "pc": 170, "mimcc": 320}
 METALS = ["li", "m1", "m2", "m3", "m4"]
 CUTS = {("li", "m1"): "mcon", ("m1", "m2"): "via1", ("m2", "m3"): "via2", ("m3", "m4"): "via3"}
 
@@ -76,6 +77,9 @@ class Canvas:
             raise ValueError(f"unknown layer {layer}")
         if x1 <= x0 or y1 <= y0:
             raise ValueError(f"empty {layer} box at {x0} {y0} {x1} {y1}")
+        # Magic writes no cut into a contact tile below its least size, and says nothing.
+        if min(x1 - x0, y1 - y0) < SMALLEST.get(layer, 0):
+            raise ValueError(f"{layer} box at {x0} {y0} {x1} {y1} is too small for a cut")
         self.shapes[layer].append((x0, y0, x1, y1))
 
     def ring(self, layer, x0, y0, x1, y1, width, corners=True):
@@ -89,8 +93,8 @@ class Canvas:
     def port(self, name, layer, x0, y0, x1, y1, use):
         self.labels.append((name, layer, snap(x0), snap(y0), snap(x1), snap(y1), use))
 
-    def extent(self):
-        boxes = [b for layer, found in self.shapes.items() for b in found]
+    def extent(self, layers=None):
+        boxes = [b for layer, found in self.shapes.items() if layers is None or layer in layers for b in found]
         return (min(b[0] for b in boxes), min(b[1] for b in boxes),
                 max(b[2] for b in boxes), max(b[3] for b in boxes))
 
@@ -199,8 +203,12 @@ def tap_column(canvas, layers, x, y0, height):
     return (middle - STRIP // 2, y0, middle + STRIP // 2, y0 + height)
 
 
-def fet_row(canvas, kind, x0, y0, width, length, groups, pads="auto", bands=True, verticals=True):
-    """Draws one row with its diffusion bottom at y0 and its first tap at x0."""
+def fet_row(canvas, kind, x0, y0, width, length, groups, pads="auto", bands=True, verticals=True, flip=False):
+    """Draws one row with its diffusion bottom at y0 and its first tap at x0.
+
+    flip puts the source at odd strips and the only tap after the last group,
+    for a single-finger device whose source lies on the right.
+    """
     layers = kinds(kind)
     step = pitch(length)
     pads = pad_sides(length, 0, pads)
@@ -208,8 +216,11 @@ def fet_row(canvas, kind, x0, y0, width, length, groups, pads="auto", bands=True
     top_pads, bottom_pads = [], []
 
     x = x0
-    row.taps.append(tap_column(canvas, layers, x, y0, width))
-    x += TAP_WIDTH + DIFF_TAP
+    if flip:
+        x += TAP_WIDTH + DIFF_TAP
+    else:
+        row.taps.append(tap_column(canvas, layers, x, y0, width))
+        x += TAP_WIDTH + DIFF_TAP
     for count in groups:
         right = x + group_width(length, count)
         canvas.box(layers["diff"], x, y0, right, y0 + width)
@@ -221,7 +232,7 @@ def fet_row(canvas, kind, x0, y0, width, length, groups, pads="auto", bands=True
             middle = left + CONTACT // 2
             strip = (middle - STRIP // 2, y0, middle + STRIP // 2, y0 + width)
             canvas.box("m1", *strip)
-            (row.sources if k % 2 == 0 else row.drains).append(strip)
+            (row.sources if (k % 2 == 0) != flip else row.drains).append(strip)
         for j in range(count):
             gate = x + DIFF_CONTACT + CONTACT + CONTACT_GATE + j * step
             canvas.box(layers["fet"], gate, y0, gate + length, y0 + width)
@@ -433,21 +444,381 @@ def clamp(canvas, fets, x, y):
 
 
 # ----------------------------------------------------------------------------
+# Drivers
+# ----------------------------------------------------------------------------
+# MP1 sits level with MR, so that the top net runs as one metal2 line
+# through both drain bands to MT's gate. MP2's drain band meets the gate
+# line to MB, and MK stands on that line beside MB. Metal3 lines in the
+# channel left of the deep n-well carry the nets down to the resistors.
+
+CHANNEL   = ["vddh", "top", "bias", "rc", "vdd"]
+LINE      = 600
+LINE_GAP  = 400
+PAD_HIGH  = 330
+
+
+def m2_pad(canvas, vertical, low):
+    """A via1 pad on a gate vertical, from low upwards."""
+    x0, _, x1, _ = vertical
+    canvas.box("m1", x0, low, x1, low + PAD_HIGH)
+    canvas.box("via1", x0, low + 30, x1, low + PAD_HIGH - 30)
+    canvas.box("m2", x0 - 30, low, x1 + 30, low + PAD_HIGH)
+    return (x0 - 30, low, x1 + 30, low + PAD_HIGH)
+
+
+def drop(canvas, line, low, high):
+    """A via2 from a metal2 wire onto a channel line."""
+    x0, x1 = line
+    canvas.box("m2", x0 - 50, low, x1 + 50, high)
+    canvas.box("via2", x0 + 25, low, x1 - 25, high)
+
+
+def drivers(canvas, fets, core):
+    mp1, mp2, mk = fets["MP1"], fets["MP2"], fets["MK"]
+    deep, ring = core["deep"], core["ring"]
+    mr_row, mr_left = core["mr"][0], core["mr_verticals"][0]
+    mt_left, mb_left = core["mt_verticals"][0], core["mb_verticals"][0]
+    lines_right = deep[0] - DNWELL_RING_OUT - 600
+    lines = {}
+    for n, name in enumerate(reversed(CHANNEL)):
+        x1 = lines_right - n * (LINE + LINE_GAP)
+        lines[name] = (x1 - LINE, x1)
+    channel_left = min(x0 for x0, _ in lines.values())
+
+    # MP1, level with MR
+    right = min(channel_left - 800, deep[0] - DNWELL_NWELL - WELL_ENCLOSE - 400) - 400
+    mp1_width = row_width(mp1["l"], split(mp1["fingers"], PER_GROUP))
+    mp1_rows, mp1_verticals = fet_array(canvas, "p", right - mp1_width, mr_row.y0, mp1["w"], mp1["l"],
+                                        mp1["fingers"], PER_GROUP, GROUPS_PER_ROW)
+    mp1_row = mp1_rows[0]
+    well(canvas, mp1_rows)
+
+    # MP2, below MP1
+    mp2_width = row_width(mp2["l"], split(mp2["fingers"], PER_GROUP))
+    gate_pad = (mb_left[3] - PAD_HIGH, mb_left[3])
+    mp2_y = gate_pad[0] - snap(0.6 * mp2["w"])
+    mp2_rows, mp2_verticals = fet_array(canvas, "p", right - mp2_width, mp2_y, mp2["w"], mp2["l"],
+                                        mp2["fingers"], PER_GROUP, GROUPS_PER_ROW)
+    mp2_row = mp2_rows[0]
+    if mp2_row.y1 + 2 * WELL_ENCLOSE + 1270 + 2 * 300 > mp1_row.y0:
+        raise ValueError("MP2 runs into MP1")
+    well(canvas, mp2_rows)
+
+    # MK, beside MB on the gate line
+    mk_width = row_width(mk["l"], split(mk["fingers"], PER_GROUP))
+    mk_y = gate_pad[1] - mk["w"] + 100
+    mk_x = mb_left[0] - 1200 - mk_width
+    mk_rows, mk_verticals = fet_array(canvas, "n", mk_x, mk_y, mk["w"], mk["l"], mk["fingers"], PER_GROUP, GROUPS_PER_ROW)
+    mk_row = mk_rows[0]
+
+    # top: MP1 and MR drains, MT gate, MP2 source
+    low, high = mp1_row.drain_band
+    canvas.box("m2", mp1_row.x1, low, mr_row.x0, high)
+    gap = (core["mt"][0].y1, core["mt"][0].y1 + ROW_GAP)
+    pad = m2_pad(canvas, mt_left, snap((gap[0] + gap[1] - PAD_HIGH) / 2))
+    canvas.box("m2", mr_row.x1, pad[1], pad[2], pad[3])
+    drop(canvas, lines["top"], low, high)
+    low, high = mp2_row.source_band
+    canvas.box("m2", mp2_row.x1, low, lines["top"][1], high)
+    drop(canvas, lines["top"], low, high)
+
+    # vddh: MP1 source
+    low, high = mp1_row.source_band
+    canvas.box("m2", mp1_row.x1, low, lines["vddh"][1], high)
+    drop(canvas, lines["vddh"], low, high)
+
+    # vdd: MR source
+    low, high = mr_row.source_band
+    canvas.box("m2", lines["vdd"][0], low, mr_row.x0, high)
+    drop(canvas, lines["vdd"], low, high)
+
+    # rc: MP1 and MR gates
+    low = mr_left[1]
+    right_pad = m2_pad(canvas, mp1_verticals[1], low)
+    left_pad = m2_pad(canvas, mr_left, low)
+    canvas.box("m2", right_pad[0], low, left_pad[2], low + PAD_HIGH)
+    drop(canvas, lines["rc"], low, low + PAD_HIGH)
+
+    # gate: MP2 and MK drains, MB gate
+    pad = m2_pad(canvas, mb_left, gate_pad[0])
+    canvas.box("m2", mp2_row.x1, pad[1], pad[2], pad[3])
+
+    # bias: MP2 and MK gates
+    low = mp2_verticals[1][1]
+    pad = m2_pad(canvas, mp2_verticals[1], low)
+    canvas.box("m2", pad[0], low, lines["bias"][1], low + PAD_HIGH)
+    drop(canvas, lines["bias"], low, low + PAD_HIGH)
+    low = mk_verticals[0][1]
+    pad = m2_pad(canvas, mk_verticals[0], low)
+    canvas.box("m2", lines["bias"][0], low, pad[2], low + PAD_HIGH)
+    drop(canvas, lines["bias"], low, low + PAD_HIGH)
+
+    return {"lines": lines, "mp1": mp1_row, "mp2": mp2_row, "mk": mk_row,
+            "left": min(mp1_row.x0, mp2_row.x0) - 400}
+
+
+def well(canvas, rows):
+    x0 = min(r.x0 for r in rows) - 300
+    x1 = max(r.x1 for r in rows) + 300
+    canvas.box("nwell", x0, rows[0].y0 - 300, x1, rows[-1].y1 + 300)
+
+
+# ----------------------------------------------------------------------------
+# Resistors
+# ----------------------------------------------------------------------------
+# Every segment lies along x, with a 2.16 um contact head at each end, as
+# the kit's generator draws res_xhigh_po. The bank is a column of segments
+# over one n-well at VDD. Each resistor snakes through its own segments,
+# joined by metal1 at alternate ends.
+
+HEAD      = 2160
+RES_GAP   = 1000
+RES_TAP   = 600
+
+
+def resistor_segment(canvas, x, centre, width, length):
+    """A segment with its left end at x; returns the metal1 centres of its two heads."""
+    half = width // 2
+    body = length - 160
+    right = x + HEAD + body
+    canvas.box("xpc", x, centre - half, x + HEAD, centre + half)
+    canvas.box("xres", x + HEAD, centre - half, right, centre + half)
+    canvas.box("xpc", right, centre - half, right + HEAD, centre + half)
+    canvas.box("mcon", x + 90, centre - half + 80, x + HEAD - 85, centre + half - 80)
+    canvas.box("mcon", right + 85, centre - half + 80, right + HEAD - 90, centre + half - 80)
+    canvas.box("m1", x + 30, centre - half + 50, x + HEAD - 25, centre + half - 50)
+    canvas.box("m1", right + 25, centre - half + 50, right + HEAD - 30, centre + half - 50)
+    return (x + HEAD // 2, centre), (right + HEAD // 2, centre)
+
+
+def head_pad(canvas, head, reach):
+    """A via1 pad on a head, with a metal2 stub out to x = reach."""
+    x, y = head
+    canvas.box("m1", x - 300, y - 200, x + 300, y + 200)
+    canvas.box("via1", x - 270, y - 170, x + 270, y + 170)
+    canvas.box("m2", min(x - 300, reach), y - 200, max(x + 300, reach), y + 200)
+    return (y - 200, y + 200)
+
+
+def jumper(canvas, upper, lower):
+    x = upper[0]
+    canvas.box("m1", x - 200, lower[1], x + 200, upper[1])
+
+
+def resistor_bank(canvas, resistors, x, top):
+    """RT, R2 and R1 downwards from top; returns the first and last head of each.
+
+    RT and R1 start on the right, R2 on the left beside RT's last head.
+    """
+    pitch_y = max(r["w"] for r in resistors.values()) + RES_GAP
+    longest = max(2 * HEAD + r["l"] - 160 for r in resistors.values())
+    well_box = [x - 1000, None, x + longest + 1000, top]
+
+    # n-tap strip along the top
+    tap_low = top - 300 - TAP_WIDTH
+    tap_x = (x - 600, x + longest + 600)
+    canvas.box("nsd", tap_x[0], tap_low, tap_x[1], tap_low + TAP_WIDTH)
+    canvas.box("nsc", tap_x[0] + 120, tap_low + 120, tap_x[1] - 120, tap_low + 290)
+    canvas.box("li", tap_x[0] + 40, tap_low + 120, tap_x[1] - 40, tap_low + 290)
+    canvas.box("mcon", tap_x[0] + 120, tap_low + 120, tap_x[1] - 120, tap_low + 290)
+    canvas.box("m1", tap_x[0] + 60, tap_low + 60, tap_x[1] - 60, tap_low + TAP_WIDTH - 60)
+
+    centre = tap_low - RES_TAP - pitch_y // 2
+    ends = {}
+    for name, start in (("RT", "right"), ("R2", "left"), ("R1", "right")):
+        size = resistors[name]
+        heads = []
+        for n in range(size["segments"]):
+            left, right = resistor_segment(canvas, x, centre, size["w"], size["l"])
+            heads.append((right, left) if (n % 2 == 0) == (start == "right") else (left, right))
+            centre -= pitch_y
+        for (_, out), (into, _) in zip(heads, heads[1:]):
+            jumper(canvas, out, into)
+        ends[name] = (heads[0][0], heads[-1][1])
+    well_box[1] = centre + pitch_y // 2 - 1000
+    canvas.box("nwell", *well_box)
+    return ends, (tap_x[0] + 60, tap_low + 60, tap_x[1] - 60, tap_low + TAP_WIDTH - 60), well_box
+
+
+# ----------------------------------------------------------------------------
+# Bias ladder
+# ----------------------------------------------------------------------------
+# MS1 to MS4 stand in a line from right to left, each in its own n-well
+# with its tap on the source side. Metal1 under each device joins its
+# source and tap to the drain of the device on its right.
+
+LADDER_WELL = 300
+
+
+def ladder(canvas, ms, right, y0):
+    """Returns the metal1 line ends: VDD_H on the right, cmid and VSS, and the left edge."""
+    span = 2 * DIFF_CONTACT + CONTACT + pitch(ms["l"]) + DIFF_TAP + TAP_WIDTH
+    step = span + 2 * LADDER_WELL + 1270
+    rows = []
+    for n in range(4):
+        x0 = right - span - n * step - (TAP_WIDTH + DIFF_TAP)
+        row = fet_row(canvas, "p", x0, y0, ms["w"], ms["l"], [1], pads="top", bands=False, verticals=False, flip=True)
+        rows.append(row)
+        diff_left = x0 + TAP_WIDTH + DIFF_TAP
+        canvas.box("nwell", diff_left - LADDER_WELL, y0 - LADDER_WELL, row.taps[0][2] + 45 + LADDER_WELL,
+                   y0 + ms["w"] + LADDER_WELL)
+
+        # diode connection
+        drain, bar = row.drains[0], row.bars[0]
+        canvas.box("m1", drain[0], drain[1], drain[2], bar[3])
+        canvas.box("m1", drain[0], bar[1], bar[2], bar[3])
+
+    low, high = y0 - 400, y0 - 140
+    joins = {}
+    for n, row in enumerate(rows):
+        source, tap = row.sources[0], row.taps[0]
+        canvas.box("m1", source[0], low, source[2], source[1])
+        canvas.box("m1", tap[0], low, tap[2], tap[1])
+        if n == 0:
+            end = tap[2] + 1500
+        else:
+            drain = rows[n - 1].drains[0]
+            canvas.box("m1", drain[0], low, drain[2], drain[1])
+            end = drain[2]
+        canvas.box("m1", source[0], low, end, high)
+        joins[n] = (source[0], end)
+    vss = rows[3].drains[0]
+    return {"vddh": (joins[0][1], low, high), "cmid": (joins[2], low, high), "vss": vss,
+            "left": rows[3].drains[0][0] - 1000}
+
+
+# ----------------------------------------------------------------------------
+# Capacitors
+# ----------------------------------------------------------------------------
+
+MIM_METAL3 = 200
+MIM_CONTACT = 200
+
+
+def mim(canvas, x, y, width, length, margins=(0, 0, 0, 0)):
+    """A MiM capacitor with its plate's lower left corner at (x, y); margins widen the metal3 plate."""
+    canvas.box("mimcap", x, y, x + width, y + length)
+    canvas.box("mimcc", x + MIM_CONTACT, y + MIM_CONTACT, x + width - MIM_CONTACT, y + length - MIM_CONTACT)
+    top = (x + MIM_CONTACT - 5, y + MIM_CONTACT - 5, x + width - MIM_CONTACT + 5, y + length - MIM_CONTACT + 5)
+    canvas.box("m4", *top)
+    left, bottom, right, upper = margins
+    plate = (x - MIM_METAL3 - left, y - MIM_METAL3 - bottom, x + width + MIM_METAL3 + right, y + length + MIM_METAL3 + upper)
+    canvas.box("m3", *plate)
+    return top, plate
+
+
+# ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
+
+GUARD_CLEAR = 1500
+
 
 def sizes(target):
     fets = {name: {key: (nm(value) if key != "fingers" else value) for key, value in size.items()}
             for name, size in target.fets.items()}
-    return fets
+    resistors = {name: {key: (nm(value) if key != "segments" else value) for key, value in size.items()}
+                 for name, size in target.resistors.items()}
+    capacitors = {name: {key: nm(value) for key, value in size.items()} for name, size in target.capacitors.items()}
+    return fets, resistors, capacitors
 
 
 def draw(target):
     canvas = Canvas()
-    fets = sizes(target)
+    fets, resistors, capacitors = sizes(target)
     core = clamp(canvas, fets, 0, 0)
-    canvas.port("VDD_H", "m4", *core["upper"], "power")
-    canvas.port("VSS", "m4", *core["lower"], "ground")
+    left = drivers(canvas, fets, core)
+    lines = left["lines"]
+    reach = {name: [] for name in lines}
+
+    # resistors below MP2
+    bank_top = left["mp2"].y0 - 300 - 1270
+    longest = max(2 * HEAD + r["l"] - 160 for r in resistors.values())
+    bank_x = min(x0 for x0, _ in lines.values()) - 1500 - longest - 1000
+    ends, tap, bank_well = resistor_bank(canvas, resistors, bank_x, bank_top)
+    for name, head in (("top", ends["RT"][0]), ("bias", ends["R2"][1]), ("vddh", ends["R1"][0]), ("rc", ends["R1"][1])):
+        low, high = head_pad(canvas, head, lines[name][1])
+        drop(canvas, lines[name], low, high)
+        reach[name].append(low)
+
+    # VDD: RT end, R2 start and the well tap
+    x, y = ends["RT"][1]
+    jumper(canvas, ends["RT"][1], ends["R2"][0])
+    head_pad(canvas, ends["RT"][1], x)
+    canvas.box("m2", x - 200, y, x + 200, tap[3])
+    canvas.box("via1", x - 170, tap[1] + 15, x + 170, tap[3] - 15)
+    low = tap[1]
+    canvas.box("via1", tap[2] - 600, low + 15, tap[2] - 30, tap[3] - 15)
+    canvas.box("m2", tap[2] - 600, low, lines["vdd"][1], tap[3])
+    drop(canvas, lines["vdd"], low, tap[3])
+    reach["vdd"].append(low)
+
+    # bias ladder below the resistors
+    ms = fets["MS"]
+    ladder_y = bank_well[1] - 1270 - LADDER_WELL - ms["w"]
+    rungs = ladder(canvas, ms, lines["vddh"][0] - 2000, ladder_y)
+    x_end, low, high = rungs["vddh"]
+    line = lines["vddh"]
+    canvas.box("m1", x_end - 400, low, line[1], high + 140)
+    stack(canvas, line[0], low, line[1], high + 140, "m1", "m3")
+    reach["vddh"].append(low)
+
+    for name, (x0, x1) in lines.items():
+        bottom = min(reach[name]) - 200 if reach[name] else left["mk"].y0
+        canvas.box("m3", x0, bottom, x1, core["mr"][0].y1)
+
+    # MiMs left of the drivers, C1 beside them
+    c1, c2 = capacitors["C1"], capacitors["C2"]
+    driver_left = min(bank_well[0], rungs["left"], left["left"])
+    c1_x = driver_left - 1500 - MIM_METAL3 - c1["w"]
+    c1_y = rungs["cmid"][1] - 1000
+    landing = 2000
+    c1_top, c1_plate = mim(canvas, c1_x, c1_y, c1["w"], c1["l"], (landing, 0, 0, 0))
+    c2_x = c1_plate[0] - 1400 - MIM_METAL3 - c2["w"]
+    c2_top, c2_plate = mim(canvas, c2_x, c1_y, c2["w"], c2["l"])
+
+    # rc: C1's top plate to the rc line
+    strip = (c1_top[2] - 10, bank_well[1] + 1000, lines["rc"][1], bank_well[1] + 2000)
+    canvas.box("m4", *strip)
+    canvas.box("via3", lines["rc"][0] + 30, strip[1] + 30, lines["rc"][1] - 30, strip[3] - 30)
+
+    # cmid: ladder, C1's plate and C2's top plate
+    (x0, x1), low, high = rungs["cmid"]
+    middle = snap((x0 + x1) / 2)
+    stack(canvas, middle - 200, low - 70, middle + 200, high + 70, "m1", "m3")
+    canvas.box("m3", c1_plate[2] - 10, low - 70, middle + 200, high + 70)
+    canvas.box("m4", c2_top[2] - 10, c2_top[1], c1_plate[0] + landing - 200, c2_top[3])
+    canvas.box("via3", c1_plate[0] + 300, c2_top[1] + 30, c1_plate[0] + landing - 500, c2_top[3] - 30)
+
+    # VDD_H: the upper plate reaches the vddh line
+    upper = core["upper"]
+    canvas.box("m4", lines["vddh"][0] - 200, upper[1], upper[0], upper[3])
+    canvas.box("via3", lines["vddh"][0] + 30, upper[1] + 100, lines["vddh"][1] - 30, core["mr"][0].y1 - 100)
+
+    # VSS: MK's source through the lower plate
+    lower = core["lower"]
+    mk = left["mk"]
+    canvas.box("m4", mk.x0 - 400, lower[1], lower[0], lower[3])
+    band = mk.source_band
+    stack(canvas, mk.x0 + 400, band[0], mk.x1 - 400, band[1], "m2", "m4")
+
+    # guard ring round the whole block
+    inner = canvas.extent(("nwell", "dnwell", "ndiff", "pdiff", "psd", "nsd", "poly", "xpc", "m1", "m2", "mimcap"))
+    guard = grown(inner, GUARD_CLEAR + TAP_WIDTH // 2)
+    tap_ring(canvas, "p", *guard)
+
+    # VSS: guard ring to C2's plate, MS4 and the lower plate
+    canvas.box("m3", c2_plate[0], guard[1] - 200, c2_plate[2], c2_plate[1] + 10)
+    stack(canvas, c2_plate[0] + 1000, guard[1] - 200, c2_plate[2] - 1000, guard[1] + 200, "m1", "m3")
+    vss = rungs["vss"]
+    canvas.box("m1", vss[0], guard[1], vss[2], vss[3])
+    canvas.box("m4", lower[2], lower[1], guard[2] + 200, lower[3])
+    stack(canvas, guard[2] - 200, lower[1] + 1000, guard[2] + 200, lower[3] - 1000, "m1", "m4")
+
+    canvas.port("VDD_H", "m4", *upper, "power")
+    canvas.port("VSS", "m4", *lower, "ground")
+    vdd = lines["vdd"]
+    canvas.port("VDD", "m3", vdd[0], core["mr"][0].y1 - 2000, vdd[1], core["mr"][0].y1, "power")
     return canvas
 
 
