@@ -26,11 +26,9 @@ PAD           = 330     # poly pad around a gate contact
 PAD_GAP       = 160     # gate edge to poly pad, for 0.235 um from contact to p-diffusion
 PAD_BAR       = (PAD_GAP + 50, PAD_GAP + 280)   # metal1 gate bar, from the diffusion edge
 BAR_REACH     = 200     # gate verticals beyond the outer bars
-VERTICAL_GAP  = 140     # tap column to gate vertical, less the strip inset
 ROW_GAP       = 1200    # diffusion edge to the next row's diffusion
 BAND_GAP      = 300     # source band to drain band
 
-WELL_DIFF     = 340     # n-well to n-diffusion
 WELL_ENCLOSE  = 180     # n-well around p-diffusion or n-tap
 DNWELL_RING_IN  = 1030  # n-well ring inside the deep n-well edge
 DNWELL_RING_OUT = 400   # n-well ring outside the deep n-well edge
@@ -101,6 +99,7 @@ class Canvas:
     def tcl(self, cell, gds):
         lines = [
             "drc off",
+            "units internal",
             "snap internal",
             f"cellname rename (UNNAMED) {cell}",
             f"load {cell}",
@@ -140,11 +139,6 @@ def stack(canvas, x0, y0, x1, y1, low, high):
         if min(x1 - x0, y1 - y0) - 2 * inset < SMALLEST[cut]:
             raise ValueError(f"{cut} does not fit in {x1 - x0} x {y1 - y0}")
         canvas.box(cut, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-
-
-def contact_pad(canvas, cx, cy, low, high, size=380):
-    half = size // 2
-    stack(canvas, cx - half, cy - half, cx + half, cy + half, low, high)
 
 
 # ----------------------------------------------------------------------------
@@ -187,7 +181,8 @@ def row_width(length, groups):
     return TAP_WIDTH + sum(2 * DIFF_TAP + group_width(length, n) + TAP_WIDTH for n in groups)
 
 
-def pad_sides(length, fingers_seen, side):
+def pad_sides(length, side):
+    """Short gates take contacts on alternate ends, as their pads would clash."""
     if side != "auto":
         return side
     return "alternate" if length < 260 else "both"
@@ -211,7 +206,7 @@ def fet_row(canvas, kind, x0, y0, width, length, groups, pads="auto", bands=True
     """
     layers = kinds(kind)
     step = pitch(length)
-    pads = pad_sides(length, 0, pads)
+    pads = pad_sides(length, pads)
     row = Row(x0, x0 + row_width(length, groups), y0, y0 + width, [], [], [], [])
     top_pads, bottom_pads = [], []
 
@@ -357,6 +352,7 @@ STRAP_GAP     = 440
 PER_GROUP     = 10
 GROUPS_PER_ROW = 10
 ISLAND_MARGIN = 300
+SUBSTRATE_GAP = 1500    # MB's gate verticals to MT's n-well ring
 
 
 def array_box(rows, verticals):
@@ -367,15 +363,12 @@ def grown(box, by):
     return (box[0] - by, box[1] - by, box[2] + by, box[3] + by)
 
 
-def rows_height(width, count):
-    return count * width + (count - 1) * ROW_GAP
-
-
 def via2_bands(canvas, rows, band, straps):
     for row in rows:
         low, high = getattr(row, band)
         for x0, x1 in straps:
-            canvas.box("via2", x0 + 25, low + 100, x1 - 25, high - 100)
+            if x1 <= row.x1:
+                canvas.box("via2", x0 + 25, low + 100, x1 - 25, high - 100)
 
 
 def clamp(canvas, fets, x, y):
@@ -387,7 +380,7 @@ def clamp(canvas, fets, x, y):
     mb_box = array_box(mb_rows, mb_verticals)
 
     # upper clamp, in an island whose ring clears MB
-    lift = ISLAND_MARGIN + DNWELL_RING_IN + DNWELL_RING_OUT + 1500 + PAD_BAR[1] + BAR_REACH
+    lift = SUBSTRATE_GAP + DNWELL_RING_OUT + DNWELL_RING_IN + ISLAND_MARGIN
     mt_y = mb_box[3] + lift + PAD_BAR[1] + BAR_REACH
     mt_rows, mt_verticals = fet_array(canvas, "n", x, mt_y, mt["w"], mt["l"], mt["fingers"], PER_GROUP, GROUPS_PER_ROW)
     mt_box = array_box(mt_rows, mt_verticals)
@@ -439,7 +432,6 @@ def clamp(canvas, fets, x, y):
         "mt": mt_rows, "mb": mb_rows, "mr": mr_rows,
         "mt_verticals": mt_verticals, "mb_verticals": mb_verticals, "mr_verticals": mr_verticals,
         "deep": deep, "ring": ring, "upper": upper, "lower": lower,
-        "box": (deep[0] - DNWELL_RING_OUT, mb_box[1], deep[2] + DNWELL_RING_OUT, deep[3] + DNWELL_RING_OUT),
     }
 
 
