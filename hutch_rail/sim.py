@@ -102,7 +102,7 @@ def prepare(deck, point, folder, cell=None, seed=None, params=None):
         text = re.sub(r"(?im)^\.include\s+\S*cells/\S+\.spice\s*$", f".include {Path(cell).resolve()}", text)
     else:
         text = re.sub(r"(?im)^(\.include\s+)(\.\./\S+)", lambda m: m[1] + str((deck.parent / m[2]).resolve()), text)
-    extra = [f".option seed={seed or 1}", f".temp {point.temp}", f".param vdd={point.vdd}"]
+    extra = [f".option seed={seed or 1} klu", f".temp {point.temp}", f".param vdd={point.vdd}"]
     extra += [f".param {key}={value}" for key, value in {**point.params, **(params or {})}.items()]
     lines = text.rstrip().split("\n")
     end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)

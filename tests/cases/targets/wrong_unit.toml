@@ -74,8 +74,8 @@ l        = "23 um"
 segments = 3
 
 [sizes.R2]
-w        = "0.35 um"
-l        = "0.5 um"
+w        = "0.69 um"
+l        = "0.51 um"
 segments = 1
 
 [sizes.C1]
