@@ -245,7 +245,8 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None):
             raise StressError(f"ngspice failed in the {phase} run: {errors[0] if errors else f'exit {done.returncode}'}")
         results[phase] = read_raw(raw)
         raw.unlink()
-    return ranking(found, results), len(found)
+    mims = {device.name for device in found if "cap_mim" in device.model}
+    return ranking(found, results), len(found), mims
 
 
 def main(argv=None):
@@ -277,12 +278,17 @@ def main(argv=None):
         goal = targets.load(arguments.target)
         vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
-        ranked, count = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
+        ranked, count, capacitors = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
                                goal.operating["powerup_time"], arguments.folder, arguments.sequence)
     except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
     print(f"{'v_pair_sequence_v' if arguments.sequence else 'v_pair_max_v'} = {ranked[0].volts:.6g}")
+    # The worst pair is often pinned by a rail, so the MiMs, which the bias
+    # stack sets, are reported too and show that mismatch acts.
+    mims = [worst for worst in ranked if worst.device in capacitors]
+    if mims:
+        print(f"v_mim_pair_max_v = {mims[0].volts:.6g}")
     print(f"Worst pairs of {count} devices:")
     for worst in ranked[:arguments.show]:
         print(f"  {worst.volts:8.4f} V  {worst.device} {worst.pair} in {worst.phase} at {worst.time * 1e6:.4g} us")

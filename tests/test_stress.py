@@ -109,7 +109,7 @@ def test_standby_pairs_match_operating_point(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(sim.model_lines(point)) + "\n.temp 27\n.param vdd=1.8 vddh=3.3\n")
     cell = ROOT / "cells" / "rail_clamp_2x.spice"
-    ranked, count = stress.measure(header, cell, "rail_clamp_2x", 3.3, 1.8, 1e-3, tmp_path / "stress")
+    ranked, count, mims = stress.measure(header, cell, "rail_clamp_2x", 3.3, 1.8, 1e-3, tmp_path / "stress")
     spans = {(worst.device, worst.pair): worst for worst in ranked}
 
     deck = tmp_path / "op.sp"
@@ -119,7 +119,7 @@ def test_standby_pairs_match_operating_point(tmp_path):
     mid = float(re.search(r"v\(xdut\.mid\) = (\S+)", text)[1])
     top = float(re.search(r"v\(xdut\.top\) = (\S+)", text)[1])
 
-    assert count == 20
+    assert count == 20 and mims == {"XC1", "XC2"}
     assert spans[("XMB", "d-s")].volts >= mid - 1e-6
     assert spans[("XMB", "d-s")].phase == "standby" and spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
     assert spans[("XMT", "d-g")].volts >= 3.3 - top - 1e-6
