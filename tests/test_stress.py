@@ -49,7 +49,7 @@ def test_missing_cell_fails():
 
 def test_truncated_raw_fails():
     with pytest.raises(stress.StressError, match="values for 3 variables"):
-        stress.read_raw(STRESS / "truncated.raw")
+        stress.read_raw(STRESS / "truncated_raw.bin")
 
 
 def test_text_file_is_no_raw():
