@@ -17,7 +17,7 @@ export PDK_ROOT
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists views layout test pytest signoff clean
+.PHONY: all netlists views layout test pytest signoff crossings clean
 
 all: netlists layout
 
@@ -59,6 +59,13 @@ signoff: all
 		echo "signoff run of $$block took $$(( $$(date +%s) - start )) s"; \
 		[ $$status -eq 0 ] || exit $$status; \
 	done
+
+# Outside CI: the corner crossings that the locked table leaves out, on the
+# extracted netlist.
+crossings: all
+	signoff extract signoff/rail_clamp_2x.toml
+	$(PYTHON) -m hutch_rail.crossings --cell build/extracted/rail_clamp_2x.spice \
+		--folder build/crossings --workers 4 --report doc/reports/crossings_rail_clamp_2x.rst
 
 clean:
 	rm -rf build

@@ -267,7 +267,7 @@ def main(argv=None):
             point = sim.corner(arguments.corner)
             Path(arguments.folder).mkdir(parents=True, exist_ok=True)
             arguments.header = str(Path(arguments.folder) / "header.spice")
-            lines = sim.model_lines(point) + [f".temp {point.temp}", f".param vdd={point.vdd}"]
+            lines = sim.model_lines(point) + [".option klu", f".temp {point.temp}", f".param vdd={point.vdd}"]
             lines += [f".param {key}={value}" for key, value in point.params.items()]
             Path(arguments.header).write_text("\n".join(lines) + "\n")
             os.environ["SIGNOFF_VDD"] = str(point.vdd)

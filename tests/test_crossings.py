@@ -32,3 +32,9 @@ def test_crossings_differ_from_locked_pairing():
             assert point.res == point.cap == "high"
         if point.process == "ff":
             assert point.res == point.cap == "low"
+
+
+def test_report_lists_every_row():
+    rows = crossings.table([("pulse", "ss_m40_high_rc", {"vddh_peak_v": 5.2, "t90_ns": 2.0}, None)])
+    text = crossings.report(rows, "a netlist", "python3 -m hutch_rail.crossings")
+    assert "MISSED" in text and "5.2" in text and text.count("ss_m40_high_rc") == 2
