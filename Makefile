@@ -17,7 +17,7 @@ export PDK_ROOT
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists views layout test pytest signoff crossings clean
+.PHONY: all netlists views layout test pytest signoff crossings extended clean
 
 all: netlists layout
 
@@ -66,6 +66,11 @@ crossings: all
 	signoff extract signoff/rail_clamp_2x.toml
 	$(PYTHON) -m hutch_rail.crossings --cell build/extracted/rail_clamp_2x.spice \
 		--folder build/crossings --workers 4 --report doc/reports/crossings_rail_clamp_2x.rst
+
+# Outside CI: the crossings, then 200 mismatch samples of the stress and
+# pulse benches on the extracted netlist at tt, 27 C.
+extended: crossings
+	signoff sim signoff/rail_clamp_2x.toml stress pulse --corner tt_27 --samples 200 -j 4
 
 clean:
 	rm -rf build
