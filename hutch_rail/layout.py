@@ -567,6 +567,23 @@ HEAD      = 2160
 RES_GAP   = 1000
 RES_TAP   = 600
 
+# bank order from the top, with the side that each resistor starts on
+BANK = [
+    ("RT", "right"),
+    ("R2", "left"),
+    ("R1", "right"),
+    ("RM", "right"),
+]
+
+# resistor ends (0 first, 1 last) that drop onto a channel line
+DROPS = [
+    ("RT", 0, "top"),
+    ("R2", 1, "bias"),
+    ("R1", 0, "vddh"),
+    ("R1", 1, "rc"),
+    ("RM", 1, "vdd"),
+]
+
 
 def resistor_segment(canvas, x, centre, width, length):
     """A segment with its left end at x; returns the metal1 centres of its two heads."""
@@ -598,10 +615,7 @@ def jumper(canvas, upper, lower):
 
 
 def resistor_bank(canvas, resistors, x, top):
-    """RT, R2 and R1 downwards from top; returns the first and last head of each.
-
-    RT and R1 start on the right, R2 on the left beside RT's last head.
-    """
+    """The resistors of BANK downwards from top; returns the first and last head of each."""
     pitch_y = max(r["w"] for r in resistors.values()) + RES_GAP
     longest = max(2 * HEAD + r["l"] - 160 for r in resistors.values())
     well_box = [x - 1000, None, x + longest + 1000, top]
@@ -617,7 +631,7 @@ def resistor_bank(canvas, resistors, x, top):
 
     centre = tap_low - RES_TAP - pitch_y // 2
     ends = {}
-    for name, start in (("RT", "right"), ("R2", "left"), ("R1", "right")):
+    for name, start in BANK:
         size = resistors[name]
         heads = []
         for n in range(size["segments"]):
@@ -728,10 +742,10 @@ def draw(target):
     longest = max(2 * HEAD + r["l"] - 160 for r in resistors.values())
     bank_x = min(x0 for x0, _ in lines.values()) - 1500 - longest - 1000
     ends, tap, bank_well = resistor_bank(canvas, resistors, bank_x, bank_top)
-    for name, head in (("top", ends["RT"][0]), ("bias", ends["R2"][1]), ("vddh", ends["R1"][0]), ("rc", ends["R1"][1])):
-        low, high = head_pad(canvas, head, lines[name][1])
-        drop(canvas, lines[name], low, high)
-        reach[name].append(low)
+    for name, end, line in DROPS:
+        low, high = head_pad(canvas, ends[name][end], lines[line][1])
+        drop(canvas, lines[line], low, high)
+        reach[line].append(low)
 
     # VDD: RT end, R2 start and the well tap
     x, y = ends["RT"][1]
@@ -744,6 +758,19 @@ def draw(target):
     canvas.box("m2", tap[2] - 600, low, lines["vdd"][1], tap[3])
     drop(canvas, lines["vdd"], low, tap[3])
     reach["vdd"].append(low)
+
+    # mid: RM's first head to the drain band of MB's lowest row, which the B straps feed
+    row = core["mb"][0]
+    low, high = row.drain_band
+    x, y = ends["RM"][0]
+    jog = row.x0 - 1000
+    head_pad(canvas, (x, y), jog + 400)
+    canvas.box("m2", jog, y - 200, jog + 400, high)
+    canvas.box("m2", jog, low, row.x0, high)
+
+    # rc: the line reaches down to C1's strip
+    rc_strip = (bank_well[1] + 1000, bank_well[1] + 2000)
+    reach["rc"].append(rc_strip[0])
 
     # bias ladder below the resistors
     ms = fets["MS"]
@@ -770,7 +797,7 @@ def draw(target):
     c2_top, c2_plate = mim(canvas, c2_x, c1_y, c2["w"], c2["l"])
 
     # rc: C1's top plate to the rc line
-    strip = (c1_top[2] - 10, bank_well[1] + 1000, lines["rc"][1], bank_well[1] + 2000)
+    strip = (c1_top[2] - 10, rc_strip[0], lines["rc"][1], rc_strip[1])
     canvas.box("m4", *strip)
     canvas.box("via3", lines["rc"][0] + 30, strip[1] + 30, lines["rc"][1] - 30, strip[3] - 30)
 

@@ -32,7 +32,7 @@ FETS = {
     "MT":  "nfet", "MB": "nfet", "MP1": "pfet", "MP2": "pfet",
     "MK":  "nfet", "MR": "nfet", "MS":  "pfet",
 }
-RESISTORS = ("R1", "RT", "R2")
+RESISTORS = ("R1", "RT", "R2", "RM")
 CAPACITORS = ("C1", "C2")
 
 FET_W = (0.42, 100.0)

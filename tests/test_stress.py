@@ -119,9 +119,13 @@ def test_standby_pairs_match_operating_point(tmp_path):
     mid = float(re.search(r"v\(xdut\.mid\) = (\S+)", text)[1])
     top = float(re.search(r"v\(xdut\.top\) = (\S+)", text)[1])
 
-    assert count == 20 and mims == {"XC1", "XC2"}
+    assert count == 24 and mims == {"XC1", "XC2"}
     assert spans[("XMB", "d-s")].volts >= mid - 1e-6
-    assert spans[("XMB", "d-s")].phase == "standby" and spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
+    assert spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
+
+    # RM settles mid before the power-up run ends, so its last points can
+    # tie with standby and win by microvolts.
+    assert spans[("XMB", "d-s")].phase == "standby" or spans[("XMB", "d-s")].time >= 1e-3
     assert spans[("XMT", "d-g")].volts >= 3.3 - top - 1e-6
 
 

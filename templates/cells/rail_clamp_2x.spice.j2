@@ -29,7 +29,9 @@ XMS4  VSS   VSS   sb3   sb3   sky130_fd_pr__pfet_01v8 {{ fet("MS") }}
 {% endfor -%}
 XC1   rc    cmid  sky130_fd_pr__cap_mim_m3_1 {{ mim("C1") }}
 XC2   cmid  VSS   sky130_fd_pr__cap_mim_m3_1 {{ mim("C2") }}
-
+{% for line in resistor("RM", "mid", "VDD", "VDD") -%}
+{{ line }}
+{% endfor %}
 * gate holds
 {% for line in resistor("RT", "top", "VDD", "VDD") -%}
 {{ line }}

@@ -78,6 +78,11 @@ w        = "0.69 um"
 l        = "0.51 um"
 segments = 1
 
+[sizes.RM]
+w        = "0.35 um"
+l        = "20 um"
+segments = 4
+
 [sizes.C1]
 w = "41 um"
 l = "41 um"
