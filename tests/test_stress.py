@@ -119,7 +119,7 @@ def test_standby_pairs_match_operating_point(tmp_path):
     mid = float(re.search(r"v\(xdut\.mid\) = (\S+)", text)[1])
     top = float(re.search(r"v\(xdut\.top\) = (\S+)", text)[1])
 
-    assert count == 24 and mims == {"XC1", "XC2"}
+    assert count == len(re.findall(r"(?m)^X", cell.read_text())) and mims == {"XC1", "XC2"}
     assert spans[("XMB", "d-s")].volts >= mid - 1e-6
     assert spans[("XMB", "d-s")].volts == pytest.approx(mid, abs=1e-4)
 
