@@ -22,30 +22,33 @@ the following table. A pending item is named by its row in the signoff pending l
      - Nothing releases the clamp, so a tenfold MiM cut passes the pulse row
      - High
      - Release device MR (20/0.15 um, own p-well at VDD) from top to VDD, gated by rc
-     - Pending: hutch_rail:fault:mim_cut_tenfold, failing pulse_peak_vddh on the
-       RC-extracted netlist (signoff run). The schematic run in the report "RC
-       capacitance cut at ss 125 C" gave 5.11 V for the cut against 4.77 V nominal,
-       but MR did not release within the 100 ns pulse, and the cut is caught only
-       through its turn-on spike.
+     - The planted fault mim_cut_tenfold, caught by pulse_peak_vddh on the
+       RC-extracted netlist at 5.22 V (ss -40 C) in the full signoff run at the
+       merge of the mid bleed resistor. The schematic run in the report "RC capacitance cut at ss
+       125 C" gave 5.11 V for the cut against 4.77 V nominal, but MR did not release
+       within the 100 ns pulse, and the cut is caught only through its turn-on
+       spike (section 3, finding 4).
    * - 2
      - After a release the clamp regulates, and the tau window criterion was wrong
      - High
      - Fault defined as both MiMs cut tenfold. The catch condition is dropped from
        sizing (see case 2 below)
      - Pending: hutch_rail:sizing:equations and hutch_rail:sizing:prediction_vs_ngspice.
-       The fault entry as for finding 1.
+       The fault entry is planted, as for finding 1.
    * - 3
      - Power-up false trigger at 125 C through MP2's leakage
      - High
      - MP2 lengthened to 0.5 um, keeper kept on the bias node
-     - powerup_clamp_current at all nine corners (signoff run), and pending
-       hutch_rail:fault:keeper_removed. Not rerun here.
+     - powerup_clamp_current at all nine corners, 6.18 uA at worst (ff 125 C),
+       and the planted fault keeper_removed, which the same row catches at
+       1839 uA (full signoff run at the merge of the mid bleed resistor).
    * - 4
      - Contact and bus resistance left out of the pulse budget
      - Medium
      - Locked limits set parasitics = "rc". Sizing adds a series-resistance term,
        about 1600 to 2000 um per device
-     - pulse_peak_vddh on the RC-extracted netlist (signoff run), and pending
+     - pulse_peak_vddh on the RC-extracted netlist, 4.894 V at worst (ss 125 C)
+       with the plan's first-cut 1200 um per device, and pending
        hutch_rail:sizing:prediction_vs_ngspice
    * - 5
      - The pulse peak is a turn-on spike near 0.3 ns
@@ -69,7 +72,11 @@ the following table. A pending item is named by its row in the signoff pending l
      - Medium
      - About 20 s per run with a bounded step, fault rebuilds counted, whole signoff
        run timed under 45 minutes
-     - The timing line that the signoff make target prints in CI. Not measured yet.
+     - The timing line that the signoff make target prints in CI. With KLU as
+       ngspice's solver the whole run took about 9 to 10 minutes on 8 cores, and a
+       pulse run on the extracted netlist about 1.5 minutes (eight times longer
+       with ngspice's default solver). The 20 s per run target is not met, and
+       no run on two cores was made.
 
 2. Cases of the second review
 =============================
@@ -90,9 +97,10 @@ table.
        VDD_H (report "Rail order at tt 27 C").
      - Sequence rule for the user in the port table of the rail_clamp_2x datasheet:
        VDD_H at most 1.8 V above VDD, and VDD never above VDD_H. At the edges of
-       that rule the stress measure gave at most 1.952 V over the nine corners on
-       the schematic, while a 1.9 V gap reached 2.008 V at ff -40 C (same report,
-       section 5). The edges are not a signoff row.
+       that rule the row sequence_stress of the project's signoff configuration
+       gave at most 1.953 V over the nine corners on the extracted netlist, after
+       the mid bleed resistor of section 3 was added. On the schematic a 1.9 V gap
+       reached 2.008 V at ff -40 C (same report, section 5).
    * - 2, tau window
      - Hand tau is 597 ns at ss 125 C and 1518 ns at ff -40 C. The power-up lag at
        ff -40 C is 5.0 mV against the 0.75 V that turns MP1 on, and the on-time at
@@ -100,3 +108,62 @@ table.
        window"). The window holds.
      - Sizing rule in that report. Pending: hutch_rail:sizing:equations and
        hutch_rail:sizing:prediction_vs_ngspice.
+
+3. Review of the mid bleed resistor
+===================================
+
+The sequence-edge stress on the extracted netlist found that, with VDD up and
+VDD_H still ramping, the deep n-well and MT's drain junctions couple VDD_H into
+mid, which has no DC path of its own. Mid rose to 2.06 V at ss 27 C, above top, so
+MB's drain-source pair passed 1.98 V. A bleed resistor RM from mid to VDD was
+proposed, and a reviewer who saw only the requirements, the plan and the proposal
+worked cases through it on the extracted netlist with RM added by hand. The
+findings and their outcome are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Outcome
+   * - 1
+     - VDD_H stepped from 1.8 V to 3.3 V in 3 us with VDD held: a 590 kOhm RM let
+       mid reach about 2.0 V at ss 27 C
+     - Medium
+     - RM cut to about 150 kOhm, and a slew limit on VDD_H in the datasheet
+     - RM is two 10 um segments of res_xhigh_po. A step at 0.5 V/us still gave
+       2.57 V at ff 27 C, 0.15 V/us gave 2.30 V and 0.05 V/us 2.08 V at ff 125 C,
+       with MP1's leakage lifting top while MR is weak, so the datasheet limits
+       VDD_H to the 3.3 V/ms of the specified power-up while VDD is up. Figures from
+       ``python3 -m hutch_rail.stress --corner ff_125 --netlist
+       build/extracted/rail_clamp_2x.spice --step 0.05``.
+   * - 2
+     - VDD shorted to VSS with VDD_H at 3.3 V puts all of VDD_H across MT
+     - Low
+     - Rule in the datasheet
+     - Outside the sequence rule (VDD_H at most 1.8 V above VDD), and as bad
+       without RM.
+   * - 3
+     - VDD left floating with VDD_H up floats VDD and mid near VDD_H at ff 125 C
+     - High, not caused by RM
+     - Rule in the datasheet
+     - The datasheet requires VDD to be driven whenever VDD_H is above 1.8 V.
+   * - 4
+     - The tenfold RC capacitance cut is caught only by the turn-on spike, about
+       0.1 V over the limit at ss 125 C
+     - Medium, not caused by RM
+     - Judge the regulated climb after the spike
+     - Open. The fault is caught in CI, but by a margin of about 0.1 to 0.2 V.
+   * - 5
+     - MP2's drain-source pair reaches 1.953 V at ff 125 C in the VDD-first edge
+     - Low, not caused by RM
+     - A longer or narrower MP1, from the sizing tool
+     - Open, with the sizing rows of the pending list.
+   * - 6
+     - Value of RM
+     - Low
+     - About 150 kOhm
+     - No case was found in which a smaller RM did worse. Adopted.

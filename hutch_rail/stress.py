@@ -128,6 +128,14 @@ def phases(vddh, vdd, ramp):
     return {"standby": standby, "powerup": powerup}
 
 
+def step_phase(vddh, vdd, slew):
+    """VDD held at its level while VDD_H steps from VDD to its own at 'slew' V/s."""
+    rise = (vddh - vdd) / slew
+    stimulus = [f"Vvddh vddh 0 PWL(0 {vdd:.10g} {rise:.10g} {vddh:.10g} {5 * rise:.10g} {vddh:.10g})",
+                f"Vvdd vdd 0 {vdd:.10g}"]
+    return {"vddh_step_up": (stimulus, f"tran {rise / 100:.6g} {6 * rise:.6g} 0 {rise / 200:.6g}")}
+
+
 def sequence_phases(vddh, vdd, ramp, apart=1.8):
     """Rails at the edges of the power sequence rule: VDD_H at most 'apart'
     above VDD, and VDD never above VDD_H, up and down at VDD_H's ramp rate."""
@@ -224,7 +232,7 @@ def inner(node):
 # Run
 # ----------------------------------------------------------------------------
 
-def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None):
+def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = Path(netlist).read_text()
@@ -232,7 +240,10 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None):
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise StressError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     results = {}
-    runs = sequence_phases(vddh, vdd, ramp, sequence) if sequence else phases(vddh, vdd, ramp)
+    if step:
+        runs = step_phase(vddh, vdd, step)
+    else:
+        runs = sequence_phases(vddh, vdd, ramp, sequence) if sequence else phases(vddh, vdd, ramp)
     for phase, (stimulus, analysis) in runs.items():
         raw = folder / f"stress_{phase}.raw"
         path = folder / f"stress_{phase}.sp"
@@ -259,6 +270,8 @@ def main(argv=None):
     parser.add_argument("--corner", help="build the header for this corner of the locked limits")
     parser.add_argument("--sequence", type=float, metavar="VOLTS",
                         help="rails at the edges of the power sequence rule, VDD_H at most VOLTS above VDD")
+    parser.add_argument("--step", type=float, metavar="V_PER_US",
+                        help="only VDD_H stepped from VDD to its level at this slew, VDD held")
     arguments = parser.parse_args(argv)
 
     try:
@@ -279,11 +292,13 @@ def main(argv=None):
         vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
         ranked, count, capacitors = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
-                               goal.operating["powerup_time"], arguments.folder, arguments.sequence)
+                               goal.operating["powerup_time"], arguments.folder, arguments.sequence,
+                               arguments.step * 1e6 if arguments.step else None)
     except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    print(f"{'v_pair_sequence_v' if arguments.sequence else 'v_pair_max_v'} = {ranked[0].volts:.6g}")
+    name = "v_pair_step_v" if arguments.step else "v_pair_sequence_v" if arguments.sequence else "v_pair_max_v"
+    print(f"{name} = {ranked[0].volts:.6g}")
     # The worst pair is often pinned by a rail, so the MiMs, which the bias
     # stack sets, are reported too and show that mismatch acts.
     mims = [worst for worst in ranked if worst.device in capacitors]

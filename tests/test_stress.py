@@ -160,3 +160,12 @@ def test_sequence_edges_keep_to_the_rule(apart):
 def test_unknown_corner_fails(tmp_path, capsys):
     code = stress.main(["--corner", "nocorner", "--netlist", str(STRESS / "flat.spice"), "--folder", str(tmp_path)])
     assert code == 1 and "no corner named nocorner" in capsys.readouterr().err
+
+
+def test_step_phase_holds_vdd_and_keeps_its_slew():
+    (stimulus, analysis), = stress.step_phase(3.3, 1.8, 0.05e6).values()
+    high, low = waveform(stimulus[0]), stimulus[1]
+    assert low == "Vvdd vdd 0 1.8"
+    assert high[1][0] == 1.8 and high[1][-1] == 3.3
+    assert (high[1][1] - high[1][0]) / (high[0][1] - high[0][0]) == pytest.approx(0.05e6)
+    assert float(analysis.split()[2]) > high[0][1]

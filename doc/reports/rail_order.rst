@@ -117,6 +117,9 @@ gap.
    python3 -m hutch_rail.stress --netlist cells/rail_clamp_2x.spice --corner tt_27 \
        --sequence 1.8 --folder build/sequence/tt_27
 
-These runs are on the schematic only. The signoff rows device_stress and
-device_stress_mismatch judge standby and power-up with the rails together, not the
-sequence edges.
+These runs are on the schematic, before the mid bleed resistor RM was added. On the
+extracted netlist without RM the same edges gave 2.06 V at ss 27 C, because VDD_H
+coupled mid above top (the review of the mid bleed resistor in the design review).
+With RM in the layout the edges are a row of the project's own signoff
+configuration, sequence_stress, which the full signoff run at the merge of RM gave
+as 1.953 V at worst (MP2 drain-source at ff 125 C) over the nine corners.

@@ -13,6 +13,8 @@ On a fresh machine, from the repository's root:
 | `make`      | Builds every netlist, bench, layout and view of every block |
 | `make test` | Runs the unit tests, then `signoff run` on every block |
 
+Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites doc/reports/crossings_rail_clamp_2x.rst. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
 ## Tools
@@ -22,7 +24,7 @@ The project needs the tools below on PATH, with the sky130A kit under `$PDK_ROOT
 | Tool | Use |
 |------|-----|
 | Python 3.11 with Jinja2, NumPy, SciPy and pytest | Target reader, templates, layout writer, tests |
-| ngspice 45 | Benches |
+| ngspice 45, built with KLU | Benches; the extracted netlist is solved with KLU |
 | Magic | Layout, extraction |
 | Netgen, KLayout | LVS and DRC, called by signoff |
 | `signoff` | The project's sign-off command |
@@ -35,7 +37,7 @@ The folders are listed in the following table.
 
 | Path | Contents |
 |------|----------|
-| hutch_rail/ | Python package: target reader, renderer, layout writer, ngspice runner |
+| hutch_rail/ | Python package: target reader, renderer, layout writer, ngspice runner, stress measure, studies |
 | targets/ | One target file for each block |
 | templates/ | Jinja2 cell and bench templates |
 | cells/, benches/ | Generated netlists and decks, each naming its generator |
