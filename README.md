@@ -2,7 +2,7 @@
 
 hutch-rail sizes, draws and proves low-leakage power-rail ESD clamps on SKY130. A block is described by a target file, from which Jinja2 templates give its SPICE netlist and testbenches, and Python writes the Magic Tcl that draws its layout. The benches run in batch ngspice 45.
 
-The first block, `rail_clamp_2x`, is an RC-triggered 2xVDD-tolerant clamp between VDD_H (3.3 V) and VSS, built from 1.8 V devices only and biased from VDD (1.8 V). Its datasheet page is doc/rail_clamp_2x.rst.
+The first block, `rail_clamp_2x`, is an RC-triggered 2xVDD-tolerant clamp between VDD_H (3.3 V) and VSS, built from 1.8 V devices only and biased from VDD (1.8 V). Its datasheet page, the design review and the study reports are in doc/.
 
 ## Commands
 
@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make`      | Builds every netlist, bench, layout and view of every block |
 | `make test` | Runs the unit tests, then `signoff run` on every block |
 
-Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites doc/reports/crossings_rail_clamp_2x.rst. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
