@@ -25,7 +25,7 @@ the following table. A pending item is named by its row in the signoff pending l
      - The planted fault mim_cut_tenfold, caught by pulse_peak_vddh on the
        RC-extracted netlist at 5.22 V (ss -40 C) in the full signoff run at the
        merge of the mid bleed resistor. The schematic run in the report "RC capacitance cut at ss
-       125 C" gave 5.11 V for the cut against 4.77 V nominal, but MR did not release
+       125 C" gave 5.12 V for the cut against 4.77 V nominal, but MR did not release
        within the 100 ns pulse, and the cut is caught only through its turn-on
        spike (section 3, finding 4).
    * - 2

@@ -28,13 +28,13 @@ the held pulse.
 =======  ======  =======  =======  =======
 Run      Peak    At       Plateau  Hold
 =======  ======  =======  =======  =======
-nominal  4.77 V  0.09 ns  3.77 V   1926 ns
-cut      5.11 V  0.17 ns  3.87 V   187 ns
+nominal  4.77 V  0.09 ns  3.77 V   1925 ns
+cut      5.12 V  0.17 ns  3.87 V   186 ns
 =======  ======  =======  =======  =======
 
 Only the cut peak is above the 5.0 V limit of pulse_peak_vddh. Both peaks are the turn-
 on spike, at 0.09 ns and 0.17 ns, not a climb after a release. In the cut run rc
-followed VDD_H up to 1.91 V within the first 0.1 ns (against 0.36 V in the nominal run),
+followed VDD_H up to 1.90 V within the first 0.1 ns (against 0.36 V in the nominal run),
 so MP1 was driven less hard and MR conducted from the start. Top trailed the nominal run
 (3.98 V against 4.16 V at 0.1 ns).
 

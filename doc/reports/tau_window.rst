@@ -91,5 +91,5 @@ Temperature  Taken from the card's tc1 and tc2 by hand, because ngspice drops th
 The catch condition of the plan (faulted peak above 5.5 V at ss 125 C) is dropped from
 sizing. A tenfold capacitor cut that pulse_peak_vddh then misses is listed as a miss
 of the fault table, not repaired by resizing tau. On the present schematic the cut is
-caught only through its turn-on spike (5.11 V against 4.77 V nominal), as the report
+caught only through its turn-on spike (5.12 V against 4.77 V nominal), as the report
 "RC capacitance cut at ss 125 C" gives.
