@@ -104,7 +104,7 @@ table.
    * - 2, tau window
      - Hand tau is 597 ns at ss 125 C and 1518 ns at ff -40 C. The power-up lag at
        ff -40 C is 5.0 mV against the 0.75 V that turns MP1 on, and the on-time at
-       ss 125 C is 1552 ns with the temperature factor kept (report "RC constant
+       ss 125 C is 1551 ns with the temperature factor kept (report "RC constant
        window"). The window holds.
      - Sizing rule in that report. Pending: hutch_rail:sizing:equations and
        hutch_rail:sizing:prediction_vs_ngspice.

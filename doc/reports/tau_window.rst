@@ -64,7 +64,7 @@ section 5.
 
 The on-time is taken as the time at which VDD_H first passes 5.0 V after the turn-on
 spike, while the 1 A pulse is held for 3 us with VDD floating (100 pF). It is
-1926 ns on the cell as ngspice runs it and 1552 ns with the temperature factor kept
+1925 ns on the cell as ngspice runs it and 1551 ns with the temperature factor kept
 in R1. Both are well above twice the 100 ns pulse. The on-time is not set by tau
 alone. MR charges the floating VDD rail, and the clamp lets go once VDD nears top,
 so the 100 pF of the bench enters the hold as well (see the report "RC capacitance
