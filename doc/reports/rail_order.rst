@@ -64,7 +64,10 @@ MP1        drain-source (top to VDD_H)  0.86 V    no
 
 No pair exceeds 1.98 V, but VDD drives current into VDD_H. The current into the
 VDD_H source passed 1 uA at VDD = 0.82 V and 10 uA at 1.09 V, and reached 6.76 mA at
-1.8 V. Top settled at 0.86 V, about one junction drop below VDD. This points to MR's
+1.8 V. After the mid bleed resistor RM was added, the same run gave 1 uA at 0.38 V,
+10 uA at 1.01 V and 6.77 mA at 1.8 V, because RM also feeds mid from VDD and MT's
+p-well at mid forward-biases into its drain at VDD_H. RM itself saw 1.80 V, and the
+first order did not change. Top settled at 0.86 V, about one junction drop below VDD. This points to MR's
 p-well (at VDD) forward biased into its drain at top, and MP1, whose gate rc is at
 0 V, conducting from top into VDD_H. The schematic leaves the junction areas at the
 model defaults, so the extracted figure will differ. If the deep n-well around MR's
