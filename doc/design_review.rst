@@ -74,9 +74,8 @@ the following table. A pending item is named by its row in the signoff pending l
        run timed under 45 minutes
      - The timing line that the signoff make target prints in CI. With KLU as
        ngspice's solver the whole run took 607 s and 634 s in two clean-clone runs
-       of the CI job on 8 cores, and a
-       pulse run on the extracted netlist about 1.5 minutes (eight times longer
-       with ngspice's default solver). The 20 s per run target is not met, and
+       of the CI job on 8 cores, and a pulse run on the extracted netlist about
+       1.5 minutes (eight times longer with ngspice's default solver). The 20 s per run target is not met, and
        no run on two cores was made.
 
 2. Cases of the second review
