@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sim, target
+from . import sim, stress, target
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = ROOT / "cells" / "rail_clamp_2x.spice"
@@ -87,14 +87,8 @@ def first_above(time, values, level, after=0.0):
 
 def devices(cell=CELL):
     """Instance name and terminal nets of every kit device in the cell."""
-    found = []
-    for line in Path(cell).read_text().splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next(k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__"))
-        found.append((words[0][1:], words[1:model]))
-    return found
+    _, found = stress.devices(Path(cell).read_text(), "rail_clamp_2x")
+    return [(device.name[1:], list(device.terminals.values())) for device in found]
 
 
 def probe(net):
@@ -107,22 +101,19 @@ def nets(cell=CELL):
 
 def worst_pairs(time, values, cell=CELL):
     """Worst voltage across any two terminals of each device, with the pair
-    and the moment."""
-    def wave(net):
-        name = probe(net)
-        return np.zeros_like(time) if name is None else values[name]
-
+    of nets and the moment."""
+    names = ["time", *values]
+    table = np.column_stack([time, *values.values()])
+    _, found = stress.devices(Path(cell).read_text(), "rail_clamp_2x")
+    terminals = {device.name: device.terminals for device in found}
     worst = {}
-    for name, terminals in devices(cell):
-        best = (0.0, "", 0.0)
-        for i, first in enumerate(terminals):
-            for second in terminals[i + 1:]:
-                difference = np.abs(wave(first) - wave(second))
-                k = int(np.argmax(difference))
-                if difference[k] > best[0]:
-                    best = (float(difference[k]), f"{first}-{second}", float(time[k]))
-        worst[name] = best
-    return worst
+    for entry in stress.ranking(found, {"run": (names, table)}):
+        name = entry.device[1:]
+        if name not in worst:
+            first, second = entry.pair.split("-")
+            nets = terminals[entry.device]
+            worst[name] = (entry.volts, f"{nets[first]}-{nets[second]}", entry.time)
+    return {device.name[1:]: worst[device.name[1:]] for device in found}
 
 
 # ----------------------------------------------------------------------------
