@@ -161,9 +161,84 @@ findings and their outcome are listed in the following table.
      - MP2's drain-source pair reaches 1.953 V at ff 125 C in the VDD-first edge
      - Low, not caused by RM
      - A longer or narrower MP1, from the sizing tool
-     - Open, with the sizing rows of the pending list.
+     - MP1 was lengthened to 0.18 um for the sequence rule's clamp current
+       (section 4, finding 3.3). sequence_stress then gave 1.813 V at ff_125 in
+       the full signoff run of the block as committed. The sizing tool is still
+       pending.
    * - 6
      - Value of RM
      - Low
      - About 150 kOhm
      - No case was found in which a smaller RM did worse. Adopted.
+
+4. Review of the changed plan
+=============================
+
+The plan's changed sections were reviewed once by reading, in section 3 of the
+design review of the plan. Each finding and the test or run that covers it are
+listed in the following table. Findings that belong to parts not built yet are
+named by their row in the signoff pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 27 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 3.1
+     - The longest tau in the window breaks power-up at ff 125 C, because MP1
+       leaks about 6 uA with no lag
+     - High
+     - The window's upper bound is MP1's current at the power-up lag against
+       the 10 uA row, at ff 125 C and ff -40 C
+     - Not built yet. Pending: hutch_rail:sizing:equations, whose test of the
+       upper bound at both corners comes with the sizing tool.
+       powerup_clamp_current runs at all nine corners meanwhile.
+   * - 3.2
+     - The 1.8 V clamp is specified only unpowered
+     - High
+     - The locked table of rail_clamp_1x holds pulse_peak_vdd_powered, 3.6 V at
+       every corner
+     - Not built yet. Pending: rail_clamp_1x:*.
+   * - 3.3
+     - The sequence rule allows edges that fire the clamp, and no check runs
+       at the fastest allowed slew
+     - High
+     - The datasheet bounds VDD_H to 3.3 V/ms at all times, VDD up or not. The
+       rule's edges run at that slew, with VDD up and undriven
+     - Row sequence_clamp_current of the project's signoff configuration, at
+       ff_125 and ff_m40, on the edges of the rule with VDD up and undriven. The
+       full signoff run of the first-cut block with this row gave 10.36 uA at
+       ff_125, in the VDD_H-first edge at the full 1.8 V gap, from MP1's off-state
+       current. MP1 was lengthened from 0.15 um to 0.18 um (24 fingers of 5 um),
+       and the full signoff run of the block as committed gave 0.61 uA. The
+       undriven edges drew 0.72 uA at most.
+   * - 3.4
+     - The turn-on measure cannot name devices on the extracted netlist
+     - Medium
+     - Turn-on becomes a command bench of its own that sums the current of
+       every nfet terminal on VDD_H
+     - Not built yet. Pending: hutch_rail:stretch:pulse_turn_on, whose figure
+       still reads the whole VSS return.
+   * - 3.5
+     - The Verilog-A model is checked only with VDD floating
+     - Medium
+     - The model carries the powered path and is compared on pulse_powered too
+     - Not built yet. Pending: hutch_rail:view:verilog_a_model. The
+       pulse_powered bench it will be compared on now exists.
+
+5. Powered pulse
+================
+
+The first review of the block found that a 1 A pulse into a powered rail (VDD at
+1.8 V, VDD_H held at 3.3 V through 100 Ohm) reached 6.3 V to 7.1 V. The rows
+pulse_peak_powered and powered_release of the project's signoff configuration now
+read the bench pulse_powered at every corner. The clamp lets go after the pulse at
+every corner (release ratio 1.021 at most), but the peak stays at 6.43 V to 7.12 V,
+a turn-on spike within the first 0.2 ns. A smaller MR, coupling capacitors and a
+capacitor on mid were tried and left it at 6.01 V at best. The row stays open in the
+pending list, with the attempts and the analysis in the report "Powered pulse of
+rail_clamp_2x". No change of topology was made, so no design review was held for it.

@@ -506,6 +506,8 @@ def drivers(canvas, fets, core):
     # top: MP1 and MR drains, MT gate, MP2 source
     low, high = mp1_row.drain_band
     canvas.box("m2", mp1_row.x1, low, mr_row.x0, high)
+    mr_low, mr_high = mr_row.drain_band
+    canvas.box("m2", mr_row.x0 - 400, min(low, mr_low), mr_row.x0, max(high, mr_high))
     gap = (core["mt"][0].y1, core["mt"][0].y1 + ROW_GAP)
     pad = m2_pad(canvas, mt_left, snap((gap[0] + gap[1] - PAD_HIGH) / 2))
     canvas.box("m2", mr_row.x1, pad[1], pad[2], pad[3])
@@ -782,9 +784,10 @@ def draw(target):
     stack(canvas, line[0], low, line[1], high + 140, "m1", "m3")
     reach["vddh"].append(low)
 
+    lines_top = max(core["mr"][0].y1, left["mp1"].y1)
     for name, (x0, x1) in lines.items():
         bottom = min(reach[name]) - 200 if reach[name] else left["mk"].y0
-        canvas.box("m3", x0, bottom, x1, core["mr"][0].y1)
+        canvas.box("m3", x0, bottom, x1, lines_top)
 
     # MiMs left of the drivers, C1 beside them
     c1, c2 = capacitors["C1"], capacitors["C2"]
@@ -837,7 +840,7 @@ def draw(target):
     canvas.port("VDD_H", "m4", *upper, "power")
     canvas.port("VSS", "m4", *lower, "ground")
     vdd = lines["vdd"]
-    canvas.port("VDD", "m3", vdd[0], core["mr"][0].y1 - 2000, vdd[1], core["mr"][0].y1, "power")
+    canvas.port("VDD", "m3", vdd[0], lines_top - 2000, vdd[1], lines_top, "power")
     return canvas
 
 

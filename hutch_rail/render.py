@@ -10,10 +10,18 @@ from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("standby", "powerup", "pulse", "esd_ramp")
+BENCHES = ("standby", "powerup", "pulse", "pulse_powered", "esd_ramp")
 
 TICK = 10e-12
 TICK_SPAN = 5e-9
+PULSE_STEP = 0.5e-9
+
+# powered pulse: the supply's resistance, and the current read 20 us after
+# the pulse, averaged over 1 us, against the current before it
+SOURCE_RESISTANCE = 100.0
+RELEASE_AFTER = 20e-6
+RELEASE_WINDOW = 1e-6
+RELEASE_STEP = 20e-9
 
 
 def environment():
@@ -56,10 +64,13 @@ def helpers(target):
     return {"fet": fet, "mim": mim, "resistor": resistor}
 
 
-def ticks():
-    """PWL corners every 10 ps over the first 5 ns, alternating 0 and 1 mV."""
-    count = round(TICK_SPAN / TICK)
-    return " ".join(f"{n * TICK:.4g} {0.001 * (n % 2):g}" for n in range(count + 1))
+def ticks(until=None):
+    """PWL corners every 10 ps over the first 5 ns, then every 0.5 ns up to
+    'until', alternating 0 and 1 mV."""
+    times = [n * TICK for n in range(round(TICK_SPAN / TICK) + 1)]
+    if until is not None:
+        times += [TICK_SPAN + n * PULSE_STEP for n in range(1, round((until - TICK_SPAN) / PULSE_STEP) + 1)]
+    return " ".join(f"{time:.6g} {0.001 * (n % 2):g}" for n, time in enumerate(times))
 
 
 # ----------------------------------------------------------------------------
@@ -80,13 +91,19 @@ def cell_text(target, target_path):
 def bench_text(target, bench, target_path):
     template = f"benches/{bench}.sp.j2"
     op = target.operating
+    tstop = op["pulse_width"] + 2 * op["pulse_edge"] + 10e-9
+    release_from = op["pulse_width"] + op["pulse_edge"] + RELEASE_AFTER
     context = {
         "generated": banner(f"templates/{template}", target_path),
         "name": target.name,
         "op": type("Operating", (), op),
-        "ticks": ticks(),
-        "tstop": op["pulse_width"] + 2 * op["pulse_edge"] + 10e-9,
-        "tmax": 0.5e-9,
+        "ticks": ticks(tstop if bench == "pulse_powered" else None),
+        "tstop": tstop,
+        "tmax": PULSE_STEP,
+        "source_resistance": SOURCE_RESISTANCE,
+        "release_from": release_from,
+        "release_stop": release_from + RELEASE_WINDOW,
+        "release_step": RELEASE_STEP,
     }
     return environment().get_template(template).render(**context)
 

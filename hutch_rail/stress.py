@@ -48,6 +48,13 @@ class Worst:
     time: float
 
 
+@dataclass
+class Draw:
+    amps: float
+    phase: str
+    time: float
+
+
 # ----------------------------------------------------------------------------
 # Netlist
 # ----------------------------------------------------------------------------
@@ -136,6 +143,10 @@ def step_phase(vddh, vdd, slew):
     return {"vddh_step_up": (stimulus, f"tran {rise / 100:.6g} {6 * rise:.6g} 0 {rise / 200:.6g}")}
 
 
+def pwl(points):
+    return "PWL(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
+
+
 def sequence_phases(vddh, vdd, ramp, apart=1.8):
     """Rails at the edges of the power sequence rule: VDD_H at most 'apart'
     above VDD, and VDD never above VDD_H, up and down at VDD_H's ramp rate."""
@@ -150,15 +161,29 @@ def sequence_phases(vddh, vdd, ramp, apart=1.8):
         "vdd_first_down":  ([(0, vddh), (held, vddh), (held + ramp, 0)], [(0, vdd), (level, 0)]),
     }
 
-    def pwl(points):
-        return "PWL(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
-
     result = {}
     for name, (high, low) in edges.items():
         end = 1.2 * max(time for time, _ in high + low)
         result[name] = ([f"Vvddh vddh 0 {pwl(high)}", f"Vvdd vdd 0 {pwl(low)}"],
                         f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}")
     return result
+
+
+def undriven_phases(vddh, vdd, ramp, apart=1.8):
+    """VDD_H up to and down from the highest level allowed with VDD undriven,
+    at VDD_H's ramp rate, with VDD floating as in the pulse bench. That level
+    is VDD's own, or the gap if lower, as an undriven VDD may sit at 0 V."""
+    rate = vddh / ramp
+    top = min(apart, vdd)
+    edge = top / rate
+    end = 1.2 * edge
+    floating = ["Rvdd vdd 0 1G", "Cvdd vdd 0 100p"]
+    edges = {
+        "vddh_up_vdd_undriven":   [(0, 0), (edge, top)],
+        "vddh_down_vdd_undriven": [(0, top), (edge, 0)],
+    }
+    analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}"
+    return {name: ([f"Vvddh vddh 0 {pwl(points)}", *floating], analysis) for name, points in edges.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -228,13 +253,41 @@ def inner(node):
     return PORTS[node.upper()] if node.upper() in PORTS else f"xdut.{node}"
 
 
+def clamp_draws(phase_results):
+    """Peak current drawn from VDD_H in each phase, worst first."""
+    draws = []
+    for phase, (names, values) in phase_results.items():
+        if "i(vvddh)" not in names:
+            raise StressError(f"the {phase} run holds no current of Vvddh")
+        times = values[:, 0] if names[0] == "time" else numpy.zeros(len(values))
+        drawn = -values[:, names.index("i(vvddh)")]
+        index = int(numpy.argmax(drawn))
+        draws.append(Draw(float(drawn[index]), phase, float(times[index])))
+    if not draws:
+        raise StressError("no clamp current was measured")
+    return sorted(draws, key=lambda draw: -draw.amps)
+
+
+def peak_clamp_current(phase_results):
+    return clamp_draws(phase_results)[0]
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
 
+def single_thread(folder):
+    """One ngspice thread a run, kept beside whatever .spiceinit the folder has."""
+    init = folder / ".spiceinit"
+    text = init.read_text() if init.exists() else ""
+    if "num_threads" not in text:
+        init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "set num_threads=1\n")
+
+
 def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    single_thread(folder)
     text = Path(netlist).read_text()
     ports, found = devices(text, cell)
     if sorted(port.upper() for port in ports) != sorted(PORTS):
@@ -242,8 +295,10 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
     results = {}
     if step:
         runs = step_phase(vddh, vdd, step)
+    elif sequence:
+        runs = sequence_phases(vddh, vdd, ramp, sequence) | undriven_phases(vddh, vdd, ramp, sequence)
     else:
-        runs = sequence_phases(vddh, vdd, ramp, sequence) if sequence else phases(vddh, vdd, ramp)
+        runs = phases(vddh, vdd, ramp)
     for phase, (stimulus, analysis) in runs.items():
         raw = folder / f"stress_{phase}.raw"
         path = folder / f"stress_{phase}.sp"
@@ -257,7 +312,7 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
         results[phase] = read_raw(raw)
         raw.unlink()
     mims = {device.name for device in found if "cap_mim" in device.model}
-    return ranking(found, results), len(found), mims
+    return ranking(found, results), len(found), mims, clamp_draws(results)
 
 
 def main(argv=None):
@@ -291,7 +346,7 @@ def main(argv=None):
         goal = targets.load(arguments.target)
         vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
-        ranked, count, capacitors = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
+        ranked, count, capacitors, draws = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
                                goal.operating["powerup_time"], arguments.folder, arguments.sequence,
                                arguments.step * 1e6 if arguments.step else None)
     except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
@@ -304,9 +359,17 @@ def main(argv=None):
     mims = [worst for worst in ranked if worst.device in capacitors]
     if mims:
         print(f"v_mim_pair_max_v = {mims[0].volts:.6g}")
+    if arguments.sequence:
+        print(f"i_sequence_clamp_peak_ua = {draws[0].amps * 1e6:.6g}")
     print(f"Worst pairs of {count} devices:")
     for worst in ranked[:arguments.show]:
         print(f"  {worst.volts:8.4f} V  {worst.device} {worst.pair} in {worst.phase} at {worst.time * 1e6:.4g} us")
+
+    # clamp draw of each edge
+    if arguments.sequence:
+        print(f"Peak draw from VDD_H in {draws[0].phase} at {draws[0].time * 1e6:.4g} us, by edge:")
+        for draw in draws:
+            print(f"  {draw.amps * 1e6:10.4f} uA  in {draw.phase} at {draw.time * 1e6:.4g} us")
     return 0
 
 

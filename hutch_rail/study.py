@@ -52,8 +52,8 @@ def waves(folder, probes):
     return data[:, 0], {probe: data[:, 2 * k + 1] for k, probe in enumerate(probes)}
 
 
-def simulate(jobs):
-    """Runs (name, deck, corner, cell, probes) jobs two at a time."""
+def simulate(jobs, workers=CORES):
+    """Runs (name, deck, corner, cell, probes) jobs, two at a time unless told."""
     def one(job):
         name, deck, corner, cell, probes = job
         folder = BUILD / name
@@ -61,7 +61,7 @@ def simulate(jobs):
         time, values = waves(folder, probes) if probes else (None, {})
         return name, {"figures": figures, "time": time, "waves": values}
 
-    with ThreadPoolExecutor(CORES) as pool:
+    with ThreadPoolExecutor(workers) as pool:
         return dict(pool.map(one, jobs))
 
 
@@ -504,10 +504,97 @@ def tau(corners=("tt_27", "ss_125", "ff_m40"), hold_corner="ss_125"):
 
 
 # ----------------------------------------------------------------------------
+# Powered pulse
+# ----------------------------------------------------------------------------
+# Each attempt edits a copy of the extracted netlist, so that no layout is
+# drawn for a trial: MR's fingers give way to one small MR, and coupling
+# capacitors land on one piece of each net.
+
+EXTRACTED = ROOT / "build" / "extracted" / "rail_clamp_2x.spice"
+POWERED_CORNERS = ("ss_m40", "tt_27")
+SMALL_MR = "w=2 l=1"
+ATTEMPTS = {
+    "block":     (False, []),
+    "mr_small":  (True, []),
+    "mim_30":    (True, [("VDD_H", "top", "cap_mim_m3_1", 30), ("top", "gate", "cap_mim_m3_1", 30)]),
+    "mim_50":    (True, [("VDD_H", "top", "cap_mim_m3_1", 50), ("top", "gate", "cap_mim_m3_1", 50)]),
+    "mos_mid":   (True, [("mid", "VSS", "nfet_01v8", 120)]),
+}
+
+
+def piece(text, net):
+    """One piece of an extracted net, the first that the netlist names."""
+    found = re.search(rf"\b({re.escape(net)}__\w+)", text)
+    if not found:
+        raise sim.SimulationError(f"no piece of net {net} in the extracted netlist")
+    return found[1]
+
+
+def small_release(text):
+    """MR's fingers, the nfets between top and VDD, replaced by one small MR."""
+    lines, kept = [], None
+    for line in text.split("\n"):
+        words = line.split()
+        nodes = words[1:5] if len(words) > 5 else []
+        if (len(words) > 5 and words[5] == "sky130_fd_pr__nfet_01v8" and nodes[1].startswith("rc__")
+                and any(node.startswith("VDD__") for node in nodes)):
+            if kept is None:
+                kept = " ".join(words[:6]) + " " + SMALL_MR
+                lines.append(kept)
+            continue
+        lines.append(line)
+    if kept is None:
+        raise sim.SimulationError("no release device between top and VDD in the extracted netlist")
+    return "\n".join(lines)
+
+
+def attempt_cell(name, small, additions, netlist=EXTRACTED):
+    text = Path(netlist).read_text()
+    if "\n.ends" not in text:
+        raise sim.SimulationError(f"{netlist} has no .ends")
+    if small:
+        text = small_release(text)
+    lines = []
+    for n, (first, second, device, size) in enumerate(additions):
+        a, b = piece(text, first), piece(text, second)
+        if device == "cap_mim_m3_1":
+            lines.append(f"XADD{n} {a} {b} sky130_fd_pr__cap_mim_m3_1 w={size} l={size}")
+        else:
+            # nfet capacitor, gate on the first net
+            lines.append(f"XADD{n} {b} {a} {b} {b} sky130_fd_pr__nfet_01v8 w=5 l=1 m={size}")
+    if lines:
+        text = text.replace("\n.ends", "\n" + "\n".join(lines) + "\n.ends", 1)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / f"powered_{name}.spice"
+    path.write_text(text)
+    return path
+
+
+def powered(corners=POWERED_CORNERS, workers=8):
+    """Peak, its moment and VDD_H at 90 ns of every attempt."""
+    probes = ["v(vddh)"]
+    deck = bench_copy("pulse_powered", "pulse_powered_probed", probes)
+    jobs = [(f"powered_{name}_{corner}", deck, corner, attempt_cell(name, *attempt), probes)
+            for name, attempt in ATTEMPTS.items() for corner in corners]
+    results = simulate(jobs, workers)
+    print(f"{'attempt':<10} {'corner':<7} {'peak':>7} {'at':>8} {'90 ns':>7}")
+    table = {}
+    for name in ATTEMPTS:
+        for corner in corners:
+            run = results[f"powered_{name}_{corner}"]
+            time, vddh = run["time"], run["waves"]["v(vddh)"]
+            peak = int(np.argmax(vddh))
+            row = {"peak": run["figures"]["vddh_peak_v"], "at": float(time[peak]), "plateau": at(time, vddh, 90e-9)}
+            table[name, corner] = row
+            print(f"{name:<10} {corner:<7} {row['peak']:7.3f} {row['at'] * 1e9:5.2f} ns {row['plateau']:7.3f}")
+    return table
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
-STUDIES = {"mim_cut": mim_cut, "rail_order": rail_order, "tau": tau}
+STUDIES = {"mim_cut": mim_cut, "powered": powered, "rail_order": rail_order, "tau": tau}
 
 
 def main(argv=None):

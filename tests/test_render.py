@@ -89,7 +89,7 @@ def test_generator_named(rendered):
 
 def test_benches_print_locked_figures(rendered):
     figures = {"standby": ["i_vddh_na"], "powerup": ["i_clamp_peak_ua"], "pulse": ["vddh_peak_v", "t90_ns"],
-               "esd_ramp": ["t_trigger_ns", "i_clamp_peak_a"]}
+               "pulse_powered": ["vddh_peak_v", "release_ratio"], "esd_ramp": ["t_trigger_ns", "i_clamp_peak_a"]}
     for bench, names in figures.items():
         text = (rendered / "benches" / f"rail_clamp_2x_{bench}.sp").read_text()
         assert text.startswith("* "), bench

@@ -92,6 +92,51 @@ def test_missing_node_fails():
         stress.worst_pair(two_devices(), {"powerup": phase(["a", "b"], [[0.0, 1.0, 0.0]])})
 
 
+# ----------------------------------------------------------------------------
+# Clamp draw
+# ----------------------------------------------------------------------------
+
+def draw_phase(currents):
+    rows = [[1e-6 * index, 1.8, current] for index, current in enumerate(currents)]
+    return ["time", "v(vddh)", "i(vvddh)"], numpy.array(rows, dtype=float)
+
+
+@pytest.mark.parametrize("first, second, phase_name", [(4e-6, 3e-6, "vdd_first_up"),
+                                                        (3e-6, 4e-6, "vddh_up_vdd_undriven")])
+def test_peak_draw_over_phases(first, second, phase_name):
+    peak = stress.peak_clamp_current({"vdd_first_up":         draw_phase([0.0, -first, -1e-7]),
+                                      "vddh_up_vdd_undriven": draw_phase([0.0, -1e-7, -second])})
+    assert peak.phase == phase_name and peak.amps == pytest.approx(max(first, second))
+    assert peak.time == pytest.approx(1e-6 if phase_name == "vdd_first_up" else 2e-6)
+
+
+def test_current_into_vddh_is_no_draw():
+    peak = stress.peak_clamp_current({"vddh_first_down": draw_phase([5e-6, -1e-6, 2e-6])})
+    assert peak.amps == pytest.approx(1e-6) and peak.time == pytest.approx(1e-6)
+
+
+def test_missing_current_fails():
+    names, values = draw_phase([-1e-6])
+    with pytest.raises(stress.StressError, match="vdd_first_up run holds no current of Vvddh"):
+        stress.peak_clamp_current({"vddh_first_up": (names, values),
+                                   "vdd_first_up":  (names[:2], values[:, :2])})
+
+
+def test_sequence_prints_the_draw_as_a_figure(monkeypatch, capsys):
+    draws = [stress.Draw(2.5e-6, "vddh_up_vdd_undriven", 5e-4), stress.Draw(1e-6, "vdd_first_up", 1e-3)]
+    ranked = [stress.Worst(1.7, "XMT", "d-s", "vddh_first_up", 1e-3)]
+    monkeypatch.setattr(stress, "measure", lambda *arguments: (ranked, 1, set(), draws))
+    flags = ["--header", "header.spice", "--netlist", "cell.spice"]
+
+    assert stress.main(flags + ["--sequence", "1.8"]) == 0
+    text = capsys.readouterr().out
+    assert dict(sim.FIGURE.findall(text)) == {"v_pair_sequence_v": "1.7", "i_sequence_clamp_peak_ua": "2.5"}
+    assert "in vddh_up_vdd_undriven at 500 us" in text
+
+    assert stress.main(flags) == 0
+    assert "i_sequence_clamp_peak_ua" not in capsys.readouterr().out
+
+
 def test_no_inputs_fail(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
@@ -109,7 +154,7 @@ def test_standby_pairs_match_operating_point(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("\n".join(sim.model_lines(point)) + "\n.temp 27\n.param vdd=1.8 vddh=3.3\n")
     cell = ROOT / "cells" / "rail_clamp_2x.spice"
-    ranked, count, mims = stress.measure(header, cell, "rail_clamp_2x", 3.3, 1.8, 1e-3, tmp_path / "stress")
+    ranked, count, mims, _ = stress.measure(header, cell, "rail_clamp_2x", 3.3, 1.8, 1e-3, tmp_path / "stress")
     spans = {(worst.device, worst.pair): worst for worst in ranked}
 
     deck = tmp_path / "op.sp"
@@ -157,6 +202,21 @@ def test_sequence_edges_keep_to_the_rule(apart):
     assert reached["vddh_first_down"][1] == pytest.approx(0, abs=1e-3)
 
 
+@pytest.mark.parametrize("apart, top", [(1.5, 1.5), (1.8, 1.8), (1.9, 1.8)])
+def test_undriven_edges_float_vdd_at_the_slew_limit(apart, top):
+    runs = stress.undriven_phases(3.3, 1.8, 1e-3, apart)
+    assert set(runs) == {"vddh_up_vdd_undriven", "vddh_down_vdd_undriven"}
+    for name, (stimulus, analysis) in runs.items():
+        sources = [line for line in stimulus if line[0] in "VIEFGHB" and "vdd" in line.split()[1:3]]
+        assert sources == [] and {"Rvdd vdd 0 1G", "Cvdd vdd 0 100p"} <= set(stimulus), name
+        times, volts = waveform(next(line for line in stimulus if line.startswith("Vvddh")))
+        slews = numpy.abs(numpy.diff(volts) / numpy.diff(times))
+        assert slews.max() == pytest.approx(3.3 / 1e-3), name
+        assert volts.max() == pytest.approx(top) and volts.max() <= 1.8 + 1e-12, name
+        assert {volts[0], volts[-1]} == {0.0, volts.max()}, name
+        assert float(analysis.split()[2]) == pytest.approx(1.2 * times[-1]), name
+
+
 def test_unknown_corner_fails(tmp_path, capsys):
     code = stress.main(["--corner", "nocorner", "--netlist", str(STRESS / "flat.spice"), "--folder", str(tmp_path)])
     assert code == 1 and "no corner named nocorner" in capsys.readouterr().err
@@ -169,3 +229,51 @@ def test_step_phase_holds_vdd_and_keeps_its_slew():
     assert high[1][0] == 1.8 and high[1][-1] == 3.3
     assert (high[1][1] - high[1][0]) / (high[0][1] - high[0][0]) == pytest.approx(0.05e6)
     assert float(analysis.split()[2]) > high[0][1]
+
+
+# ----------------------------------------------------------------------------
+# Clamp draw against a second simulation
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def bleed(tmp_path_factory):
+    """Sequence runs of one and of two parallel kit resistors from VDD_H to
+    VSS, and the current of the lone resistor at 1.8 V from a plain op."""
+    folder = tmp_path_factory.mktemp("bleed")
+    header = folder / "header.spice"
+    header.write_text("\n".join(sim.model_lines(sim.corner("tt_27"))) + "\n.temp 27\n")
+    draws = {}
+    for name in ("bleed", "bleed_halved"):
+        (folder / name).mkdir()
+        (folder / name / ".spiceinit").write_text("set num_threads=1\n")
+        *_, draws[name] = stress.measure(header, STRESS / f"{name}.spice", "bleed", 3.3, 1.8, 1e-3, folder / name, 1.8)
+
+    deck = folder / "op.sp"
+    deck.write_text(f"* op\n.include {header}\nX1 vddh 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=20\n"
+                    "Vvddh vddh 0 1.8\n.control\nop\nprint -i(Vvddh)\n.endc\n.end\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    text = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True).stdout
+    current = float(re.search(r"-i\(vvddh\) = (\S+)", text)[1])
+    return draws, 1.8 / current
+
+
+def test_undriven_draw_is_the_resistor_at_the_top(bleed):
+    """The kit's 2 kOhm/sq over an effective 19.94 by 0.271 um gives near
+    147 kOhm, 12 uA at 1.8 V. A 1 % match of the draw against the op rules
+    out a wrong sign, unit or phase."""
+    draws, resistance = bleed
+    top = {draw.phase: draw for draw in draws["bleed"]}["vddh_up_vdd_undriven"]
+    assert resistance == pytest.approx(2000 * 19.94 / 0.271, rel=0.03)
+    assert top.amps == pytest.approx(1.8 / resistance, rel=0.01)
+    assert top.time >= 1.8 / 3.3e3 * 0.999
+
+    # the driven edges put 3.3 V across it
+    assert draws["bleed"][0].phase in {"vddh_first_up", "vdd_first_up", "vddh_first_down", "vdd_first_down"}
+    assert draws["bleed"][0].amps > 1.5 * top.amps
+
+
+def test_draw_doubles_with_the_resistance_halved(bleed):
+    draws, _ = bleed
+    assert draws["bleed_halved"][0].amps == pytest.approx(2 * draws["bleed"][0].amps, rel=0.01)
+    undriven = [{draw.phase: draw.amps for draw in draws[name]}["vddh_up_vdd_undriven"] for name in draws]
+    assert undriven[1] == pytest.approx(2 * undriven[0], rel=0.01)

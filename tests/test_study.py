@@ -4,6 +4,7 @@
 
 import pytest
 
+from conftest import CASES
 from hutch_rail import study
 
 def test_devices_carry_their_terminals():
@@ -26,3 +27,36 @@ def test_hand_tau_spread_matches_the_plan():
     assert nominal == pytest.approx(1e-6, rel=0.05)
     assert study.hand_tau("ss_125")["tau"] / nominal == pytest.approx(0.60, abs=0.01)
     assert study.hand_tau("ff_m40")["tau"] / nominal == pytest.approx(1.52, abs=0.02)
+
+
+def test_attempt_adds_parts_on_net_pieces(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    additions = study.ATTEMPTS["mim_30"][1] + study.ATTEMPTS["mos_mid"][1]
+    path = study.attempt_cell("trial", False, additions, CASES / "study" / "pieces.spice")
+    added = [line for line in path.read_text().splitlines() if line.startswith("XADD")]
+    assert added == [
+        "XADD0 VDD_H__label0xt1 top__w_n1_2t3 sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+        "XADD1 top__w_n1_2t3 gate__a_n8_9t1 sky130_fd_pr__cap_mim_m3_1 w=30 l=30",
+        "XADD2 VSS__label1xt2 mid__w_n4_5t6 VSS__label1xt2 VSS__label1xt2 sky130_fd_pr__nfet_01v8 w=5 l=1 m=120",
+    ]
+    assert path.read_text().rstrip().endswith(".ends")
+
+
+def test_attempt_on_a_missing_net_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    with pytest.raises(study.sim.SimulationError, match="no piece of net cmid"):
+        study.attempt_cell("trial", False, [("cmid", "VSS", "cap_mim_m3_1", 30)], CASES / "study" / "pieces.spice")
+
+
+def test_small_release_replaces_every_finger(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    path = study.attempt_cell("trial", True, [], CASES / "study" / "pieces.spice")
+    releases = [line for line in path.read_text().splitlines() if "rc__" in line and "nfet" in line]
+    assert releases == ["X2 top__w_n1_2t4 rc__a_n3_3t1 VDD__label2xt1 VDD__label2xt1 sky130_fd_pr__nfet_01v8 w=2 l=1"]
+    assert "X4 " not in path.read_text() and "X5 " in path.read_text()
+
+
+def test_small_release_needs_a_release(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "BUILD", tmp_path)
+    with pytest.raises(study.sim.SimulationError, match="no release device"):
+        study.attempt_cell("trial", True, [], CASES / "stress" / "flat.spice")

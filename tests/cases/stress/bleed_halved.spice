@@ -1,0 +1,6 @@
+* bleed_halved.spice : bleed.spice with a second resistor in parallel
+.subckt bleed VDD_H VDD VSS
+X1 VDD_H VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+X2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+X3 VDD_H VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+.ends bleed
