@@ -221,8 +221,17 @@ named by their row in the signoff pending list.
      - Medium
      - Turn-on becomes a command bench of its own that sums the current of
        every nfet terminal on VDD_H
-     - Not built yet. Pending: hutch_rail:stretch:pulse_turn_on, whose figure
-       still reads the whole VSS return.
+     - The command bench clamp_current sums the current of every nfet finger
+       on VDD_H of the extracted netlist, under the pulse and the 0 to 5 V ramp,
+       apart from the pulse deck. Its figure at 90 ns and its turn-on were
+       compared once with MT's own current in the schematic pulse bench at
+       tt_27 (test test_schematic_matches_the_pulse_bench): 0.99998 A and
+       1.8065 ns in both. The stretch row turn_on_clamp reads it. With R2 raised
+       a hundredfold the turn-on moved by 35 ps and the ramp trigger by 3.2 V on
+       the schematic (test test_slow_gate_moves_turn_on_and_ramp_trigger), so
+       the ramp rows ramp_trigger_vddh and ramp_clamp_current are the ones that
+       see a slow gate. Pending: hutch_rail:stretch:pulse_turn_on, with that
+       limit of a forced pulse.
    * - 3.5
      - The Verilog-A model is checked only with VDD floating
      - Medium

@@ -2,6 +2,7 @@
 # sim.py : runs a bench deck at one corner in batch ngspice
 # ----------------------------------------------------------------------------
 
+import argparse
 import os
 import re
 import subprocess
@@ -129,3 +130,29 @@ def run(deck, point, folder, cell=None, seed=None, params=None):
     if not figures:
         raise SimulationError(f"{path}: the run printed no figure")
     return figures
+
+
+# ----------------------------------------------------------------------------
+# Command benches
+# ----------------------------------------------------------------------------
+
+def header(point, folder):
+    """The header that signoff gives a command bench, for a run by hand."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = model_lines(point) + [".option klu", f".temp {point.temp}", f".param vdd={point.vdd}"]
+    lines += [f".param {key}={value}" for key, value in point.params.items()]
+    path = folder / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def command_parser(prog, folder):
+    """Options of a command bench, which signoff sets through SIGNOFF_*."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--target", default=str(ROOT / "targets" / "rail_clamp_2x.toml"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", folder))
+    parser.add_argument("--corner", help="build the header for this corner of the locked limits")
+    return parser

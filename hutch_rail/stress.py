@@ -2,7 +2,6 @@
 # stress.py : worst voltage across any device terminal pair
 # ----------------------------------------------------------------------------
 
-import argparse
 import itertools
 import os
 import re
@@ -13,6 +12,7 @@ from pathlib import Path
 
 import numpy
 
+from . import sim
 from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -316,13 +316,8 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="hutch_rail.stress")
-    parser.add_argument("--target", default=str(ROOT / "targets" / "rail_clamp_2x.toml"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/stress"))
+    parser = sim.command_parser("hutch_rail.stress", "build/stress")
     parser.add_argument("--show", type=int, default=5, help="how many of the worst pairs to list")
-    parser.add_argument("--corner", help="build the header for this corner of the locked limits")
     parser.add_argument("--sequence", type=float, metavar="VOLTS",
                         help="rails at the edges of the power sequence rule, VDD_H at most VOLTS above VDD")
     parser.add_argument("--step", type=float, metavar="V_PER_US",
@@ -331,13 +326,8 @@ def main(argv=None):
 
     try:
         if arguments.corner:
-            from . import sim
             point = sim.corner(arguments.corner)
-            Path(arguments.folder).mkdir(parents=True, exist_ok=True)
-            arguments.header = str(Path(arguments.folder) / "header.spice")
-            lines = sim.model_lines(point) + [".option klu", f".temp {point.temp}", f".param vdd={point.vdd}"]
-            lines += [f".param {key}={value}" for key, value in point.params.items()]
-            Path(arguments.header).write_text("\n".join(lines) + "\n")
+            arguments.header = str(sim.header(point, arguments.folder))
             os.environ["SIGNOFF_VDD"] = str(point.vdd)
             if "vddh" in point.params:
                 os.environ["SIGNOFF_VDDH"] = str(point.params["vddh"])

@@ -85,9 +85,9 @@ Attempt       Change                                            Peak       At 90
 ============  ================================================  =========  =========  =========  =========
 block         none                                              7.08 V     5.31 V     6.87 V     5.10 V
 mr_small      MR of 2/1 um                                      6.61 V     4.68 V     6.40 V     4.47 V
-mim_30        mr_small, and MiMs of 30 x 30 um from VDD_H to    6.38 V     4.68 V     6.19 V     4.47 V
+mim_30        mr_small, and MiMs of 30 x 30 um from VDD_H to    6.38 V     4.68 V     6.185 V    4.47 V
               top and from top to the lower gate
-mim_50        the same with MiMs of 50 x 50 um                  6.37 V     4.68 V     6.18 V     4.47 V
+mim_50        the same with MiMs of 50 x 50 um                  6.37 V     4.68 V     6.175 V    4.47 V
 mos_mid       mr_small, and an nfet capacitor of 600 um2 of     6.01 V     4.68 V     5.86 V     4.47 V
               gate (about 5 pF) from mid to VSS
 ============  ================================================  =========  =========  =========  =========
@@ -122,5 +122,5 @@ need tens of milliamperes within 0.1 ns from a gate drive of under 1 V.
 
 The row is therefore out of reach with this topology within the area goal. It stays
 open in the pending list with its best figure, 7.12 V at ss_m40 on the block (6.01 V
-in the best attempt), and the attempts are recorded in the row's out_of_reach entry of
-the signoff configuration.
+in the best attempt). Each attempt has a short record of its own, "Powered pulse,
+attempt 1" to "attempt 3", which the row's out_of_reach entry names.

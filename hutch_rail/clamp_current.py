@@ -1,0 +1,288 @@
+# ----------------------------------------------------------------------------
+# clamp_current.py : clamp devices' own current under pulse and ramp
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import render, sim, stress
+from . import target as targets
+
+ROOT = Path(__file__).resolve().parent.parent
+
+NFET        = "sky130_fd_pr__nfet_01v8"
+RAIL        = "VDD_H"
+PORTS       = {"VDD_H": "vddh", "VDD": "vdd", "VSS": "vss"}
+FLOATING    = ["Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p"]
+
+PULSE_LEVEL = 0.9
+PULSE_READ  = 0.9
+RAMP_TOP    = 5.0
+RAMP_TIME   = 10e-9
+RAMP_HOLD   = 10e-9
+RAMP_LEVEL  = 10e-3
+
+
+class ClampError(RuntimeError):
+    pass
+
+
+@dataclass
+class Terminal:
+    device: str
+    terminal: str
+
+
+@dataclass
+class Run:
+    names: list
+    values: numpy.ndarray
+    clamp: numpy.ndarray
+
+    def column(self, vector):
+        return lookup(self.names, self.values, vector)
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def on_rail(node):
+    node = node.upper()
+    return node == RAIL or node.startswith(RAIL + "__")
+
+
+def clamp_terminals(text, cell):
+    """Drains and sources of the cell's nfets that sit on a piece of VDD_H."""
+    try:
+        ports, found = stress.devices(text, cell)
+    except stress.StressError as error:
+        raise ClampError(str(error)) from None
+    terminals = [Terminal(device.name, terminal)
+                 for device in found if device.model.lower() == NFET
+                 for terminal in ("d", "s") if on_rail(device.terminals[terminal])]
+    if not terminals:
+        raise ClampError(f"{cell} has no {NFET} with its drain or source on {RAIL}")
+    return ports, terminals
+
+
+def vectors(device):
+    inner = f"@m.xdut.{device.lower()}.m{NFET}"
+    return f"{inner}[id]", f"{inner}[isub]", f"{inner}[vds]"
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def lookup(names, values, vector):
+    for key in (vector, f"i({vector})", f"v({vector})"):
+        if key in names:
+            return values[:, names.index(key)]
+    raise ClampError(f"{vector} is not in the simulation output")
+
+
+# The kit's nfet is BSIM4. Its [id] is the channel current from the higher
+# of drain and source to the lower, positive either way round, so the sign
+# of [vds] says which terminal takes it. The impact ionization current
+# [isub] also enters at the higher terminal and leaves by the bulk; at 5 V
+# it is about 5 % of [id], so it is counted.
+def clamp_sum(terminals, names, values):
+    """Current into the clamp nfets from VDD_H, summed over their terminals."""
+    total = numpy.zeros(len(values))
+    for terminal in terminals:
+        channel, impact, across = (lookup(names, values, vector) for vector in vectors(terminal.device))
+        higher = across >= 0 if terminal.terminal == "d" else across < 0
+        total += numpy.where(higher, channel + impact, -channel)
+    return total
+
+
+def crossing(times, values, level):
+    """First time that 'values' reaches 'level', linear between samples, or None."""
+    reached = numpy.flatnonzero(numpy.asarray(values) >= level)
+    if not len(reached):
+        return None
+    index = int(reached[0])
+    if index == 0:
+        return float(times[0])
+    before, after = values[index - 1], values[index]
+    return float(times[index - 1] + (level - before) / (after - before) * (times[index] - times[index - 1]))
+
+
+def value_at(times, values, time):
+    if not times[0] <= time <= times[-1] * (1 + 1e-9):
+        raise ClampError(f"{time:g} s lies outside the run, {times[0]:g} to {times[-1]:g} s")
+    return float(numpy.interp(time, times, values))
+
+
+# A clamp that never reaches the level is a failing design, not a failed
+# run, so its figure is given at the worst end of the run: the stop time,
+# or VDD_H at the top of the ramp. The sign-off row then fails on the value.
+def pulse_figures(run, operating, stop):
+    times = run.column("time")
+    level = PULSE_LEVEL * operating["pulse_current"]
+    reached = crossing(times, run.clamp, level)
+    figures = {
+        "t90_ns":        (stop if reached is None else reached) * 1e9,
+        "i_clamp_end_a": value_at(times, run.clamp, PULSE_READ * operating["pulse_width"]),
+    }
+    return figures, reached
+
+
+def ramp_figures(run):
+    times = run.column("time")
+    vddh = run.column("v(vddh)")
+    reached = crossing(times, run.clamp, RAMP_LEVEL)
+    figures = {
+        "ramp_trigger_vddh_v":  float(vddh[-1]) if reached is None else value_at(times, vddh, reached),
+        "ramp_clamp_current_a": value_at(times, run.clamp, RAMP_TIME + RAMP_HOLD),
+    }
+    return figures, reached
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def pulse_stimulus(operating):
+    current, width, edge = (operating[key] for key in ("pulse_current", "pulse_width", "pulse_edge"))
+
+    # the pulse bench's stop time
+    stop = width + 2 * edge + 10e-9
+    stimulus = [
+        f"Ipulse 0 vddh PULSE(0 {current:.10g} 0 {edge:.10g} {edge:.10g} {width - edge:.10g} 1)",
+        *FLOATING,
+        f"Vtick tick 0 PWL({render.ticks()})",
+        "Rtick tick 0 1k",
+    ]
+    return stimulus, f"tran 10p {stop:.6g} 0 {render.PULSE_STEP:g}", stop
+
+
+def ramp_stimulus():
+    end = RAMP_TIME + RAMP_HOLD
+    stimulus = [f"Vvddh vddh 0 PWL(0 0 {RAMP_TIME:g} {RAMP_TOP:g} {end:g} {RAMP_TOP:g})", *FLOATING]
+    return stimulus, f"tran 10p {end:g} 0 20p"
+
+
+def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=()):
+    pins = " ".join(PORTS[port.upper()] for port in ports)
+    devices = sorted({terminal.device for terminal in terminals})
+    return "\n".join([
+        f"* clamp_current : {cell} clamp nfets' own current, {raw.stem}",
+        f".include {header}",
+        f".include {netlist}",
+        ".option seed=1",
+        f"Xdut {pins} {cell}",
+        *stimulus,
+        ".control",
+        "set filetype=binary",
+        " ".join(["save v(vddh)", *also]),
+        *(f"save {' '.join(vectors(device))}" for device in devices),
+        analysis,
+        f"write {raw.name}",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def read_saved(path):
+    """Raw file columns, without the vectors that ngspice could not find.
+    It lists a saved name that matches no device as 'dims=0' and fills it
+    with zeros, with no warning."""
+    names, values = stress.read_raw(path)
+    data = Path(path).read_bytes()
+    header = data[:data.find(b"Binary:\n")].decode(errors="replace")
+    listing = header.split("Variables:\n", 1)[1].splitlines()[:len(names)]
+    kept = [index for index, line in enumerate(listing) if "dims=0" not in line]
+    return [names[index] for index in kept], values[:, kept]
+
+
+def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, name, also=()):
+    raw = folder / f"{name}.raw"
+    path = folder / f"{name}.sp"
+    path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, terminals,
+                         stimulus, analysis, raw, also))
+    raw.unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.out").write_text(output)
+    errors = sim.ERROR.findall(output)
+    if done.returncode != 0 or errors or not raw.exists():
+        raise ClampError(f"ngspice failed in the {name} run: {errors[0] if errors else f'exit {done.returncode}'}")
+    names, values = read_saved(raw)
+    raw.unlink()
+    if not names or names[0] != "time":
+        raise ClampError(f"the {name} run wrote no time axis")
+    return Run(names, values, clamp_sum(terminals, names, values))
+
+
+def measure(header, netlist, cell, operating, folder, also=()):
+    """Pulse and ramp runs of the cell, with the terminals that were summed."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    stress.single_thread(folder)
+    ports, terminals = clamp_terminals(Path(netlist).read_text(), cell)
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise ClampError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+
+    stimulus, analysis, stop = pulse_stimulus(operating)
+    pulse = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "pulse", also)
+    stimulus, analysis = ramp_stimulus()
+    ramp = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "ramp", also)
+    return pulse, ramp, stop, terminals
+
+
+def main(argv=None):
+    parser = sim.command_parser("hutch_rail.clamp_current", "build/clamp_current")
+    parser.add_argument("--cell", help="subcircuit to run, the target's block by default")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.corner:
+            arguments.header = str(sim.header(sim.corner(arguments.corner), arguments.folder))
+        if not arguments.header or not arguments.netlist:
+            raise ClampError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        goal = targets.load(arguments.target)
+        pulse, ramp, stop, terminals = measure(arguments.header, arguments.netlist, arguments.cell or goal.name,
+                                               goal.operating, arguments.folder)
+        rise, t90 = pulse_figures(pulse, goal.operating, stop)
+        held, trigger = ramp_figures(ramp)
+    except (ClampError, stress.StressError, sim.SimulationError, targets.TargetError, OSError, ValueError) as error:
+        print(f"clamp_current: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in {**rise, **held}.items():
+        print(f"{name} = {value:.6g}")
+
+    # summed terminals
+    drains = sum(terminal.terminal == "d" for terminal in terminals)
+    count = len({terminal.device for terminal in terminals})
+    print(f"Summed {len(terminals)} nfet terminals on {RAIL}: {drains} drains and "
+          f"{len(terminals) - drains} sources of {count} devices")
+
+    # crossings
+    level = PULSE_LEVEL * goal.operating["pulse_current"]
+    if t90 is None:
+        print(f"Pulse: the clamp current never reached {level:g} A by {stop * 1e9:g} ns, "
+              f"the stop time given as t90_ns")
+    else:
+        print(f"Pulse: the clamp current reached {level:g} A at {t90 * 1e9:.4g} ns")
+    if trigger is None:
+        print(f"Ramp: the clamp current never reached {RAMP_LEVEL * 1e3:g} mA, "
+              f"VDD_H at the end given as ramp_trigger_vddh_v")
+    else:
+        print(f"Ramp: the clamp current reached {RAMP_LEVEL * 1e3:g} mA at {trigger * 1e9:.4g} ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

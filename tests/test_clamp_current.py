@@ -1,0 +1,277 @@
+# ----------------------------------------------------------------------------
+# test_clamp_current.py : clamp nfets' own current, pulse and ramp
+# ----------------------------------------------------------------------------
+
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy
+import pytest
+
+from conftest import CASES, ROOT
+from hutch_rail import clamp_current, sim, target
+
+CLAMP       = CASES / "clamp_current"
+PATCHES     = CASES / "patches"
+OPERATING   = target.load(ROOT / "targets" / "rail_clamp_2x.toml").operating
+SCHEMATIC   = ROOT / "build" / "rendered" / "cells" / "rail_clamp_2x.spice"
+PULSE_BENCH = ROOT / "build" / "rendered" / "benches" / "rail_clamp_2x_pulse.sp"
+MT          = "@m.xdut.xmt.msky130_fd_pr__nfet_01v8"
+
+
+def run_columns(devices, rows):
+    """Raw names and values as ngspice writes them: time, then [id], [isub]
+    and [vds] of each device."""
+    names = ["time"]
+    for device in devices:
+        channel, impact, across = clamp_current.vectors(device)
+        names += [f"i({channel})", f"i({impact})", f"v({across})"]
+    return names, numpy.array(rows, dtype=float)
+
+
+def write_raw(path, listing, rows):
+    rows = numpy.array(rows, dtype="<f8")
+    lines = [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(listing)]
+    header = "\n".join(["Title: * hand", "Plotname: Transient Analysis", "Flags: real",
+                        f"No. Variables: {len(listing)}", f"No. Points: {len(rows)}", "Variables:", *lines, "Binary:", ""])
+    path.write_bytes(header.encode() + rows.tobytes())
+
+
+def block_at_corner(folder, cell, corner="tt_27"):
+    header = sim.header(sim.corner(corner), folder)
+    pulse, ramp, stop, terminals = clamp_current.measure(header, cell, "rail_clamp_2x", OPERATING, folder)
+    figures = clamp_current.pulse_figures(pulse, OPERATING, stop)[0] | clamp_current.ramp_figures(ramp)[0]
+    return figures, terminals
+
+
+# ----------------------------------------------------------------------------
+# Level crossing
+# ----------------------------------------------------------------------------
+
+TIMES = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0])
+
+
+def test_level_in_the_first_sample():
+    assert clamp_current.crossing(TIMES, numpy.array([1.0, 2.0, 0.0, 0.0, 0.0]), 0.9) == 0.0
+
+
+def test_level_in_the_last_sample():
+    assert clamp_current.crossing(TIMES, numpy.array([0.0, 0.1, 0.2, 0.5, 1.3]), 0.9) == pytest.approx(3.5)
+
+
+def test_level_never_reached():
+    assert clamp_current.crossing(TIMES, numpy.array([0.0, 0.5, 0.89, 0.5, 0.0]), 0.9) is None
+
+
+def test_first_of_two_crossings():
+    values = numpy.array([0.0, 1.0, 0.0, 2.0, 0.0])
+    assert clamp_current.crossing(TIMES, values, 0.5) == pytest.approx(0.5)
+
+
+# ----------------------------------------------------------------------------
+# Summing
+# ----------------------------------------------------------------------------
+
+# [id] is positive whichever way the channel conducts, so [vds] sets the
+# direction: a source on VDD_H with VDD_H the higher terminal still draws
+# current from the rail. [isub] enters by the higher terminal only.
+@pytest.mark.parametrize("terminal, across, drawn", [
+    ("d",  2.0,  0.31),
+    ("d", -2.0, -0.3),
+    ("s", -2.0,  0.31),
+    ("s",  2.0, -0.3),
+])
+def test_sign_of_each_terminal(terminal, across, drawn):
+    names, values = run_columns(["X1"], [[0.0, 0.0, 0.0, 0.0], [1e-9, 0.3, 0.01, across]])
+    total = clamp_current.clamp_sum([clamp_current.Terminal("X1", terminal)], names, values)
+    assert list(total) == pytest.approx([0.0, drawn])
+
+
+def test_sum_over_drains_and_sources():
+    terminals = [clamp_current.Terminal("X5", "s"), clamp_current.Terminal("X11", "d")]
+    names, values = run_columns(["X5", "X11"], [[0.0, 0.2, 0.001, -1.0, 0.5, 0.002, 1.0]])
+    assert clamp_current.clamp_sum(terminals, names, values) == pytest.approx([0.703])
+
+
+def test_pieces_of_the_rail_are_found():
+    ports, terminals = clamp_current.clamp_terminals((CLAMP / "pieces.spice").read_text(), "pieces")
+    assert ports == ["VDD_H", "VDD", "VSS"]
+    assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X5", "s"), ("X11", "d"), ("X12", "d")]
+
+
+def test_no_nfet_on_the_rail_fails():
+    with pytest.raises(clamp_current.ClampError, match="no sky130_fd_pr__nfet_01v8 with its drain or source on VDD_H"):
+        clamp_current.clamp_terminals((CLAMP / "no_clamp.spice").read_text(), "no_clamp")
+
+
+def test_garbled_line_fails():
+    with pytest.raises(clamp_current.ClampError, match="X1: sky130_fd_pr__nfet_01v8 takes 4 terminals"):
+        clamp_current.clamp_terminals((CLAMP / "garbled.spice").read_text(), "garbled")
+
+
+def test_missing_vector_fails():
+    names, values = run_columns(["X1"], [[0.0, 0.1, 0.0, 1.0]])
+    terminals = [clamp_current.Terminal("X1", "d"), clamp_current.Terminal("X2", "d")]
+    with pytest.raises(clamp_current.ClampError, match=r"@m\.xdut\.x2\.\S+\[id\] is not in the simulation output"):
+        clamp_current.clamp_sum(terminals, names, values)
+
+
+# ngspice writes a saved name that matches no device as zeros, flagged
+# only by 'dims=0' in the listing.
+def test_unmatched_save_counts_as_missing(tmp_path):
+    channel, impact, across = clamp_current.vectors("X2")
+    write_raw(tmp_path / "hand.raw", [("time", "time"), (f"i({channel})", "current dims=0"),
+                                      (f"i({impact})", "current dims=0"), (f"v({across})", "voltage dims=0"),
+                                      ("v(vddh)", "voltage")],
+              [[0.0, 0.0, 0.0, 0.0, 0.0], [1e-9, 0.0, 0.0, 0.0, 2.0]])
+    names, values = clamp_current.read_saved(tmp_path / "hand.raw")
+    assert names == ["time", "v(vddh)"] and values[:, 1] == pytest.approx([0.0, 2.0])
+    with pytest.raises(clamp_current.ClampError, match="is not in the simulation output"):
+        clamp_current.clamp_sum([clamp_current.Terminal("X2", "d")], names, values)
+
+
+# ----------------------------------------------------------------------------
+# Figures and command line
+# ----------------------------------------------------------------------------
+
+def flat_run(times, clamp, vddh):
+    names = ["time", "v(vddh)"]
+    return clamp_current.Run(names, numpy.column_stack([times, vddh]), numpy.asarray(clamp, dtype=float))
+
+
+def test_clamp_that_never_reaches_gives_the_stop_time(monkeypatch, capsys):
+    times = numpy.linspace(0, 114e-9, 115)
+    pulse = flat_run(times, numpy.full(115, 0.5), numpy.full(115, 6.0))
+    ramp_times = numpy.linspace(0, 20e-9, 21)
+    ramp = flat_run(ramp_times, numpy.zeros(21), numpy.minimum(ramp_times / 2e-9, 5.0))
+    terminals = [clamp_current.Terminal("X5", "s"), clamp_current.Terminal("X11", "d")]
+    monkeypatch.setattr(clamp_current, "measure", lambda *arguments, **keywords: (pulse, ramp, 114e-9, terminals))
+
+    assert clamp_current.main(["--header", "header.spice", "--netlist", "cell.spice"]) == 0
+    text = capsys.readouterr().out
+    figures = {name: float(value) for name, value in sim.FIGURE.findall(text)}
+    assert figures == pytest.approx({"t90_ns": 114, "i_clamp_end_a": 0.5, "ramp_trigger_vddh_v": 5.0,
+                                     "ramp_clamp_current_a": 0.0})
+    assert "never reached 0.9 A by 114 ns" in text and "never reached 10 mA" in text
+    assert "Summed 2 nfet terminals on VDD_H: 1 drains and 1 sources of 2 devices" in text
+
+
+def test_no_inputs_fail(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert clamp_current.main([]) == 1
+    assert "no header or netlist" in capsys.readouterr().err
+
+
+def test_pulse_stimulus_follows_the_target():
+    stimulus, analysis, stop = clamp_current.pulse_stimulus(OPERATING)
+    assert "Ipulse 0 vddh PULSE(0 1 0 2e-09 2e-09 9.8e-08 1)" in stimulus
+    assert {"Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p", "Rtick tick 0 1k"} <= set(stimulus)
+    assert analysis == "tran 10p 1.14e-07 0 5e-10" and stop == pytest.approx(114e-9)
+    assert not [line for line in stimulus if re.match(r"(?i)[VI]\w* vdd ", line)]
+
+
+def test_ngspice_error_fails(tmp_path):
+    header = tmp_path / "no_models.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(clamp_current.ClampError, match="ngspice failed in the pulse run"):
+        clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, tmp_path / "run")
+
+
+# ----------------------------------------------------------------------------
+# Against the VSS return on a hand netlist
+# ----------------------------------------------------------------------------
+
+# Once the gate has settled, all current from VDD_H in tiny.spice returns
+# through Vsense, and two thirds of it through a bank whose source is on
+# VDD_H. 2 % catches a wrong sign, which would leave one third, and a
+# factor of 2.
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tiny")
+    header = sim.header(sim.corner("tt_27"), folder)
+    return clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, folder, also=("i(vsense)",))
+
+
+def test_pulse_sum_matches_the_vss_return(tiny):
+    pulse, _, _, terminals = tiny
+    assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X1", "d"), ("X2", "s")]
+    times = pulse.column("time")
+    read = 0.9 * OPERATING["pulse_width"]
+    clamp = clamp_current.value_at(times, pulse.clamp, read)
+    assert clamp == pytest.approx(clamp_current.value_at(times, pulse.column("i(vsense)"), read), rel=0.02)
+    assert clamp == pytest.approx(OPERATING["pulse_current"], rel=0.02)
+
+
+def test_ramp_sum_matches_the_vss_return(tiny):
+    _, ramp, _, _ = tiny
+    times = ramp.column("time")
+    clamp = clamp_current.value_at(times, ramp.clamp, 20e-9)
+    assert clamp > 0.5
+    assert clamp == pytest.approx(clamp_current.value_at(times, ramp.column("i(vsense)"), 20e-9), rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Against the pulse bench on the schematic
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    assert SCHEMATIC.exists() and PULSE_BENCH.exists(), "run make netlists first"
+    return block_at_corner(tmp_path_factory.mktemp("schematic"), SCHEMATIC)
+
+
+# Only XMT's drain is on VDD_H in the schematic, so the sum is its drain
+# current, [id] and [isub], which the pulse bench reads here with its own
+# meas. Both run the same stimulus, so the current must agree within 2 %
+# and t90 within 0.1 ns, ten of the forced 10 ps steps.
+def test_schematic_matches_the_pulse_bench(schematic, tmp_path):
+    figures, terminals = schematic
+    assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("XMT", "d")]
+
+    read = 0.9 * OPERATING["pulse_width"]
+    text = PULSE_BENCH.read_text()
+    text = text.replace("\n.control\n", f"\n.control\nsave all {MT}[id] {MT}[isub]\n", 1)
+    text = text.replace("\n.endc", "\n".join(["",
+        f"let imt = {MT}[id] + {MT}[isub]",
+        f"meas tran imtend find imt at={read:g}",
+        f"meas tran tmt90 when imt={0.9 * OPERATING['pulse_current']:g} rise=1",
+        "let i_mt_end_a = imtend",
+        "let t_mt90_ns = tmt90 * 1e9",
+        "print i_mt_end_a t_mt90_ns",
+        ".endc"]), 1)
+    deck = tmp_path / "rail_clamp_2x_pulse.sp"
+    deck.write_text(text)
+    bench = sim.run(deck, sim.corner("tt_27"), tmp_path / "run", cell=SCHEMATIC)
+
+    assert figures["i_clamp_end_a"] == pytest.approx(bench["i_mt_end_a"], rel=0.02)
+    assert figures["t90_ns"] == pytest.approx(bench["t_mt90_ns"], abs=0.1)
+    assert 0.97 < figures["i_clamp_end_a"] < 1.001
+
+
+# ----------------------------------------------------------------------------
+# Slowed gate
+# ----------------------------------------------------------------------------
+
+# R2 a hundredfold kept the lower gate near 1 V through the first 5 ns, and
+# VDD_H rose to 11.5 V instead of 4.5 V to push the pulse through the stack.
+# The forced 1 A still reached 90 % near the 1.8 ns that its edge sets, so
+# t90 moved only from 1.81 to 1.84 ns (1.82 ns with R2 a thousandfold) and
+# is a weak witness of the gate: the test asks it to move by 20 ps. The
+# ramp is not forced: 10 mA came at 12.3 ns, in the 5 V hold, instead of at
+# 3.5 ns with VDD_H at 1.76 V, so the test asks for a rise of 2 V.
+def test_slow_gate_moves_turn_on_and_ramp_trigger(tmp_path):
+    for part in ("hutch_rail", "templates", "targets"):
+        shutil.copytree(ROOT / part, tmp_path / part)
+    render = [sys.executable, "-m", "hutch_rail", "render", "targets/rail_clamp_2x.toml", "--root"]
+    subprocess.run(render + ["nominal"], cwd=tmp_path, check=True, capture_output=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCHES / "r2_slow.patch")], cwd=tmp_path, check=True)
+    subprocess.run(render + ["out"], cwd=tmp_path, check=True, capture_output=True)
+    assert "l=51" in (tmp_path / "out" / "cells" / "rail_clamp_2x.spice").read_text()
+
+    nominal, _ = block_at_corner(tmp_path / "run_nominal", tmp_path / "nominal" / "cells" / "rail_clamp_2x.spice")
+    slowed, _ = block_at_corner(tmp_path / "run_slowed", tmp_path / "out" / "cells" / "rail_clamp_2x.spice")
+    assert slowed["t90_ns"] > nominal["t90_ns"] + 0.02
+    assert slowed["ramp_trigger_vddh_v"] > nominal["ramp_trigger_vddh_v"] + 2.0

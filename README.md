@@ -37,7 +37,7 @@ The folders are listed in the following table.
 
 | Path | Contents |
 |------|----------|
-| hutch_rail/ | Python package: target reader, renderer, layout writer, ngspice runner, stress measure, studies |
+| hutch_rail/ | Python package: target reader, renderer, layout writer, ngspice runner, stress, clamp-current and resistor-temperature benches, studies |
 | targets/ | One target file for each block |
 | templates/ | Jinja2 cell and bench templates |
 | cells/, benches/ | Generated netlists and decks, each naming its generator |
