@@ -215,7 +215,7 @@ def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"{name}.out").write_text(output)
-    errors = sim.ERROR.findall(output)
+    errors = sim.failures(output)
     if done.returncode != 0 or errors or not raw.exists():
         raise ClampError(f"ngspice failed in the {name} run: {errors[0] if errors else f'exit {done.returncode}'}")
     names, values = read_saved(raw)

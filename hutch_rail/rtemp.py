@@ -116,7 +116,7 @@ def run_bench(bench, figure, cell, header, netlist, folder):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     (folder / f"rtemp_{bench}.log").write_text(output)
-    errors = sim.ERROR.findall(output)
+    errors = sim.failures(output)
     if done.returncode != 0 or errors:
         raise RtempError(f"ngspice failed in the {bench} run: {errors[0] if errors else f'exit {done.returncode}'}")
     figures = dict(sim.FIGURE.findall(output))

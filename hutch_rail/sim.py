@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?mi)^(error\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*)$")
+RECOVERED = re.compile(r"(?mi)^note: (true )?gmin stepping completed|^note: source stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -113,6 +114,19 @@ def prepare(deck, point, folder, cell=None, seed=None, params=None):
     return folder / "deck.sp"
 
 
+def failures(output):
+    """ngspice's error lines in a run's output.
+
+    A singular matrix at the operating point that gmin or source stepping
+    then solved is no failure: near-floating nodes of the extracted netlist
+    at -40 C give one now and then, and the run goes on to its end.
+    """
+    found = ERROR.findall(output)
+    if RECOVERED.search(output):
+        found = [line for line in found if "singular matrix" not in line.lower()]
+    return found
+
+
 def run(deck, point, folder, cell=None, seed=None, params=None):
     """Figures that the deck prints as 'name = number'. Any ngspice error fails."""
     path = prepare(deck, point, folder, cell, seed, params)
@@ -122,7 +136,7 @@ def run(deck, point, folder, cell=None, seed=None, params=None):
         raise SimulationError("ngspice is not on PATH") from None
     output = done.stdout + done.stderr
     (path.parent / "run.log").write_text(output)
-    errors = ERROR.findall(output)
+    errors = failures(output)
     if done.returncode != 0 or errors:
         shown = errors[0] if errors else f"exit {done.returncode}"
         raise SimulationError(f"{path}: {shown}")

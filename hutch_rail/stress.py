@@ -306,7 +306,7 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
         raw.unlink(missing_ok=True)
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
         (folder / f"stress_{phase}.out").write_text(done.stdout + done.stderr)
-        errors = re.findall(r"(?mi)^(error\b.*|.*timestep too small.*|.*singular matrix.*)$", done.stdout + done.stderr)
+        errors = sim.failures(done.stdout + done.stderr)
         if done.returncode != 0 or errors or not raw.exists():
             raise StressError(f"ngspice failed in the {phase} run: {errors[0] if errors else f'exit {done.returncode}'}")
         results[phase] = read_raw(raw)

@@ -37,3 +37,11 @@ def test_figure_read(tmp_path):
 def test_faulty_decks_fail(tmp_path, deck, message):
     with pytest.raises(sim.SimulationError, match=message):
         sim.run(DECKS / deck, sim.corner("tt_27"), tmp_path)
+
+
+@pytest.mark.parametrize("output, failed", [("recovered.out", []),
+                                            ("unrecovered.out", ["Warning: singular matrix:  check node xdut.rm_1"]),
+                                            ("recovered_then_step.out", ["doAnalyses: TRAN:  Timestep too small; time = "
+                                                                        "1.08373e-10, timestep = 2.5e-20: cause unrecorded."])])
+def test_singular_matrix_fails_unless_stepping_solved_it(output, failed):
+    assert sim.failures((DECKS / output).read_text()) == failed
