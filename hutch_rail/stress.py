@@ -170,20 +170,23 @@ def sequence_phases(vddh, vdd, ramp, apart=1.8):
 
 
 def undriven_phases(vddh, vdd, ramp, apart=1.8):
-    """VDD_H up to and down from the highest level allowed with VDD undriven,
-    at VDD_H's ramp rate, with VDD floating as in the pulse bench. That level
-    is VDD's own, or the gap if lower, as an undriven VDD may sit at 0 V."""
+    """VDD_H up to the highest level allowed with VDD undriven, held, and down
+    again, at VDD_H's ramp rate, with VDD floating as in the pulse bench. That
+    level is VDD's own, or the gap if lower, as an undriven VDD may sit at 0 V.
+
+    Both edges run in one transient from 0 V, because an operating point with
+    VDD_H up and VDD on its 1 GOhm alone is nearly singular at -40 C and
+    failed now and then on the extracted netlist.
+    """
     rate = vddh / ramp
     top = min(apart, vdd)
     edge = top / rate
-    end = 1.2 * edge
+    hold = 0.2 * edge
+    points = [(0, 0), (edge, top), (edge + hold, top), (2 * edge + hold, 0)]
+    end = 1.1 * points[-1][0]
     floating = ["Rvdd vdd 0 1G", "Cvdd vdd 0 100p"]
-    edges = {
-        "vddh_up_vdd_undriven":   [(0, 0), (edge, top)],
-        "vddh_down_vdd_undriven": [(0, top), (edge, 0)],
-    }
     analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}"
-    return {name: ([f"Vvddh vddh 0 {pwl(points)}", *floating], analysis) for name, points in edges.items()}
+    return {"vddh_up_down_vdd_undriven": ([f"Vvddh vddh 0 {pwl(points)}", *floating], analysis)}
 
 
 # ----------------------------------------------------------------------------

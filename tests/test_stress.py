@@ -205,16 +205,16 @@ def test_sequence_edges_keep_to_the_rule(apart):
 @pytest.mark.parametrize("apart, top", [(1.5, 1.5), (1.8, 1.8), (1.9, 1.8)])
 def test_undriven_edges_float_vdd_at_the_slew_limit(apart, top):
     runs = stress.undriven_phases(3.3, 1.8, 1e-3, apart)
-    assert set(runs) == {"vddh_up_vdd_undriven", "vddh_down_vdd_undriven"}
-    for name, (stimulus, analysis) in runs.items():
-        sources = [line for line in stimulus if line[0] in "VIEFGHB" and "vdd" in line.split()[1:3]]
-        assert sources == [] and {"Rvdd vdd 0 1G", "Cvdd vdd 0 100p"} <= set(stimulus), name
-        times, volts = waveform(next(line for line in stimulus if line.startswith("Vvddh")))
-        slews = numpy.abs(numpy.diff(volts) / numpy.diff(times))
-        assert slews.max() == pytest.approx(3.3 / 1e-3), name
-        assert volts.max() == pytest.approx(top) and volts.max() <= 1.8 + 1e-12, name
-        assert {volts[0], volts[-1]} == {0.0, volts.max()}, name
-        assert float(analysis.split()[2]) == pytest.approx(1.2 * times[-1]), name
+    assert set(runs) == {"vddh_up_down_vdd_undriven"}
+    stimulus, analysis = runs["vddh_up_down_vdd_undriven"]
+    sources = [line for line in stimulus if line[0] in "VIEFGHB" and "vdd" in line.split()[1:3]]
+    assert sources == [] and {"Rvdd vdd 0 1G", "Cvdd vdd 0 100p"} <= set(stimulus)
+    times, volts = waveform(next(line for line in stimulus if line.startswith("Vvddh")))
+    slews = numpy.abs(numpy.diff(volts) / numpy.diff(times))
+    assert slews.max() == pytest.approx(3.3 / 1e-3)
+    assert volts.max() == pytest.approx(top) and volts.max() <= 1.8 + 1e-12
+    assert volts[0] == 0.0 and volts[-1] == 0.0
+    assert float(analysis.split()[2]) == pytest.approx(1.1 * times[-1])
 
 
 def test_unknown_corner_fails(tmp_path, capsys):
@@ -262,7 +262,7 @@ def test_undriven_draw_is_the_resistor_at_the_top(bleed):
     147 kOhm, 12 uA at 1.8 V. A 1 % match of the draw against the op rules
     out a wrong sign, unit or phase."""
     draws, resistance = bleed
-    top = {draw.phase: draw for draw in draws["bleed"]}["vddh_up_vdd_undriven"]
+    top = {draw.phase: draw for draw in draws["bleed"]}["vddh_up_down_vdd_undriven"]
     assert resistance == pytest.approx(2000 * 19.94 / 0.271, rel=0.03)
     assert top.amps == pytest.approx(1.8 / resistance, rel=0.01)
     assert top.time >= 1.8 / 3.3e3 * 0.999
@@ -275,5 +275,5 @@ def test_undriven_draw_is_the_resistor_at_the_top(bleed):
 def test_draw_doubles_with_the_resistance_halved(bleed):
     draws, _ = bleed
     assert draws["bleed_halved"][0].amps == pytest.approx(2 * draws["bleed"][0].amps, rel=0.01)
-    undriven = [{draw.phase: draw.amps for draw in draws[name]}["vddh_up_vdd_undriven"] for name in draws]
+    undriven = [{draw.phase: draw.amps for draw in draws[name]}["vddh_up_down_vdd_undriven"] for name in draws]
     assert undriven[1] == pytest.approx(2 * undriven[0], rel=0.01)
