@@ -43,6 +43,14 @@ build/gds/%.gds: targets/%.toml $(PACKAGE) $(wildcard templates/layout/*)
 		|| { tail -20 build/layout/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
 
+# Device sizes from each target's requirements, written beside the target.
+.PHONY: size
+
+size:
+	@for block in $(BLOCKS); do \
+		$(PYTHON) -m hutch_rail size targets/$$block.toml --report || exit $$?; \
+	done
+
 # ----------------------------------------------------------------------------
 # Tests and signoff
 # ----------------------------------------------------------------------------

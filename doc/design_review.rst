@@ -194,9 +194,12 @@ named by their row in the signoff pending list.
      - High
      - The window's upper bound is MP1's current at the power-up lag against
        the 10 uA row, at ff 125 C and ff -40 C
-     - Not built yet. Pending: hutch_rail:sizing:equations, whose test of the
-       upper bound at both corners comes with the sizing tool.
-       powerup_clamp_current runs at all nine corners meanwhile.
+     - The sizing tool's power-up bound, tested with either corner binding
+       (test test_powerup_binds_at_the_leakier_corner). For the block's target the
+       window runs from 146 ns to 79 us in tau at tt_27, set at ff_125 (report
+       "Sizing of rail_clamp_2x"). The block is not built from the tool's sizes
+       yet (pending: hutch_rail:sizing:equations), and powerup_clamp_current runs
+       at all nine corners meanwhile.
    * - 3.2
      - The 1.8 V clamp is specified only unpowered
      - High

@@ -18,7 +18,14 @@ def main(argv=None):
     command.add_argument("target")
     command.add_argument("--out", required=True)
     command.add_argument("--gds", required=True)
+    command = commands.add_parser("size", help="compute a target's device sizes from its requirements and margins")
+    command.add_argument("target")
+    command.add_argument("--sizes", help="sizes file to write (default: the target's name with .sizes.toml)")
+    command.add_argument("--report", action="store_true", help="print the models, the MP1 trade and the corners too")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "size":
+        return size_command(arguments)
 
     try:
         if arguments.command == "render":
@@ -31,6 +38,27 @@ def main(argv=None):
     except target.TargetError as error:
         print(f"hutch_rail: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def size_command(arguments):
+    from . import devices, sim, size
+
+    try:
+        result = size.size(arguments.target)
+    except (target.TargetError, size.SizingError, devices.DeviceError, sim.SimulationError) as error:
+        print(f"hutch_rail: {error}", file=sys.stderr)
+        return 2
+    print(size.report(result, full=arguments.report))
+
+    missed = result.missed()
+    if missed:
+        names = ", ".join(f"{condition.name} at {condition.corner}" for condition in missed)
+        print(f"hutch_rail: {arguments.target}: missed {names}; no sizes written", file=sys.stderr)
+        return 1
+    out = arguments.sizes or size.default_out(arguments.target)
+    size.write(result, out)
+    print(f"wrote {out}")
     return 0
 
 

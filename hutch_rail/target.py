@@ -12,6 +12,7 @@ KITS = ("sky130A",)
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 
 QUANTITY = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]+)\s*")
+AREA = re.compile(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*([A-Za-z]*)m2\s*")
 
 # ----------------------------------------------------------------------------
 # Bounds
@@ -43,6 +44,57 @@ RES_L = (0.51, 1000.0)
 SEGMENTS = (1, 100)
 MIM_SIDE = (2.0, 100.0)
 
+# ----------------------------------------------------------------------------
+# Sizing sections
+# ----------------------------------------------------------------------------
+# Optional for the reader, required by the sizing tool. Each entry is (unit,
+# least, greatest): a unit in its base form, None for a plain number, int
+# for a whole number.
+
+REQUIREMENTS = {
+    "standby_limit":     ("A",   1e-12, 1e-3),
+    "standby_hot_limit": ("A",   1e-12, 1e-3),
+    "pulse_limit":       ("V",   1.0,   20.0),
+    "powerup_limit":     ("A",   1e-9,  1e-2),
+    "turn_on_limit":     ("s",   1e-10, 1e-6),
+    "area_limit":        ("m2",  1e-10, 1e-6),
+    "standby_budget":    ("A",   1e-12, 1e-3),
+    "bias_budget":       ("A",   1e-12, 1e-3),
+    "area_budget":       ("m2",  1e-10, 1e-6),
+    "rc_area_share":     (None,  0.01,  1.0),
+    "bus_resistance":    ("Ohm", 0.0,   10.0),
+    "hold_factor":       (None,  1.0,   100.0),
+}
+
+MARGINS = {
+    "hold":        (None, 1.0,  10.0),
+    "powerup":     (None, 1.0,  100.0),
+    "standby_hot": (None, 1.0,  100.0),
+    "plateau":     ("V",  0.0,  2.0),
+    "cmid_band":   ("V",  0.01, 1.0),
+    "rc_load":     (None, 1.0,  100.0),
+    "keeper":      (None, 1.0,  1e6),
+    "bias":        (None, 1.0,  1e6),
+}
+
+ASSUMPTIONS = {
+    "release_current":    ("A",   1e-9,  1e-3),
+    "trigger_voltage":    ("V",   0.5,   10.0),
+    "pullup_share":       (None,  0.01,  1.0),
+    "contact_resistance": ("Ohm", 1.0,   1e4),
+    "cuts_per_strip":     (int,   1,     100),
+    "cmid_leakage":       ("A",   0.0,   1e-6),
+    "keeper_drop":        ("V",   0.01,  1.0),
+    "top_rise":           ("V",   1e-3,  1.0),
+    "rt_share":           (None,  1e-6,  0.5),
+    "rail_gap":           ("V",   0.1,   3.96),
+    "r2_time":            ("s",   1e-12, 1e-6),
+    "rm_resistance":      ("Ohm", 1e3,   1e7),
+    "segment_length":     ("m",   RES_L[0] * 1e-6, 100e-6),
+}
+
+SIZING = {"requirements": REQUIREMENTS, "margins": MARGINS, "assumptions": ASSUMPTIONS}
+
 
 class TargetError(ValueError):
     pass
@@ -59,6 +111,10 @@ class Target:
     capacitors: dict
     first_cut: bool
     raw: dict = field(repr=False, default_factory=dict)
+    requirements: dict = field(default_factory=dict)
+    margins: dict = field(default_factory=dict)
+    assumptions: dict = field(default_factory=dict)
+    overrides: dict = field(default_factory=dict)
 
 
 # ----------------------------------------------------------------------------
@@ -77,6 +133,16 @@ def quantity(text, unit, where):
     if prefix is None or prefix not in PREFIXES:
         raise TargetError(f"{where}: {text!r} is not in {unit}")
     return float(number) * PREFIXES[prefix]
+
+
+def area(text, where):
+    """A string such as '12000 um2' in m2."""
+    if not isinstance(text, str):
+        raise TargetError(f"{where}: expected an area written as a string such as '100 um2', got {text!r}")
+    match = AREA.fullmatch(text)
+    if not match or match[2] not in PREFIXES:
+        raise TargetError(f"{where}: {text!r} is not an area in m2")
+    return float(match[1]) * PREFIXES[match[2]] ** 2
 
 
 def bounded(value, least, greatest, where, shown):
@@ -140,7 +206,7 @@ def load(path):
 
 
 def parse(raw, path=Path("target")):
-    unknown(raw, ("block", "operating", "sizes"), "top level")
+    unknown(raw, ("block", "operating", "sizes", *SIZING, "overrides"), "top level")
 
     block = table(raw, "block", "top level")
     unknown(block, ("name", "kit"), "block")
@@ -203,4 +269,72 @@ def parse(raw, path=Path("target")):
         unknown(data, ("w", "l"), where)
         capacitors[device] = {key: length_um(data, key, MIM_SIDE, where) for key in ("w", "l")}
 
-    return Target(path, name, kit, operating, fets, resistors, capacitors, first_cut, raw)
+    sections = {key: sizing_section(raw[key], key, schema) for key, schema in SIZING.items() if key in raw}
+    overrides = {}
+    if "overrides" in raw:
+        for label, data in table(raw, "overrides", "top level").items():
+            overrides[label] = override(data, f"overrides.{label}")
+    return Target(path, name, kit, operating, fets, resistors, capacitors, first_cut, raw,
+                  overrides=overrides, **sections)
+
+
+# ----------------------------------------------------------------------------
+# Requirements, margins, assumptions and overrides
+# ----------------------------------------------------------------------------
+
+def sizing_section(data, name, schema):
+    if not isinstance(data, dict):
+        raise TargetError(f"top level: '{name}' must be a table")
+    unknown(data, schema, name)
+    values = {}
+    for key, (unit, least, greatest) in schema.items():
+        where = f"{name}.{key}"
+        value = entry(data, key, name)
+        if unit is int:
+            values[key] = integer(data, key, (least, greatest), name)
+            continue
+        if unit is None:
+            if not isinstance(value, (int, float)) or isinstance(value, bool):
+                raise TargetError(f"{where}: expected a plain number, got {value!r}")
+            shown = str(value)
+            value = float(value)
+        else:
+            shown = value
+            value = area(value, where) if unit == "m2" else quantity(value, unit, where)
+        values[key] = bounded(value, least * (1 - 1e-12), greatest * (1 + 1e-12), where, shown)
+    return values
+
+
+def override(data, where):
+    """An override: the device, the size fields it replaces and why."""
+    if not isinstance(data, dict):
+        raise TargetError(f"{where}: must be a table")
+    device = entry(data, "device", where)
+    reason = entry(data, "reason", where)
+    if not isinstance(reason, str) or not reason.strip():
+        raise TargetError(f"{where}.reason: must say why, as a string")
+    if device in FETS:
+        fields = {"w": FET_W, "l": FET_L, "fingers": FINGERS}
+    elif device in RESISTORS:
+        fields = {"w": (RES_WIDTHS[0], RES_WIDTHS[-1]), "l": RES_L, "segments": SEGMENTS}
+    elif device in CAPACITORS:
+        fields = {"w": MIM_SIDE, "l": MIM_SIDE}
+    else:
+        known = ", ".join((*FETS, *RESISTORS, *CAPACITORS))
+        raise TargetError(f"{where}.device: {device!r} is not a device of the block (known: {known})")
+    unknown(data, ("device", "reason", "covers", *fields), where)
+    covers = data.get("covers", [])
+    if not isinstance(covers, list) or not all(isinstance(name, str) for name in covers):
+        raise TargetError(f"{where}.covers: expected a list of condition names")
+    sizes = {}
+    for key, bounds in fields.items():
+        if key in data:
+            if key in ("fingers", "segments"):
+                sizes[key] = integer(data, key, bounds, where)
+            else:
+                sizes[key] = length_um(data, key, bounds, where)
+    if not sizes:
+        raise TargetError(f"{where}: names no size of {device} ({', '.join(fields)})")
+    if device in RESISTORS and "w" in sizes and sizes["w"] not in RES_WIDTHS:
+        raise TargetError(f"{where}.w: res_xhigh_po comes in widths {', '.join(map(str, RES_WIDTHS))} um")
+    return {"device": device, "sizes": sizes, "reason": reason.strip(), "covers": covers}

@@ -1,0 +1,921 @@
+# ----------------------------------------------------------------------------
+# size.py : device sizes of the 2xVDD clamp from hand equations
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from scipy import optimize
+
+from . import sim, study, target
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# corners of the conditions
+TYPICAL  = "tt_27"
+SHORT_RC = "ss_125"
+HOT      = "ff_125"
+POWERUP  = ("ff_125", "ff_m40")
+
+# characterised grid of the device data, magnitudes in V
+VGS_TOP  = 3.3
+VGS_STEP = 0.05
+VDS_LOW  = 0.05
+VDS_TOP  = 3.3
+
+# finger geometry, w and l in um
+CLAMP_FINGER = (4.0, 0.15)
+MP1_FINGER   = 5.0
+MP2_FINGER   = (5.0, 0.5)
+MK_FINGER    = (2.0, 0.5)
+STACK_DEVICE = (0.5, 4.0)
+
+# res_xhigh_po widths, um
+R1_WIDTH = 0.35
+RT_WIDTH = 0.35
+R2_WIDTH = 0.69
+RM_WIDTH = 0.35
+
+# drain and source contacts of MT and of MB, in series
+CONTACT_SIDES = 4
+
+EPSILON_0 = 8.854e-12
+GRID = 0.01
+PLATEAU_CEILING = 20.0
+
+CONDITIONS = ("plateau", "bias_budget", "bias_leak", "cmid_band", "mp2_pullup", "mp1_pullup", "rc_load",
+              "hold", "powerup", "standby", "keeper", "top_rise", "top_load", "gate_feed", "rc_area")
+
+RELEASE_MODEL = (
+    "After a hit, rc charges towards the clamp's plateau Vp with tau, and MP1 turns off "
+    "once VDD_H - rc falls below Vt1, so t_on = tau x ln(Vp / Vt1). The model assumes "
+    "VDD_H holds at the plateau for the whole hold, and leaves out MR charging the "
+    "floating VDD, which lengthens the simulated hold.")
+
+
+class SizingError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Quantities
+# ----------------------------------------------------------------------------
+
+PREFIXES = {-15: "f", -12: "p", -9: "n", -6: "u", -3: "m", 0: "", 3: "k", 6: "M", 9: "G"}
+
+
+def show(value, unit, digits=3):
+    """A value with an engineering prefix, such as '972 ns'."""
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g} {unit}"
+    exponent = min(max(math.floor(math.log10(abs(value)) / 3) * 3, -15), 9)
+    if abs(float(f"{value / 10**exponent:.{digits}g}")) >= 1000 and exponent < 9:
+        exponent += 3
+    if unit in ("V", "Ohm") and 1e-1 <= abs(value) < 1:
+        exponent = 0
+    return f"{value / 10**exponent:.{digits}g} {PREFIXES[exponent]}{unit}"
+
+
+def length(value):
+    return f"{value:g} um"
+
+
+def ceiling(value, step=GRID):
+    return math.ceil(round(value / step, 6)) * step
+
+
+def floor(value, step=GRID):
+    return math.floor(round(value / step, 6)) * step
+
+
+# ----------------------------------------------------------------------------
+# Hand equations
+# ----------------------------------------------------------------------------
+
+def lag(tau, vddh, ramp):
+    """rc's lag behind VDD_H at the end of a linear ramp from 0 V, in V."""
+    return tau * vddh / ramp
+
+
+# Release model: after a hit rc charges towards the plateau Vp with tau,
+# and MP1 lets go once VDD_H - rc falls below its turn-on voltage Vt1. VDD_H
+# is taken to stay at Vp, and MR charging the floating VDD is left out.
+def on_time(tau, plateau, release):
+    """Hold of the release model, in s."""
+    return tau * math.log(plateau / release)
+
+
+def gate_capacitance(w, l, cox):
+    return w * l * cox
+
+
+def contact_resistance(fingers, per_cut, cuts):
+    """Adjacent fingers share a diffusion strip, so each of the four sides
+    has fingers / 2 strips of cuts in parallel."""
+    return CONTACT_SIDES * per_cut / (cuts * fingers / 2)
+
+
+@lru_cache(maxsize=None)
+def oxide(kind):
+    """toxe in m and Cox in F/um2 of the kit's 1.8 V fet of this kind."""
+    path = sim.kit_library().parent / "continuous" / "models_fet.spice"
+    text = path.read_text()
+    name = f"sky130_fd_pr__{kind}_01v8"
+    found = re.search(rf"(?ms)^\.subckt\s+{name}\s.*?^\.ends", text)
+    if not found:
+        raise SizingError(f"{path} has no subcircuit {name}")
+    thickness = re.search(r"(?i)\btoxe\s*=\s*([-+\d.eE]+)", found[0])
+    permittivity = re.search(r"(?i)\bepsrox\s*=\s*([-+\d.eE]+)", found[0])
+    if not thickness:
+        raise SizingError(f"{path}: {name} states no toxe")
+    toxe = float(thickness[1])
+    relative = float(permittivity[1]) if permittivity else 3.9
+    return toxe, relative * EPSILON_0 / toxe * 1e-12
+
+
+# ----------------------------------------------------------------------------
+# Device currents
+# ----------------------------------------------------------------------------
+
+def drain(curves, corner, kind, w, l, vgs, vds):
+    """|Id| in A at any |vgs| and |vds| of 0 V or more. Above the grid, the
+    current rises along the slope of the top step in vgs and stays flat in
+    vds, and below the first drain voltage it falls linearly to zero."""
+    vds = max(vds, 0.0)
+    if vds < VDS_LOW:
+        return drain(curves, corner, kind, w, l, vgs, VDS_LOW) * vds / VDS_LOW
+    vds = min(vds, VDS_TOP)
+    vgs = max(vgs, 0.0)
+    if vgs <= VGS_TOP:
+        return curves.current(corner, kind, w, l, vgs, vds)
+    top = curves.current(corner, kind, w, l, VGS_TOP, vds)
+    below = curves.current(corner, kind, w, l, VGS_TOP - VGS_STEP, vds)
+    return top + (top - below) / VGS_STEP * (vgs - VGS_TOP)
+
+
+def clamp_split(curves, corner, fingers, vddh):
+    """mid and the stack current with both clamp gates at VDD_H."""
+    w, l = fingers * CLAMP_FINGER[0], CLAMP_FINGER[1]
+
+    def unbalance(mid):
+        upper = drain(curves, corner, "nfet", w, l, vddh - mid, vddh - mid)
+        lower = drain(curves, corner, "nfet", w, l, vddh, mid)
+        return upper - lower
+
+    mid = optimize.brentq(unbalance, 0.0, vddh, xtol=1e-6)
+    return mid, drain(curves, corner, "nfet", w, l, vddh, mid)
+
+
+def clamp_channel(curves, corner, fingers, current):
+    """VDD_H and mid at which the clamp channels carry the current, without
+    contacts and buses; infinite where no VDD_H below the ceiling does."""
+    if clamp_split(curves, corner, fingers, PLATEAU_CEILING)[1] < current:
+        return math.inf, math.nan
+    vddh = optimize.brentq(lambda v: clamp_split(curves, corner, fingers, v)[1] - current,
+                           1e-3, PLATEAU_CEILING, xtol=1e-5)
+    return vddh, clamp_split(curves, corner, fingers, vddh)[0]
+
+
+def release_voltage(curves, corner, w, l, current, vds):
+    """|vgs| at which the pfet carries the stated current."""
+    if drain(curves, corner, "pfet", w, l, 0.0, vds) >= current:
+        return 0.0
+    if drain(curves, corner, "pfet", w, l, VGS_TOP, vds) < current:
+        return math.inf
+    return optimize.brentq(lambda v: drain(curves, corner, "pfet", w, l, v, vds) - current,
+                           0.0, VGS_TOP, xtol=1e-6)
+
+
+def longest_tau(curves, corner, w, l, allowed, vds, vddh, ramp, factor):
+    """Largest nominal tau whose power-up lag keeps MP1 under the allowed
+    current at this corner, by bisection. factor is the corner's tau over
+    the nominal one."""
+    def excess(tau):
+        return drain(curves, corner, "pfet", w, l, lag(tau * factor, vddh, ramp), vds) - allowed
+
+    if excess(0.0) >= 0:
+        return 0.0
+    widest = ramp / factor
+    if excess(widest) < 0:
+        return math.inf
+    return optimize.bisect(excess, 0.0, widest, xtol=widest * 1e-12, rtol=1e-10)
+
+
+def stack_current(curves, corner, fingers, v):
+    return fingers * curves.diode(corner, *STACK_DEVICE, v)
+
+
+def cmid_voltage(curves, corner, fingers, vddh, leakage):
+    """cmid with the junction leakage drawn from it towards VSS."""
+    def unbalance(cmid):
+        upper = stack_current(curves, corner, fingers, (vddh - cmid) / 2)
+        lower = stack_current(curves, corner, fingers, cmid / 2)
+        return upper - lower - leakage
+
+    if unbalance(0.0) <= 0:
+        return 0.0
+    return optimize.brentq(unbalance, 0.0, vddh, xtol=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Passives
+# ----------------------------------------------------------------------------
+
+class Passives:
+    """res_xhigh_po and cap_mim_m3_1 at each corner of the locked limits,
+    with the resistor's temperature coefficients kept by hand."""
+
+    def __init__(self, points=None):
+        self.points = {point.name: point for point in (points or sim.corners())}
+        self.cards = {name: study.passive_cards(point) for name, point in self.points.items()}
+
+    def corners(self):
+        return list(self.points)
+
+    def resistance(self, w, l, corner, segments=1):
+        return segments * study.xhigh_po(w, l, self.cards[corner], self.points[corner].temp)
+
+    def capacitance(self, w, l, corner):
+        return study.mim(w, l, self.cards[corner])
+
+    def series(self, first, second, corner):
+        one, two = self.capacitance(**first, corner=corner), self.capacitance(**second, corner=corner)
+        return one * two / (one + two)
+
+    def side(self, capacitance, corner):
+        """Side of a square MiM of this capacitance."""
+        cards = self.cards[corner]
+        return math.sqrt(capacitance / cards["sw_cap_mim_ca"]) - cards["sw_cap_mim_dw"] * 1e6
+
+    def segment_length(self, resistance, w, corner):
+        """Length of one segment of this resistance; the body is linear in l."""
+        short, long = self.resistance(w, 1.0, corner), self.resistance(w, 2.0, corner)
+        return 1.0 + (resistance - short) / (long - short)
+
+
+# ----------------------------------------------------------------------------
+# Conditions
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Condition:
+    name: str
+    corner: str
+    text: str
+    value: float
+    bound: float
+    most: bool
+    covered: str = ""
+
+    @property
+    def met(self):
+        return self.value <= self.bound if self.most else self.value >= self.bound
+
+    @property
+    def margin(self):
+        if self.most:
+            return self.bound / self.value if self.value > 0 else math.inf
+        return self.value / self.bound if self.bound > 0 else math.inf
+
+    def line(self):
+        verdict = "met" if self.met else "missed"
+        if not self.met and self.covered:
+            verdict = f"missed, covered by override {self.covered}"
+        return f"{self.name} at {self.corner}: {self.text}: {verdict}, margin {self.margin:.4g}"
+
+
+@dataclass
+class Result:
+    path: Path
+    name: str
+    conditions: list = field(default_factory=list)
+    computed: dict = field(default_factory=dict)
+    sizes: dict = field(default_factory=dict)
+    first_cut: dict = field(default_factory=dict)
+    overridden: dict = field(default_factory=dict)
+    notes: list = field(default_factory=list)
+    trade: list = field(default_factory=list)
+    corners: list = field(default_factory=list)
+    predictions: dict = field(default_factory=dict)
+    limits: tuple = ()
+    window: dict = field(default_factory=dict)
+
+    def missed(self):
+        return [condition for condition in self.conditions if not condition.met and not condition.covered]
+
+
+# ----------------------------------------------------------------------------
+# Sizing
+# ----------------------------------------------------------------------------
+
+class Sizing:
+    def __init__(self, path, curves, passives=None):
+        self.path = Path(path)
+        self.target = target.load(self.path)
+        self.curves = curves
+        self.passives = passives or Passives()
+        for key in target.SIZING:
+            if not getattr(self.target, key):
+                raise target.TargetError(f"{self.path}: missing key '{key}'")
+        self.operating = self.target.operating
+        self.need = self.target.requirements
+        self.margin = self.target.margins
+        self.given = self.target.assumptions
+        self.result = Result(self.path, self.target.name)
+        self.result.first_cut = {**self.target.fets, **self.target.resistors, **self.target.capacitors}
+        self.check_inputs()
+        self.gap = self.operating["vddh"] - self.operating["vdd"]
+        self.segment = round(self.given["segment_length"] * 1e6, 6)
+        self.cox = {kind: oxide(kind)[1] for kind in ("nfet", "pfet")}
+
+    def fail(self, message):
+        raise SizingError(f"{self.path}: {message}")
+
+    def wrong(self, key, message):
+        raise target.TargetError(f"{self.path}: {key}: {message}")
+
+    def check_inputs(self):
+        operating, need, given = self.operating, self.need, self.given
+        if operating["powerup_time"] <= need["hold_factor"] * operating["pulse_width"]:
+            self.wrong("operating.powerup_time", "must be longer than requirements.hold_factor x "
+                       "operating.pulse_width, or the clamp would still hold when the power-up ends")
+        for low, high in (("standby_budget", "standby_limit"), ("bias_budget", "standby_budget"),
+                          ("area_budget", "area_limit")):
+            if need[low] > need[high]:
+                self.wrong(f"requirements.{low}", f"lies above requirements.{high}")
+        if self.margin["plateau"] >= need["pulse_limit"]:
+            self.wrong("margins.plateau", "leaves no plateau below requirements.pulse_limit")
+        if given["trigger_voltage"] <= operating["vddh"] / 2:
+            self.wrong("assumptions.trigger_voltage", "must exceed half of operating.vddh, "
+                       "the swing of the clamp gates")
+        for label, entry in self.target.overrides.items():
+            for name in entry["covers"]:
+                if name not in CONDITIONS:
+                    self.wrong(f"overrides.{label}.covers", f"no condition named '{name}' "
+                               f"(known: {', '.join(CONDITIONS)})")
+        missing = [corner for corner in self.passives.corners() if corner not in self.curves.corners()]
+        if missing:
+            self.fail(f"the device data hold no corner {missing[0]}")
+        for corner in (TYPICAL, SHORT_RC, HOT, *POWERUP):
+            if corner not in self.passives.corners():
+                self.fail(f"the locked limits hold no corner {corner}")
+
+    # sizes and overrides
+
+    def settle(self, device, computed):
+        """The computed size, or the override of it."""
+        self.result.computed[device] = dict(computed)
+        final = dict(computed)
+        for name, entry in self.target.overrides.items():
+            if entry["device"] == device:
+                final.update(entry["sizes"])
+                self.result.overridden[device] = name
+        self.result.sizes[device] = final
+        return final
+
+    def add(self, name, corner, text, value, bound, most):
+        condition = Condition(name, corner, text, value, bound, most)
+        if not condition.met:
+            for label, entry in self.target.overrides.items():
+                if name in entry["covers"]:
+                    condition.covered = label
+                    break
+        self.result.conditions.append(condition)
+        return condition
+
+    def fet(self, device, corner, vgs, vds, size=None):
+        size = size or self.result.sizes[device]
+        kind = target.FETS[device]
+        return drain(self.curves, corner, kind, size["w"] * size["fingers"], size["l"], vgs, vds)
+
+    def gate(self, device, size=None):
+        size = size or self.result.sizes[device]
+        return gate_capacitance(size["w"] * size["fingers"], size["l"], self.cox[target.FETS[device]])
+
+    def resistor(self, device, corner):
+        size = self.result.sizes[device]
+        return self.passives.resistance(size["w"], size["l"], corner, size["segments"])
+
+    def rc_capacitance(self, corner):
+        return self.passives.series(self.result.sizes["C1"], self.result.sizes["C2"], corner)
+
+    # steps
+
+    def run(self):
+        self.clamp()
+        self.stack()
+        self.lower_driver()
+        self.settle("MR", self.target.fets["MR"])
+        self.result.notes.append("MR is kept at its present size. Its release strength against MP1 "
+                                 "is judged by the pulse benches, not by these equations.")
+        self.upper_driver()
+        self.capacitors()
+        self.window()
+        self.standby()
+        self.keeper()
+        self.top_resistor()
+        self.gate_resistor()
+        self.mid_resistor()
+        self.area()
+        self.check_bounds()
+        return self.result
+
+    def clamp(self):
+        current = self.operating["pulse_current"]
+        limit = self.need["pulse_limit"] - self.margin["plateau"]
+        per_cut, cuts = self.given["contact_resistance"], self.given["cuts_per_strip"]
+        bus = self.need["bus_resistance"]
+
+        def plateau(fingers):
+            channel, mid = clamp_channel(self.curves, SHORT_RC, fingers, current)
+            return channel + current * (contact_resistance(fingers, per_cut, cuts) + bus), channel, mid
+
+        least, most = target.FINGERS
+        if plateau(most)[0] > limit:
+            self.fail(f"plateau at {SHORT_RC}: even {most} fingers of {CLAMP_FINGER[0]:g} um per device "
+                      f"leave VDD_H above {show(limit, 'V')} at {show(current, 'A')}")
+        while least < most:
+            middle = (least + most) // 2
+            if plateau(middle)[0] <= limit:
+                most = middle
+            else:
+                least = middle + 1
+        computed = {"w": CLAMP_FINGER[0], "l": CLAMP_FINGER[1], "fingers": least}
+        final = self.settle("MT", computed)
+        self.settle("MB", computed)
+        if self.result.sizes["MB"] != final:
+            self.fail("MT and MB must be equal, so override both or neither")
+
+        fingers = final["fingers"]
+        total, channel, mid = plateau(fingers)
+        contacts = contact_resistance(fingers, per_cut, cuts)
+        self.plateau = total
+        self.add("plateau", SHORT_RC,
+                 f"channels {show(channel, 'V')} (mid {show(mid, 'V')}) + {show(current, 'A')} x "
+                 f"(contacts {show(contacts, 'Ohm')} + buses {show(bus, 'Ohm')}) = {show(total, 'V')} <= "
+                 f"{show(self.need['pulse_limit'], 'V')} - {show(self.margin['plateau'], 'V')} = {show(limit, 'V')}",
+                 total, limit, True)
+        self.result.predictions["plateau_" + SHORT_RC] = total
+        self.result.notes.append(
+            f"Clamp: both gates at VDD_H, MT and MB solved for equal current at {SHORT_RC}. Contacts are "
+            f"{show(per_cut, 'Ohm')} a cut, {cuts} cuts a {CLAMP_FINGER[0]:g} um strip, strips shared by "
+            f"adjacent fingers, and four sides in series, {show(contact_resistance(300, per_cut, cuts), 'Ohm')} "
+            "at 300 fingers. The turn-on spike is not predicted. The pulse bench judges it on the "
+            "extracted netlist.")
+
+    def stack(self):
+        vddh = self.operating["vddh"]
+        leakage, factor = self.given["cmid_leakage"], self.margin["bias"]
+        single = stack_current(self.curves, HOT, 1, vddh / 4)
+        fingers = max(1, math.ceil(round(factor * leakage / single, 9))) if single > 0 else target.FINGERS[1]
+        w, l = STACK_DEVICE
+        final = self.settle("MS", {"w": w, "l": l, "fingers": min(fingers, target.FINGERS[1])})
+        n = final["fingers"]
+
+        typical = stack_current(self.curves, TYPICAL, n, vddh / 4)
+        self.add("bias_budget", TYPICAL,
+                 f"stack {n} x {w:g}/{l:g} um at {show(vddh / 4, 'V')} a device draws {show(typical, 'A')} "
+                 f"<= {show(self.need['bias_budget'], 'A')}",
+                 typical, self.need["bias_budget"], True)
+        hot = stack_current(self.curves, HOT, n, vddh / 4)
+        self.add("bias_leak", HOT,
+                 f"stack {show(hot, 'A')} >= {factor:g} x cmid junction {show(leakage, 'A')} = "
+                 f"{show(factor * leakage, 'A')}",
+                 hot, factor * leakage, False)
+
+        # the junction is taken to follow one stack device over the corners
+        band, worst = self.margin["cmid_band"], None
+        for corner in self.passives.corners():
+            scale = stack_current(self.curves, corner, 1, vddh / 4) / single
+            cmid = cmid_voltage(self.curves, corner, n, vddh, leakage * scale)
+            shift = abs(cmid - vddh / 2)
+            self.result.corners.append((corner, "cmid", cmid))
+            if worst is None or shift > worst[1]:
+                worst = (corner, shift, cmid, leakage * scale)
+        corner, shift, cmid, leak = worst
+        self.add("cmid_band", corner,
+                 f"cmid {show(cmid, 'V')} with {show(leak, 'A')} of junction leakage, "
+                 f"{show(shift, 'V')} from VDD_H / 2 <= {show(band, 'V')}",
+                 shift, band, True)
+        self.result.notes.append(
+            f"Bias stack: the largest junction on cmid leaks {show(leakage, 'A')} at {HOT} and follows "
+            "one stack device's current over the other corners.")
+
+    def pull_up(self, load):
+        """Current that charges the load by VDD_H / 2 within the pull-up share
+        of the turn-on limit."""
+        time = self.given["pullup_share"] * self.need["turn_on_limit"]
+        return load * self.operating["vddh"] / 2 / time, time
+
+    def fingers_for(self, device, w, l, needed):
+        trigger = self.given["trigger_voltage"]
+        vds = trigger - self.operating["vddh"] / 2
+        for fingers in range(1, target.FINGERS[1] + 1):
+            size = {"w": w, "l": l, "fingers": fingers}
+            if self.fet(device, SHORT_RC, trigger, vds, size) >= needed:
+                return fingers
+        return None
+
+    def lower_driver(self):
+        w, l = MP2_FINGER
+        load = self.gate("MB")
+        needed, time = self.pull_up(load)
+        fingers = self.fingers_for("MP2", w, l, needed)
+        if fingers is None:
+            self.fail(f"MP2 pull-up at {SHORT_RC}: {target.FINGERS[1]} fingers carry less than {show(needed, 'A')}")
+        self.settle("MP2", {"w": w, "l": l, "fingers": fingers})
+        self.pullup_condition("MP2", "MB's gate", load, needed, time)
+
+    def pullup_condition(self, device, what, load, needed, time):
+        trigger = self.given["trigger_voltage"]
+        vds = trigger - self.operating["vddh"] / 2
+        carried = self.fet(device, SHORT_RC, trigger, vds)
+        self.add(f"{device.lower()}_pullup", SHORT_RC,
+                 f"{show(carried, 'A')} at |vgs| {show(trigger, 'V')}, |vds| {show(vds, 'V')} >= {what} "
+                 f"{show(load, 'F')} x {show(self.operating['vddh'] / 2, 'V')} / {show(time, 's')} = "
+                 f"{show(needed, 'A')}",
+                 carried, needed, False)
+
+    def hot_rest(self, corner):
+        """Standby current from VDD_H apart from MP1: the clamp stack, about
+        MB's off-state current at VDD, and the bias stack."""
+        vdd, vddh = self.operating["vdd"], self.operating["vddh"]
+        clamp = self.fet("MB", corner, 0.0, vdd)
+        bias = stack_current(self.curves, corner, self.result.sizes["MS"]["fingers"], vddh / 4)
+        return clamp, bias
+
+    def upper_driver(self):
+        load = self.gate("MT") + self.gate("MB")
+        needed, time = self.pull_up(load)
+        allowed_hot = self.need["standby_hot_limit"] / self.margin["standby_hot"]
+        clamp, bias = self.hot_rest(HOT)
+        allowed_area = self.need["rc_area_share"] * self.need["area_budget"] * 1e12
+        release = self.gate("MR")
+
+        choices = []
+        for l in self.curves.lengths("pfet"):
+            fingers = self.fingers_for("MP1", MP1_FINGER, l, needed)
+            row = {"l": l, "fingers": fingers}
+            if fingers is not None:
+                size = {"w": MP1_FINGER, "l": l, "fingers": fingers}
+                row["carried"] = self.fet("MP1", SHORT_RC, self.given["trigger_voltage"],
+                                          self.given["trigger_voltage"] - self.operating["vddh"] / 2, size)
+                row["off"] = self.fet("MP1", HOT, 0.0, self.gap, size)
+                row["hot"] = row["off"] + clamp + bias
+                row["gates"] = self.gate("MP1", size) + release
+                row["mim"] = 2 * self.mim_side(self.margin["rc_load"] * row["gates"]) ** 2
+                row["fits"] = row["hot"] <= allowed_hot and row["mim"] <= allowed_area
+                if row["fits"]:
+                    choices.append(row)
+            self.result.trade.append(row)
+        self.result.limits = (needed, allowed_hot, allowed_area)
+        if not choices:
+            self.fail(f"MP1: no characterised length meets the pull-up at {SHORT_RC}, the hot standby at "
+                      f"{HOT} ({show(allowed_hot, 'A')}) and the RC area ({allowed_area:.0f} um2) together")
+        best = min(choices, key=lambda row: row["off"])
+        best["chosen"] = True
+        self.settle("MP1", {"w": MP1_FINGER, "l": best["l"], "fingers": best["fingers"]})
+        self.pullup_condition("MP1", "both clamp gates", load, needed, time)
+
+    def mim_side(self, capacitance):
+        """Side of the two equal MiMs whose series capacitance reaches the
+        given one at the lowest MiM corner, rounded up."""
+        sides = [self.passives.side(2 * capacitance, corner) for corner in self.passives.corners()]
+        return max(target.MIM_SIDE[0], ceiling(max(sides)))
+
+    def capacitors(self):
+        gates = self.gate("MP1") + self.gate("MR")
+        least = self.margin["rc_load"] * gates
+        side = self.mim_side(least)
+        self.settle("C1", {"w": side, "l": side})
+        self.settle("C2", {"w": side, "l": side})
+        corner = min(self.passives.corners(), key=self.rc_capacitance)
+        capacitance = self.rc_capacitance(corner)
+        self.add("rc_load", corner,
+                 f"C1 and C2 in series {show(capacitance, 'F')} >= {self.margin['rc_load']:g} x gates on rc "
+                 f"(MP1 {show(self.gate('MP1'), 'F')} + MR {show(self.gate('MR'), 'F')}) = {show(least, 'F')}",
+                 capacitance, least, False)
+        toxe = {kind: oxide(kind)[0] for kind in ("nfet", "pfet")}
+        self.result.notes.append(
+            "Gate capacitance is W x L x Cox, with Cox from the kit's toxe and epsrox: "
+            + ", ".join(f"{kind}_01v8 {toxe[kind] * 1e9:.3f} nm, {self.cox[kind] * 1e15:.2f} fF/um2"
+                        for kind in ("nfet", "pfet")) + ".")
+
+    def window(self):
+        vddh, ramp = self.operating["vddh"], self.operating["powerup_time"]
+        width = self.operating["pulse_width"]
+        mp1 = self.result.sizes["MP1"]
+        total = mp1["w"] * mp1["fingers"]
+        segment = self.segment
+        resistance = {corner: self.passives.resistance(R1_WIDTH, segment, corner) for corner in self.passives.corners()}
+        capacitance = {corner: self.rc_capacitance(corner) for corner in self.passives.corners()}
+        unit = {corner: resistance[corner] * capacitance[corner] for corner in resistance}
+        factor = {corner: unit[corner] / unit[TYPICAL] for corner in unit}
+
+        # hold, from the release model
+        release = release_voltage(self.curves, SHORT_RC, total, mp1["l"], self.given["release_current"], self.gap)
+        if not 0 < release < self.plateau:
+            self.fail(f"hold at {SHORT_RC}: MP1 reaches {show(self.given['release_current'], 'A')} at |vgs| "
+                      f"{show(release, 'V')}, not between 0 V and the plateau {show(self.plateau, 'V')}, "
+                      "so the release model gives no hold")
+        ratio = math.log(self.plateau / release)
+        hold = self.need["hold_factor"] * width * self.margin["hold"]
+        lower = hold / (ratio * factor[SHORT_RC])
+
+        # power-up, the largest tau under the allowed current
+        allowed = self.need["powerup_limit"] / self.margin["powerup"]
+        upper = {corner: longest_tau(self.curves, corner, total, mp1["l"], allowed, self.gap, vddh, ramp,
+                                     factor[corner]) for corner in POWERUP}
+        binding = min(upper, key=upper.get)
+        self.result.window = {"lower": lower, "upper": upper, "binding": binding, "release": release,
+                              "plateau": self.plateau, "unit": unit[TYPICAL]}
+        self.result.notes.append(f"Release model: {RELEASE_MODEL} Vt1 is MP1's |vgs| at "
+                                 f"{show(self.given['release_current'], 'A')} and |vds| {show(self.gap, 'V')} "
+                                 f"at {SHORT_RC}, {show(release, 'V')}.")
+        self.result.notes.append(
+            f"RC window at {TYPICAL}: hold at {SHORT_RC} needs tau >= {show(lower, 's')}, power-up allows "
+            + ", ".join(f"{show(upper[corner], 's')} at {corner}" for corner in POWERUP) + ".")
+        if upper[binding] == 0:
+            leak = drain(self.curves, binding, "pfet", total, mp1["l"], 0.0, self.gap)
+            self.fail(f"empty RC window: power-up at {binding}: MP1 draws {show(leak, 'A')} with no lag, "
+                      f"above {show(self.need['powerup_limit'], 'A')} / {self.margin['powerup']:g}")
+        if lower > upper[binding]:
+            self.fail(f"empty RC window: hold at {SHORT_RC} needs tau >= {show(lower, 's')} at {TYPICAL}, "
+                      f"but power-up at {binding} allows at most {show(upper[binding], 's')}")
+
+        # R1 in whole segments, the shortest tau that keeps the hold
+        segments = max(1, math.ceil(round(lower / unit[TYPICAL], 9)))
+        if segments > target.SEGMENTS[1]:
+            self.fail(f"R1: {segments} segments of {segment:g} um are more than the {target.SEGMENTS[1]} that a target allows")
+        if segments * unit[TYPICAL] > upper[binding]:
+            self.fail(f"R1: whole {segment:g} um segments leave the RC window, {segments} give "
+                      f"{show(segments * unit[TYPICAL], 's')} above the power-up bound "
+                      f"{show(upper[binding], 's')} at {binding}")
+        self.settle("R1", {"w": R1_WIDTH, "l": segment, "segments": segments})
+        self.result.notes.append(
+            f"R1 is rounded up to whole {segment:g} um segments of {R1_WIDTH:g} um res_xhigh_po, "
+            "and tau is recomputed from them.")
+
+        # conditions on the final R1 and MiMs
+        tau = {corner: self.resistor("R1", corner) * self.rc_capacitance(corner) for corner in self.passives.corners()}
+        for corner in self.passives.corners():
+            self.result.corners.append((corner, "tau", tau[corner]))
+        self.result.predictions["tau_" + TYPICAL] = tau[TYPICAL]
+        self.result.predictions["tau_" + SHORT_RC] = tau[SHORT_RC]
+        self.result.predictions["tau_" + max(tau, key=tau.get)] = max(tau.values())
+        held = on_time(tau[SHORT_RC], self.plateau, release)
+        self.add("hold", SHORT_RC,
+                 f"on-time {ratio:.2f} x tau {show(tau[SHORT_RC], 's')} = {show(held, 's')} >= "
+                 f"{self.need['hold_factor']:g} x {show(width, 's')} x {self.margin['hold']:g} = {show(hold, 's')}",
+                 held, hold, False)
+        for corner in POWERUP:
+            behind = lag(tau[corner], vddh, ramp)
+            drawn = drain(self.curves, corner, "pfet", total, mp1["l"], behind, self.gap)
+            self.add("powerup", corner,
+                     f"lag {show(tau[corner], 's')} x {show(vddh, 'V')} / {show(ramp, 's')} = {show(behind, 'V')}, "
+                     f"MP1 draws {show(drawn, 'A')} <= {show(self.need['powerup_limit'], 'A')} / "
+                     f"{self.margin['powerup']:g} = {show(allowed, 'A')}",
+                     drawn, allowed, True)
+
+    def standby(self):
+        limit = self.need["standby_hot_limit"] / self.margin["standby_hot"]
+        for corner, bound, shown in ((TYPICAL, self.need["standby_budget"], show(self.need["standby_budget"], "A")),
+                                     (HOT, limit, f"{show(self.need['standby_hot_limit'], 'A')} / "
+                                                  f"{self.margin['standby_hot']:g} = {show(limit, 'A')}")):
+            off = self.fet("MP1", corner, 0.0, self.gap)
+            clamp, bias = self.hot_rest(corner)
+            total = off + clamp + bias
+            self.result.predictions["standby_" + corner] = total
+            self.add("standby", corner,
+                     f"MP1 {show(off, 'A')} + clamp {show(clamp, 'A')} + bias stack {show(bias, 'A')} = "
+                     f"{show(total, 'A')} <= {shown}",
+                     total, bound, True)
+
+    def keeper(self):
+        w, l = MK_FINGER
+        vdd, drop, factor = self.operating["vdd"], self.given["keeper_drop"], self.margin["keeper"]
+        rows = []
+        for corner in self.passives.corners():
+            leak = self.fet("MP2", corner, 0.0, vdd)
+            per = drain(self.curves, corner, "nfet", w, l, vdd, drop)
+            rows.append((corner, leak, per))
+        fingers = max(max(1, math.ceil(round(factor * leak / per, 9))) for _, leak, per in rows)
+        final = self.settle("MK", {"w": w, "l": l, "fingers": min(fingers, target.FINGERS[1])})
+        worst = min(rows, key=lambda row: self.fet("MK", row[0], vdd, drop) / row[1])
+        corner, leak, _ = worst
+        held = self.fet("MK", corner, vdd, drop)
+        self.add("keeper", corner,
+                 f"MK {final['fingers']} x {final['w']:g}/{final['l']:g} um at vgs {show(vdd, 'V')}, vds "
+                 f"{show(drop, 'V')} sinks {show(held, 'A')} >= {factor:g} x MP2 off {show(leak, 'A')} = "
+                 f"{show(factor * leak, 'A')}",
+                 held, factor * leak, False)
+
+    def segments_for(self, resistance, w, corner, rounding):
+        """Whole segments no longer than the segment length, each rounded
+        down where the value is a ceiling and up where it is a floor."""
+        rounded = {"down": floor, "up": ceiling, "nearest": lambda value: round(value / GRID) * GRID}[rounding]
+        segments = max(1, math.ceil(round(resistance / self.passives.resistance(w, self.segment, corner), 9)))
+        while True:
+            each = rounded(self.passives.segment_length(resistance / segments, w, corner))
+            if each <= self.segment + 1e-9:
+                return {"w": w, "l": round(each, 6), "segments": segments}
+            segments += 1
+
+    def top_resistor(self):
+        vddh, trigger = self.operating["vddh"], self.given["trigger_voltage"]
+        rise, rail, share = self.given["top_rise"], self.given["rail_gap"], self.given["rt_share"]
+        leak = self.fet("MP1", HOT, 0.0, rail)
+        most = rise / leak
+
+        # RT at its ceiling, because a smaller one only draws more from MP1
+        # and charges the floating VDD during a hit
+        computed = self.segments_for(most, RT_WIDTH, HOT, "down")
+        if computed["segments"] > target.SEGMENTS[1]:
+            computed = {"w": RT_WIDTH, "l": self.segment, "segments": target.SEGMENTS[1]}
+            self.result.notes.append(f"RT is capped at {target.SEGMENTS[1]} segments, under its ceiling "
+                                     f"of {show(most, 'Ohm')}.")
+        self.settle("RT", computed)
+        value = self.resistor("RT", HOT)
+        self.add("top_rise", HOT,
+                 f"RT {show(value, 'Ohm')} x MP1 off at |vds| {show(rail, 'V')} {show(leak, 'A')} = "
+                 f"{show(value * leak, 'V')} <= {show(rise, 'V')}",
+                 value * leak, rise, True)
+
+        # the lowest resistance over the corners draws the most
+        low = min(self.passives.corners(), key=lambda corner: self.resistor("RT", corner))
+        value = self.resistor("RT", low)
+        pull = self.fet("MP1", SHORT_RC, trigger, trigger - vddh / 2)
+        self.add("top_load", low,
+                 f"RT {show(value, 'Ohm')} draws {show(vddh / value, 'A')} at {show(vddh, 'V')} <= {share:g} x "
+                 f"MP1's pull-up {show(pull, 'A')} = {show(share * pull, 'A')}",
+                 vddh / value, share * pull, True)
+
+    def gate_resistor(self):
+        time = self.given["r2_time"]
+        load = self.gate("MP2")
+        most = time / load
+
+        # the highest resistance over the corners sets the length
+        def worst(size):
+            return max(self.passives.corners(),
+                       key=lambda corner: self.passives.resistance(size["w"], size["l"], corner, size["segments"]))
+
+        corner = worst({"w": R2_WIDTH, "l": 10.0, "segments": 1})
+        computed = self.segments_for(most, R2_WIDTH, corner, "down")
+        self.settle("R2", computed)
+        corner = worst(self.result.sizes["R2"])
+        value = self.resistor("R2", corner)
+        self.add("gate_feed", corner,
+                 f"R2 {show(value, 'Ohm')} x MP2 gate {show(load, 'F')} = {show(value * load, 's')} <= "
+                 f"{show(time, 's')}",
+                 value * load, time, True)
+
+    def mid_resistor(self):
+        stated = self.given["rm_resistance"]
+        self.settle("RM", self.segments_for(stated, RM_WIDTH, TYPICAL, "nearest"))
+        self.result.notes.append(f"RM is set to {show(stated, 'Ohm')} at {TYPICAL}, "
+                                 f"{show(self.resistor('RM', TYPICAL), 'Ohm')} in whole segments.")
+
+    def area(self):
+        c1, c2, r1 = self.result.sizes["C1"], self.result.sizes["C2"], self.result.sizes["R1"]
+        mims = c1["w"] * c1["l"] + c2["w"] * c2["l"]
+        body = r1["segments"] * r1["l"] * r1["w"]
+        share = self.need["rc_area_share"]
+        allowed = share * self.need["area_budget"] * 1e12
+        self.add("rc_area", "layout",
+                 f"MiMs {mims:.0f} um2 + R1 bodies {body:.0f} um2 = {mims + body:.0f} um2 <= "
+                 f"{share:g} x {self.need['area_budget'] * 1e12:.0f} um2 = {allowed:.0f} um2",
+                 mims + body, allowed, True)
+
+    def check_bounds(self):
+        """The final sizes must pass the target reader's bounds."""
+        raw = {key: value for key, value in self.target.raw.items() if key in ("block", "operating")}
+        raw["sizes"] = sizes_table(self.result.sizes)
+        try:
+            target.parse(raw, self.path)
+        except target.TargetError as error:
+            self.fail(f"computed sizes: {error}")
+
+
+def sizes_table(sizes):
+    table = {"first_cut": False}
+    for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
+        size = sizes[device]
+        entry = {"w": length(size["w"]), "l": length(size["l"])}
+        for key in ("fingers", "segments"):
+            if key in size:
+                entry[key] = size[key]
+        table[device] = entry
+    return table
+
+
+# ----------------------------------------------------------------------------
+# Report and sizes file
+# ----------------------------------------------------------------------------
+
+def describe(size):
+    if "fingers" in size:
+        return f"{size['fingers']} x {size['w']:g}/{size['l']:g}"
+    if "segments" in size:
+        return f"{size['segments']} x {size['w']:g}/{size['l']:g}"
+    return f"{size['w']:g} x {size['l']:g}"
+
+
+def report(result, full=True):
+    lines = [f"size {result.name} from {display(result.path)}"]
+    if full:
+        lines += ["", "Models"] + [f"  {note}" for note in result.notes]
+        if result.trade:
+            needed, hot, area = result.limits
+            lines += ["", f"MP1 lengths, pull-up at {SHORT_RC} (at least {show(needed, 'A')}) against hot "
+                      f"standby at {HOT} (at most {show(hot, 'A')}) and MiM area (at most {area:.0f} um2)",
+                      f"  {'l um':>6} {'fingers':>8} {'pull-up':>9} {'off':>9} {'hot standby':>12} "
+                      f"{'gates on rc':>12} {'MiM area':>10}  verdict"]
+            for row in result.trade:
+                if row["fingers"] is None:
+                    lines.append(f"  {row['l']:>6g} {'-':>8} {'':>9} {'':>9} {'':>12} {'':>12} {'':>10}  no pull-up")
+                    continue
+                verdict = "chosen" if row.get("chosen") else "fits" if row["fits"] else "misses"
+                lines.append(f"  {row['l']:>6g} {row['fingers']:>8} {show(row['carried'], 'A'):>9} "
+                             f"{show(row['off'], 'A'):>9} {show(row['hot'], 'A'):>12} {show(row['gates'], 'F'):>12} "
+                             f"{row['mim']:>6.0f} um2  {verdict}")
+        taus = [(corner, value) for corner, kind, value in result.corners if kind == "tau"]
+        mids = dict((corner, value) for corner, kind, value in result.corners if kind == "cmid")
+        if taus:
+            lines += ["", "Corners", f"  {'corner':<8} {'tau':>9} {'cmid':>8}"]
+            lines += [f"  {corner:<8} {show(value, 's'):>9} {show(mids.get(corner, math.nan), 'V'):>8}"
+                      for corner, value in taus]
+    lines += ["", "Conditions"] + [f"  {condition.line()}" for condition in result.conditions]
+    lines += ["", "Sizes (fets: fingers x w/l, resistors: segments x w/l, MiMs: w x l, in um)",
+              f"  {'device':<7} {'computed':<18} {'first cut':<18} override"]
+    for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
+        final = result.sizes[device]
+        computed = describe(result.computed[device])
+        first = describe(result.first_cut[device]) if device in result.first_cut else "-"
+        name = result.overridden.get(device)
+        shown = f"{describe(final)} ({name})" if name else ""
+        lines.append(f"  {device:<7} {computed:<18} {first:<18} {shown}")
+    return "\n".join(lines)
+
+
+def display(path):
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def default_out(path):
+    path = Path(path)
+    return path.with_name(path.name.removesuffix(".toml") + ".sizes.toml")
+
+
+def sizes_text(result, out):
+    shown = display(result.path)
+    name = Path(out).name
+    lines = [
+        f"# Generated by 'python3 -m hutch_rail size {shown}'.",
+        "# Do not edit this file. Change the target file and run the command again.",
+        "# " + "-" * 76,
+        f"# {name} : computed device sizes of {result.name}",
+        "# " + "-" * 76,
+        "",
+        "[predictions]",
+    ]
+    units = {"tau": "s", "plateau": "V", "standby": "A"}
+    width = max(len(key) for key in result.predictions)
+    for key, value in result.predictions.items():
+        lines.append(f"{key:<{width}} = \"{show(value, units[key.split('_')[0]], 4)}\"")
+    lines += ["", "[sizes]", "first_cut = false"]
+    for device, entry in sizes_table(result.sizes).items():
+        if device == "first_cut":
+            continue
+        lines.append("")
+        if device in result.overridden:
+            lines.append(f"# override {result.overridden[device]}, computed {describe(result.computed[device])}")
+        lines.append(f"[sizes.{device}]")
+        pad = max(len(key) for key in entry)
+        for key, value in entry.items():
+            written = value if isinstance(value, int) else f'"{value}"'
+            lines.append(f"{key:<{pad}} = {written}")
+    return "\n".join(lines) + "\n"
+
+
+def write(result, out):
+    out = Path(out)
+    temporary = out.with_name(out.name + ".partial")
+    temporary.write_text(sizes_text(result, out))
+    os.replace(temporary, out)
+
+
+def size(path, curves=None, passives=None):
+    """Sizes of a target, with every condition checked."""
+    if curves is None:
+        from . import devices
+        curves = devices.load()
+    return Sizing(path, curves, passives).run()
