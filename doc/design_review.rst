@@ -33,8 +33,9 @@ the following table. A pending item is named by its row in the signoff pending l
      - High
      - Fault defined as both MiMs cut tenfold. The catch condition is dropped from
        sizing (see case 2 below)
-     - Pending: hutch_rail:sizing:equations and hutch_rail:sizing:prediction_vs_ngspice.
-       The fault entry is planted, as for finding 1.
+     - The sizing tool's tau window, with no catch condition (report "Sizing of
+       rail_clamp_2x"). Pending: hutch_rail:sizing:equations, until the block is
+       built from its sizes. The fault entry is planted, as for finding 1.
    * - 3
      - Power-up false trigger at 125 C through MP2's leakage
      - High
@@ -48,8 +49,9 @@ the following table. A pending item is named by its row in the signoff pending l
      - Locked limits set parasitics = "rc". Sizing adds a series-resistance term,
        about 1600 to 2000 um per device
      - pulse_peak_vddh on the RC-extracted netlist, 4.894 V at worst (ss 125 C)
-       with the plan's first-cut 1200 um per device, and pending
-       hutch_rail:sizing:prediction_vs_ngspice
+       with the plan's first-cut 1200 um per device. The sizing tool's clamp
+       width adds contacts and buses, and its channel voltage at 1 A was within
+       2.4 % of the schematic (test test_clamp_voltage_at_one_ampere).
    * - 5
      - The pulse peak is a turn-on spike near 0.3 ns
      - Medium
@@ -58,15 +60,17 @@ the following table. A pending item is named by its row in the signoff pending l
        schematic (report "RC capacitance cut at ss 125 C"). It was 5.16 V before R2
        was cut to about 1.6 kOhm, because MP2's gate followed top through its gate
        capacitance and turned MP2 off.
-       Pending: hutch_rail:sizing:prediction_vs_ngspice for the spike prediction.
+       The sizing tool does not predict the spike, and says so in its report.
    * - 6
      - RC spread of 2.5x across corners, with ff -40 C as the long-RC corner
      - Medium
      - Corner table carries the temperature coefficients. Hold at ss 125 C,
        power-up lag at ff -40 C
-     - Pending: hutch_rail:sizing:prediction_vs_ngspice. Hand values and ngspice
-       checks are in the report "RC constant window", which also shows that ngspice
-       drops the resistor's temperature coefficients.
+     - The sizing tool's RC window, with the hold at ss_125 and the power-up at
+       ff_125 and ff_m40, and its tau at tt_27 within 0.6 % of an ngspice run (test
+       test_rc_constant). Hand values and ngspice checks are in the report "RC
+       constant window", which also shows that ngspice drops the resistor's
+       temperature coefficients; the rtemp bench stands in for that in signoff.
    * - 7
      - CI time budget does not close
      - Medium
@@ -106,8 +110,8 @@ table.
        ff -40 C is 5.0 mV against the 0.75 V that turns MP1 on, and the on-time at
        ss 125 C is 1551 ns with the temperature factor kept (report "RC constant
        window"). The window holds.
-     - Sizing rule in that report. Pending: hutch_rail:sizing:equations and
-       hutch_rail:sizing:prediction_vs_ngspice.
+     - Sizing rule in that report, now the sizing tool's window. Pending:
+       hutch_rail:sizing:equations, until the block is built from its sizes.
 
 3. Review of the mid bleed resistor
 ===================================
@@ -205,7 +209,7 @@ named by their row in the signoff pending list.
      - High
      - The locked table of rail_clamp_1x holds pulse_peak_vdd_powered, 3.6 V at
        every corner
-     - Not built yet. Pending: rail_clamp_1x:*.
+     - Not built yet. Pending: ``rail_clamp_1x:*``.
    * - 3.3
      - The sequence rule allows edges that fire the clamp, and no check runs
        at the fastest allowed slew

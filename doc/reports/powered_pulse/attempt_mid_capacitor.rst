@@ -1,6 +1,6 @@
-===========================================
+============================================
 Powered pulse, attempt 3: a capacitor on mid
-===========================================
+============================================
 
 With the smaller MR of attempt 1, an nfet capacitor of 120 fingers of 5/1 um (about
 600 um2 of gate, about 5 pF with its gate on mid at 1.8 V) was added from mid to
