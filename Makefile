@@ -28,7 +28,7 @@ RENDERED := build/rendered
 
 netlists: $(foreach b,$(BLOCKS),$(RENDERED)/cells/$(b).spice)
 
-$(RENDERED)/cells/%.spice: targets/%.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
+$(RENDERED)/cells/%.spice: targets/%.toml targets/%.sizes.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
 	$(PYTHON) -m hutch_rail render $< --root $(RENDERED)
 
 views: netlists
@@ -36,7 +36,7 @@ views: netlists
 
 layout: $(foreach b,$(BLOCKS),build/gds/$(b).gds)
 
-build/gds/%.gds: targets/%.toml $(PACKAGE) $(wildcard templates/layout/*)
+build/gds/%.gds: targets/%.toml targets/%.sizes.toml $(PACKAGE) $(wildcard templates/layout/*)
 	@mkdir -p build/layout build/gds
 	$(PYTHON) -m hutch_rail layout $< --out build/layout/$*.tcl --gds $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.tcl > build/layout/$*.magic.log 2>&1 \

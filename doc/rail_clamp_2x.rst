@@ -37,9 +37,10 @@ terminal pair. With VDD at 1.8 V and VDD_H at 0 V, the clamp draws milliamperes 
 VDD into VDD_H. Both cases are given in the report "Rail order at tt 27 C".
 
 At the edges of this rule no terminal pair exceeded 1.813 V at any corner of the
-extracted netlist, and the current drawn from VDD_H stayed below 0.61 uA at ff_125 and
+extracted netlist, and the current drawn from VDD_H stayed below 0.99 uA at ff_125 and
 ff_m40, with VDD up and with VDD undriven (rows sequence_stress and
-sequence_clamp_current of the full signoff run of the block). On the schematic a gap of
+sequence_clamp_current of the full signoff run of the re-sized block, named in section
+5 of the report "Sizing of rail_clamp_2x"). On the schematic a gap of
 1.9 V let MT's drain-source pair reach 2.008 V at ff -40 C (report "Rail order at
 tt 27 C", section 5).
 
@@ -47,9 +48,10 @@ tt 27 C", section 5).
 ====================
 
 A 1 A, 100 ns pulse into VDD_H while both rails are up (VDD at 1.8 V, VDD_H held at
-3.3 V through 100 Ohm) is not held to 5.0 V. VDD_H reaches 6.43 V to 7.12 V over the
-nine corners, in a spike within the first 0.2 ns, and 5.1 V at tt_27 and 5.3 V at
-ss_m40 at 90 ns (report "Powered pulse of rail_clamp_2x"). The clamp lets go after the
-pulse, and 20 us later the supply current is within 2.1 % of its standby value at
-every corner (rows pulse_peak_powered and powered_release of the full signoff run of
-the block).
+3.3 V through 100 Ohm) is not held to 5.0 V. VDD_H reaches 5.91 V to 6.45 V over the
+nine corners of the re-sized block, in a spike within the first 0.2 ns. The clamp lets
+go after the pulse, and 20 us later the supply current is within 0.8 % of its standby
+value at every corner (rows pulse_peak_powered and powered_release of the signoff run
+named in section 5 of the report "Sizing of rail_clamp_2x"). The first-cut block
+reached 6.43 V to 7.12 V, and the attempts to lower it are in the report "Powered
+pulse of rail_clamp_2x".

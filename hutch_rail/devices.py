@@ -114,7 +114,7 @@ def characterise(point, kind, w, l, folder):
     for old in folder.glob("sweep_*.txt"):
         old.unlink()
     (folder / "models.spice").write_text("\n".join(sim.model_lines(point)) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     (folder / "deck.sp").write_text(deck(point, kind, w, l))
 
     try:

@@ -577,9 +577,13 @@ BANK = [
     ("RM", "right"),
 ]
 
-# resistor ends (0 first, 1 last) that drop onto a channel line
+# resistor ends (0 first, 1 last) that drop onto a channel line; an end on
+# the left of the bank reaches its line through the gap below its row, so
+# any segment count lands
 DROPS = [
     ("RT", 0, "top"),
+    ("RT", 1, "vdd"),
+    ("R2", 0, "vdd"),
     ("R2", 1, "bias"),
     ("R1", 0, "vddh"),
     ("R1", 1, "rc"),
@@ -609,6 +613,18 @@ def head_pad(canvas, head, reach):
     canvas.box("via1", x - 270, y - 170, x + 270, y + 170)
     canvas.box("m2", min(x - 300, reach), y - 200, max(x + 300, reach), y + 200)
     return (y - 200, y + 200)
+
+
+def gap_pad(canvas, head, reach, gap):
+    """A via1 pad on a left head, with metal2 down into the gap below its
+    row at y = gap and out along the gap to x = reach, clear of the row's
+    right head."""
+    x, y = head
+    canvas.box("m1", x - 300, y - 200, x + 300, y + 200)
+    canvas.box("via1", x - 270, y - 170, x + 270, y + 170)
+    canvas.box("m2", x - 300, gap - 200, x + 300, y + 200)
+    canvas.box("m2", x - 300, gap - 200, max(x + 300, reach), gap + 200)
+    return (gap - 200, gap + 200)
 
 
 def jumper(canvas, upper, lower):
@@ -744,17 +760,18 @@ def draw(target):
     longest = max(2 * HEAD + r["l"] - 160 for r in resistors.values())
     bank_x = min(x0 for x0, _ in lines.values()) - 1500 - longest - 1000
     ends, tap, bank_well = resistor_bank(canvas, resistors, bank_x, bank_top)
+    pitch_y = max(r["w"] for r in resistors.values()) + RES_GAP
     for name, end, line in DROPS:
-        low, high = head_pad(canvas, ends[name][end], lines[line][1])
+        head = ends[name][end]
+        if head[0] <= bank_x + HEAD:
+            # a left head: its row's right head may carry a pad of its own
+            low, high = gap_pad(canvas, head, lines[line][1], head[1] - pitch_y // 2)
+        else:
+            low, high = head_pad(canvas, head, lines[line][1])
         drop(canvas, lines[line], low, high)
         reach[line].append(low)
 
-    # VDD: RT end, R2 start and the well tap
-    x, y = ends["RT"][1]
-    jumper(canvas, ends["RT"][1], ends["R2"][0])
-    head_pad(canvas, ends["RT"][1], x)
-    canvas.box("m2", x - 200, y, x + 200, tap[3])
-    canvas.box("via1", x - 170, tap[1] + 15, x + 170, tap[3] - 15)
+    # VDD: the well tap
     low = tap[1]
     canvas.box("via1", tap[2] - 600, low + 15, tap[2] - 30, tap[3] - 15)
     canvas.box("m2", tap[2] - 600, low, lines["vdd"][1], tap[3])
@@ -775,7 +792,9 @@ def draw(target):
     reach["rc"].append(rc_strip[0])
 
     # bias ladder below the resistors
-    ms = fets["MS"]
+    # the stack devices' fingers are drawn as one finger of their whole width,
+    # which the netlist's parallel fingers match
+    ms = {**fets["MS"], "w": fets["MS"]["w"] * fets["MS"]["fingers"], "fingers": 1}
     ladder_y = bank_well[1] - 1270 - LADDER_WELL - ms["w"]
     rungs = ladder(canvas, ms, lines["vddh"][0] - 2000, ladder_y)
     x_end, low, high = rungs["vddh"]

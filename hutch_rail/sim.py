@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_LIB = re.compile(r"(?im)^\.lib\s+\S*sky130\.lib\.spice\s+\w+\s*$")
 FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 ERROR = re.compile(r"(?mi)^(error\b.*|.*\bfatal\b.*|.*timestep too small.*|.*singular matrix.*)$")
-RECOVERED = re.compile(r"(?mi)^note: (true )?gmin stepping completed|^note: source stepping completed")
+RECOVERED = re.compile(r"(?mi)^note: (?:true |dynamic )?gmin stepping completed|^note: source stepping completed")
 
 
 class SimulationError(RuntimeError):
@@ -110,7 +110,8 @@ def prepare(deck, point, folder, cell=None, seed=None, params=None):
     end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)
     lines[end:end] = extra
     (folder / "deck.sp").write_text("\n".join(lines) + "\n.end\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n")
+    # the kit's own start-up file sets hsa, which picks the model bins that signoff's runs use
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
     return folder / "deck.sp"
 
 

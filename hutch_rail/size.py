@@ -30,8 +30,9 @@ VDS_TOP  = 3.3
 # finger geometry, w and l in um
 CLAMP_FINGER = (4.0, 0.15)
 MP1_FINGER   = 5.0
-MP2_FINGER   = (5.0, 0.5)
+MP2_FINGER   = (5.0, 0.18)
 MK_FINGER    = (2.0, 0.5)
+MR_FINGER    = (5.0, 0.15)
 STACK_DEVICE = (0.5, 4.0)
 
 # res_xhigh_po widths, um
@@ -48,7 +49,7 @@ GRID = 0.01
 PLATEAU_CEILING = 20.0
 
 CONDITIONS = ("plateau", "bias_budget", "bias_leak", "cmid_band", "mp2_pullup", "mp1_pullup", "rc_load",
-              "hold", "powerup", "standby", "keeper", "top_rise", "top_load", "gate_feed", "rc_area")
+              "hold", "powerup", "standby", "keeper", "release", "top_rise", "top_load", "gate_feed", "rc_area")
 
 RELEASE_MODEL = (
     "After a hit, rc charges towards the clamp's plateau Vp with tau, and MP1 turns off "
@@ -295,7 +296,7 @@ class Result:
     conditions: list = field(default_factory=list)
     computed: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
-    first_cut: dict = field(default_factory=dict)
+    present: dict = field(default_factory=dict)
     overridden: dict = field(default_factory=dict)
     notes: list = field(default_factory=list)
     trade: list = field(default_factory=list)
@@ -315,7 +316,7 @@ class Result:
 class Sizing:
     def __init__(self, path, curves, passives=None):
         self.path = Path(path)
-        self.target = target.load(self.path)
+        self.target = target.load(self.path, sizes=False)
         self.curves = curves
         self.passives = passives or Passives()
         for key in target.SIZING:
@@ -326,7 +327,7 @@ class Sizing:
         self.margin = self.target.margins
         self.given = self.target.assumptions
         self.result = Result(self.path, self.target.name)
-        self.result.first_cut = {**self.target.fets, **self.target.resistors, **self.target.capacitors}
+        self.result.present = present_sizes(self.path)
         self.check_inputs()
         self.gap = self.operating["vddh"] - self.operating["vdd"]
         self.segment = round(self.given["segment_length"] * 1e6, 6)
@@ -409,9 +410,7 @@ class Sizing:
         self.clamp()
         self.stack()
         self.lower_driver()
-        self.settle("MR", self.target.fets["MR"])
-        self.result.notes.append("MR is kept at its present size. Its release strength against MP1 "
-                                 "is judged by the pulse benches, not by these equations.")
+        self.release_driver()
         self.upper_driver()
         self.capacitors()
         self.window()
@@ -529,6 +528,30 @@ class Sizing:
             self.fail(f"MP2 pull-up at {SHORT_RC}: {target.FINGERS[1]} fingers carry less than {show(needed, 'A')}")
         self.settle("MP2", {"w": w, "l": l, "fingers": fingers})
         self.pullup_condition("MP2", "MB's gate", load, needed, time)
+
+    def release_driver(self):
+        """MR pulls top, MT's gate, from VDD_H back to VDD once rc has
+        recovered, at the slow corner and within the same time that the
+        pull-ups are given, by the release margin."""
+        w, l = MR_FINGER
+        gap = self.gap
+        load = self.gate("MT")
+        time = self.given["pullup_share"] * self.need["turn_on_limit"]
+        needed = self.margin["release"] * load * gap / time
+        fingers = None
+        for count in range(1, target.FINGERS[1] + 1):
+            if self.fet("MR", SHORT_RC, gap, gap, {"w": w, "l": l, "fingers": count}) >= needed:
+                fingers = count
+                break
+        if fingers is None:
+            self.fail(f"MR release at {SHORT_RC}: {target.FINGERS[1]} fingers carry less than {show(needed, 'A')}")
+        self.settle("MR", {"w": w, "l": l, "fingers": fingers})
+        carried = self.fet("MR", SHORT_RC, gap, gap)
+        self.add("release", SHORT_RC,
+                 f"MR {show(carried, 'A')} at vgs {show(gap, 'V')}, vds {show(gap, 'V')} >= "
+                 f"{self.margin['release']:g} x MT's gate {show(load, 'F')} x {show(gap, 'V')} / "
+                 f"{show(time, 's')} = {show(needed, 'A')}",
+                 carried, needed, False)
 
     def pullup_condition(self, device, what, load, needed, time):
         trigger = self.given["trigger_voltage"]
@@ -801,6 +824,17 @@ class Sizing:
             self.fail(f"computed sizes: {error}")
 
 
+def present_sizes(path):
+    """The sizes that the block is built with now, for the report: the
+    target's own [sizes] where it writes them, else the sizes file beside
+    it, else none."""
+    try:
+        loaded = target.load(path)
+    except target.TargetError:
+        return {}
+    return {**loaded.fets, **loaded.resistors, **loaded.capacitors}
+
+
 def sizes_table(sizes):
     table = {"first_cut": False}
     for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
@@ -851,11 +885,11 @@ def report(result, full=True):
                       for corner, value in taus]
     lines += ["", "Conditions"] + [f"  {condition.line()}" for condition in result.conditions]
     lines += ["", "Sizes (fets: fingers x w/l, resistors: segments x w/l, MiMs: w x l, in um)",
-              f"  {'device':<7} {'computed':<18} {'first cut':<18} override"]
+              f"  {'device':<7} {'computed':<18} {'present':<18} override"]
     for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
         final = result.sizes[device]
         computed = describe(result.computed[device])
-        first = describe(result.first_cut[device]) if device in result.first_cut else "-"
+        first = describe(result.present[device]) if device in result.present else "-"
         name = result.overridden.get(device)
         shown = f"{describe(final)} ({name})" if name else ""
         lines.append(f"  {device:<7} {computed:<18} {first:<18} {shown}")

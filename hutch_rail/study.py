@@ -426,7 +426,7 @@ print tau_ns
 
 def rc_deck(bias):
     """The cell's R1 and C1, C2 lines, taken as they are from the schematic."""
-    lines = [line for line in CELL.read_text().splitlines() if re.match(r"X(R1_\d+|C1|C2)\s", line)]
+    lines = [line for line in CELL.read_text().splitlines() if re.match(r"X(R1(_\d+)?|C1|C2)\s", line)]
     rename = {"VDD_H": "vddh", "VDD": "vdd", "VSS": "0"}
     lines = [" ".join(rename.get(word, word) for word in line.split()) for line in lines]
     BUILD.mkdir(parents=True, exist_ok=True)
@@ -454,7 +454,7 @@ def tc_cell(corner):
         length = (float(match[2]) - LENGTH_CUT) * factor + LENGTH_CUT
         return f"{match[1]}l={length:.4f}"
 
-    text = re.sub(r"(?m)^(XR1_\d+\s.*\s)l=([\d.]+)", scaled, CELL.read_text())
+    text = re.sub(r"(?m)^(XR1(?:_\d+)?\s.*\s)l=([\d.]+)", scaled, CELL.read_text())
     BUILD.mkdir(parents=True, exist_ok=True)
     path = BUILD / f"rail_clamp_2x_tc_{corner}.spice"
     path.write_text(text)
@@ -500,6 +500,27 @@ def tau(corners=("tt_27", "ss_125", "ff_m40"), hold_corner="ss_125"):
         print(f"{name:<8} {hold_corner}: VDD_H first above {LIMIT_PEAK:.1f} V after the spike at {shown}, "
               f"peak {run['figures']['vddh_peak_v']:.2f} V")
     print("body factors " + ", ".join(f"{corner} {body_factor(corner):.4f}" for corner in corners))
+    return summary
+
+
+def extracted_tau(corners=("tt_27", "ss_125", "ff_m40")):
+    """tau of the extracted block, read as the lag of rc behind VDD_H over
+    the power-up ramp divided by the ramp's slope."""
+    operating = target.load(TARGET).operating
+    probes = ["v(vddh)", "v(xdut.rc)"]
+    powerup = bench_copy("powerup", "powerup_lag_extracted", probes)
+    if not EXTRACTED.exists():
+        raise sim.SimulationError(f"{EXTRACTED} does not exist; run 'signoff extract signoff/rail_clamp_2x.toml'")
+    results = simulate([(f"lag_extracted_{corner}", powerup, corner, EXTRACTED, probes) for corner in corners])
+    slope = operating["vddh"] / operating["powerup_time"]
+    summary = {}
+    for corner in corners:
+        run = results[f"lag_extracted_{corner}"]
+        time, values = run["time"], run["waves"]
+        ramp = (time > 0.2 * operating["powerup_time"]) & (time < operating["powerup_time"])
+        lag = float(np.max(values["v(vddh)"][ramp] - values["v(xdut.rc)"][ramp]))
+        summary[corner] = lag / slope
+        print(f"{corner:<8} lag {lag * 1e3:6.3f} mV  tau {lag / slope * 1e9:6.1f} ns")
     return summary
 
 
@@ -594,7 +615,8 @@ def powered(corners=POWERED_CORNERS, workers=8):
 # Command line
 # ----------------------------------------------------------------------------
 
-STUDIES = {"mim_cut": mim_cut, "powered": powered, "rail_order": rail_order, "tau": tau}
+STUDIES = {"mim_cut": mim_cut, "powered": powered, "rail_order": rail_order, "tau": tau,
+           "extracted_tau": extracted_tau}
 
 
 def main(argv=None):

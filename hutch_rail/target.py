@@ -74,6 +74,7 @@ MARGINS = {
     "cmid_band":   ("V",  0.01, 1.0),
     "rc_load":     (None, 1.0,  100.0),
     "keeper":      (None, 1.0,  1e6),
+    "release":     (None, 1.0,  1e3),
     "bias":        (None, 1.0,  1e6),
 }
 
@@ -115,6 +116,7 @@ class Target:
     margins: dict = field(default_factory=dict)
     assumptions: dict = field(default_factory=dict)
     overrides: dict = field(default_factory=dict)
+    sizes_from: Path = None
 
 
 # ----------------------------------------------------------------------------
@@ -189,23 +191,52 @@ def length_um(data, key, bounds, where):
 # Reader
 # ----------------------------------------------------------------------------
 
-def load(path):
+def sizes_path(path):
+    """The sizing tool's generated sizes file beside a target file."""
     path = Path(path)
+    return path.with_name(path.name.removesuffix(".toml") + ".sizes.toml")
+
+
+def read_toml(path, what):
     try:
-        raw = tomllib.loads(path.read_text())
+        return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
-        raise TargetError(f"{path}: no such target file") from None
+        raise TargetError(f"{path}: no such {what}") from None
     except tomllib.TOMLDecodeError as error:
         raise TargetError(f"{path}: not a valid TOML file ({error})") from None
     except UnicodeDecodeError:
         raise TargetError(f"{path}: not a text file") from None
+
+
+def load(path, sizes=True):
+    """A target file. Its device sizes come from the sizes file that the
+    sizing tool writes beside it, unless the target writes its own [sizes]
+    (the test cases do). With sizes=False no sizes are read, as the sizing
+    tool needs."""
+    path = Path(path)
+    raw = read_toml(path, "target file")
+    source = path
+    if sizes and isinstance(raw, dict) and "sizes" not in raw:
+        source = sizes_path(path)
+        if not source.exists():
+            raise TargetError(f"{path}: no [sizes] table and no sizes file {source}; "
+                              f"run 'python3 -m hutch_rail size {path}'")
+        generated = read_toml(source, "sizes file")
+        try:
+            unknown(generated, ("predictions", "sizes"), "sizes file")
+            raw = {**raw, "sizes": table(generated, "sizes", "sizes file")}
+        except TargetError as error:
+            raise TargetError(f"{source}: {error}") from None
     try:
-        return parse(raw, path)
+        loaded = parse(raw, path, sizes=sizes)
     except TargetError as error:
-        raise TargetError(f"{path}: {error}") from None
+        shown = source if str(error).startswith("sizes") else path
+        raise TargetError(f"{shown}: {error}") from None
+    loaded.sizes_from = source if sizes else None
+    return loaded
 
 
-def parse(raw, path=Path("target")):
+def parse(raw, path=Path("target"), sizes=True):
     unknown(raw, ("block", "operating", "sizes", *SIZING, "overrides"), "top level")
 
     block = table(raw, "block", "top level")
@@ -230,7 +261,19 @@ def parse(raw, path=Path("target")):
     if operating["pulse_edge"] * 2 >= operating["pulse_width"]:
         raise TargetError("operating.pulse_edge: two edges must fit inside operating.pulse_width")
 
-    # sizes
+    fets, resistors, capacitors, first_cut = ({}, {}, {}, False) if not sizes else read_sizes(raw)
+
+    sections = {key: sizing_section(raw[key], key, schema) for key, schema in SIZING.items() if key in raw}
+    overrides = {}
+    if "overrides" in raw:
+        for label, data in table(raw, "overrides", "top level").items():
+            overrides[label] = override(data, f"overrides.{label}")
+    return Target(path, name, kit, operating, fets, resistors, capacitors, first_cut, raw,
+                  overrides=overrides, **sections)
+
+
+def read_sizes(raw):
+    """The fets, resistors and MiMs of a [sizes] table, and its first_cut flag."""
     sizes = table(raw, "sizes", "top level")
     unknown(sizes, ("first_cut", *FETS, *RESISTORS, *CAPACITORS), "sizes")
     first_cut = sizes.get("first_cut", False)
@@ -269,13 +312,7 @@ def parse(raw, path=Path("target")):
         unknown(data, ("w", "l"), where)
         capacitors[device] = {key: length_um(data, key, MIM_SIDE, where) for key in ("w", "l")}
 
-    sections = {key: sizing_section(raw[key], key, schema) for key, schema in SIZING.items() if key in raw}
-    overrides = {}
-    if "overrides" in raw:
-        for label, data in table(raw, "overrides", "top level").items():
-            overrides[label] = override(data, f"overrides.{label}")
-    return Target(path, name, kit, operating, fets, resistors, capacitors, first_cut, raw,
-                  overrides=overrides, **sections)
+    return fets, resistors, capacitors, first_cut
 
 
 # ----------------------------------------------------------------------------

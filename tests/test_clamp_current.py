@@ -255,23 +255,41 @@ def test_schematic_matches_the_pulse_bench(schematic, tmp_path):
 # Slowed gate
 # ----------------------------------------------------------------------------
 
-# R2 a hundredfold kept the lower gate near 1 V through the first 5 ns, and
-# VDD_H rose to 11.5 V instead of 4.5 V to push the pulse through the stack.
-# The forced 1 A still reached 90 % near the 1.8 ns that its edge sets, so
-# t90 moved only from 1.81 to 1.84 ns (1.82 ns with R2 a thousandfold) and
-# is a weak witness of the gate: the test asks it to move by 20 ps. The
-# ramp is not forced: 10 mA came at 12.3 ns, in the 5 V hold, instead of at
-# 3.5 ns with VDD_H at 1.76 V, so the test asks for a rise of 2 V.
-def test_slow_gate_moves_turn_on_and_ramp_trigger(tmp_path):
+def slowed_block(tmp_path, patch):
+    """The clamp-current figures at the bench's corner, before and after a
+    test patch applied to a copy of the sources."""
     for part in ("hutch_rail", "templates", "targets"):
         shutil.copytree(ROOT / part, tmp_path / part)
     render = [sys.executable, "-m", "hutch_rail", "render", "targets/rail_clamp_2x.toml", "--root"]
     subprocess.run(render + ["nominal"], cwd=tmp_path, check=True, capture_output=True)
-    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCHES / "r2_slow.patch")], cwd=tmp_path, check=True)
+    subprocess.run(["patch", "-p1", "-s", "-i", str(PATCHES / patch)], cwd=tmp_path, check=True)
     subprocess.run(render + ["out"], cwd=tmp_path, check=True, capture_output=True)
-    assert "l=51" in (tmp_path / "out" / "cells" / "rail_clamp_2x.spice").read_text()
-
     nominal, _ = block_at_corner(tmp_path / "run_nominal", tmp_path / "nominal" / "cells" / "rail_clamp_2x.spice")
     slowed, _ = block_at_corner(tmp_path / "run_slowed", tmp_path / "out" / "cells" / "rail_clamp_2x.spice")
+    return nominal, slowed, (tmp_path / "out" / "cells" / "rail_clamp_2x.spice").read_text()
+
+
+# On the first-cut block (MP2 20 x 5/0.5 um), R2 a hundredfold kept the
+# lower gate near 1 V through the first 5 ns, VDD_H rose to 11.5 V, t90
+# moved from 1.81 to 1.84 ns and the ramp's 10 mA came at 12.3 ns instead
+# of 3.5 ns. On the re-sized block (MP2 4 x 5/0.18 um, a tenth of the gate
+# capacitance) the same patch moved t90 by 1 ps and the ramp trigger from
+# 1.59 to 2.31 V, so the case is a listed miss: the measures are shown
+# moving by the weakened MP2 below instead.
+@pytest.mark.xfail(strict=True, reason="listed miss: R2 a hundredfold no longer slows the re-sized block's gate")
+def test_slow_gate_moves_turn_on_and_ramp_trigger(tmp_path):
+    nominal, slowed, cell = slowed_block(tmp_path, "r2_slow.patch")
+    assert "l=51" in cell
     assert slowed["t90_ns"] > nominal["t90_ns"] + 0.02
     assert slowed["ramp_trigger_vddh_v"] > nominal["ramp_trigger_vddh_v"] + 2.0
+
+
+# MP2 as one 0.42/2 um finger moved t90 from 1.806 to 1.813 ns and the
+# ramp trigger from 1.59 to 3.20 V at the bench's corner. The forced 1 A
+# holds t90 near its own edge, so the test asks t90 for 5 ps only, and the
+# ramp trigger for 1 V.
+def test_weak_lower_driver_moves_turn_on_and_ramp_trigger(tmp_path):
+    nominal, slowed, cell = slowed_block(tmp_path, "mp2_weak.patch")
+    assert "XMP2  gate  bias  top   top   sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1" in cell
+    assert slowed["t90_ns"] > nominal["t90_ns"] + 0.005
+    assert slowed["ramp_trigger_vddh_v"] > nominal["ramp_trigger_vddh_v"] + 1.0

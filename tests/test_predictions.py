@@ -25,15 +25,9 @@ def sized(tmp_path_factory):
     """The tool's result, and the schematic rendered from its sizes file."""
     folder = tmp_path_factory.mktemp("sized")
     result = size.size(TARGET)
-    sizes = folder / "sizes.toml"
-    size.write(result, sizes)
-
-    text = TARGET.read_text()
-    text = text[:re.search(r"(?m)^\[sizes\]", text).start()]
-    sized_sizes = sizes.read_text()
-    text += sized_sizes[re.search(r"(?m)^\[sizes\]", sized_sizes).start():]
     (folder / "targets").mkdir()
-    (folder / "targets" / "rail_clamp_2x.toml").write_text(text)
+    (folder / "targets" / "rail_clamp_2x.toml").write_text(TARGET.read_text())
+    size.write(result, folder / "targets" / "rail_clamp_2x.sizes.toml")
     subprocess.run([sys.executable, "-m", "hutch_rail", "render", str(folder / "targets" / "rail_clamp_2x.toml"),
                     "--root", str(folder / "out")], cwd=ROOT, check=True, capture_output=True)
     return result, folder / "out"

@@ -86,9 +86,21 @@ def test_release_ratio_is_the_two_currents(nominal):
     assert 5 < nominal["i_before_na"] < 50
 
 
+# On the first-cut block (MR 4 x 5/0.15 um) one 2/1 um MR finger lowered
+# the powered peak by more than 0.2 V. The re-sized block's MR is one
+# 5/0.15 um finger already, and the patch lowered the peak by 0.04 V at
+# tt_27, so the case is a listed miss and the halved pull-up below shows
+# the figure moving.
+@pytest.mark.xfail(strict=True, reason="listed miss: MR is already one finger, so the small MR moves the peak by 0.04 V")
 def test_small_release_device_lowers_the_peak(nominal, tmp_path):
     changed = powered(tmp_path, PATCHES / "mr_small.patch")
     assert changed["vddh_peak_v"] < nominal["vddh_peak_v"] - 0.2
+
+
+# MP1 cut to a quarter raised the peak from 5.75 to 6.72 V at tt_27.
+def test_weak_pull_up_raises_the_peak(nominal, tmp_path):
+    changed = powered(tmp_path, PATCHES / "mp1_quarter.patch")
+    assert changed["vddh_peak_v"] > nominal["vddh_peak_v"] + 0.2
 
 
 # The latched state is also a solution of the operating point, and the

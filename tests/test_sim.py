@@ -39,7 +39,7 @@ def test_faulty_decks_fail(tmp_path, deck, message):
         sim.run(DECKS / deck, sim.corner("tt_27"), tmp_path)
 
 
-@pytest.mark.parametrize("output, failed", [("recovered.out", []),
+@pytest.mark.parametrize("output, failed", [("recovered.out", []), ("recovered_dynamic.out", []),
                                             ("unrecovered.out", ["Warning: singular matrix:  check node xdut.rm_1"]),
                                             ("recovered_then_step.out", ["doAnalyses: TRAN:  Timestep too small; time = "
                                                                         "1.08373e-10, timestep = 2.5e-20: cause unrecorded."])])

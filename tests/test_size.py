@@ -251,7 +251,7 @@ def test_cmid_band_takes_the_worst_corner(corner):
 
 @pytest.mark.parametrize("corner", ["tt_m40", "ss_27"])
 def test_keeper_takes_the_worst_corner(corner):
-    curves = FakeCurves(shift={(corner, "pfet", 0.5): -0.5})
+    curves = FakeCurves(shift={(corner, "pfet", size.MP2_FINGER[1]): -0.5})
     result = run(curves=curves)
     assert condition(result, "keeper").corner == corner
 
@@ -301,6 +301,20 @@ def test_keeper_takes_the_fewest_fingers(tmp_path, base):
     ratio = keeper.value / keeper.bound * 10
     assert run(variant(tmp_path, keeper=f"{ratio * 0.99:.9g}")).sizes["MK"]["fingers"] == 1
     assert run(variant(tmp_path, keeper=f"{ratio * 1.01:.9g}")).sizes["MK"]["fingers"] == 2
+
+
+def test_release_takes_the_fewest_fingers(tmp_path, base):
+    """MR's margin just under and just over what one finger carries."""
+    release = condition(base, "release")
+    ratio = release.value / release.bound * 2.0
+    one = run(variant(tmp_path, release=f"{ratio * 0.99:.9g}"))
+    assert one.sizes["MR"]["fingers"] == 1 and condition(one, "release").met
+    two = run(variant(tmp_path, release=f"{ratio * 1.01:.9g}"))
+    assert two.sizes["MR"]["fingers"] == 2 and condition(two, "release").met
+
+
+def test_release_reads_the_slow_corner(base):
+    assert condition(base, "release").corner == size.SHORT_RC
 
 
 def test_stack_takes_the_fewest_fingers(tmp_path, base):

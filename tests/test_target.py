@@ -186,3 +186,58 @@ def test_bad_target_writes_nothing(tmp_path):
     with pytest.raises(target.TargetError):
         render.render(CASES / "targets" / "wrong_unit.toml", root=tmp_path)
     assert not any(tmp_path.rglob("*.sp*"))
+
+
+# ----------------------------------------------------------------------------
+# Sizes from the sizing tool's file
+# ----------------------------------------------------------------------------
+
+def without_sizes(tmp_path, name="block.toml"):
+    text = BASE.read_text()
+    text = text[:re.search(r"(?m)^\[sizes\]", text).start()]
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_project_target_types_no_size():
+    raw = tomllib.loads((ROOT / "targets" / "rail_clamp_2x.toml").read_text())
+    assert "sizes" not in raw
+    loaded = target.load(ROOT / "targets" / "rail_clamp_2x.toml")
+    assert loaded.sizes_from == ROOT / "targets" / "rail_clamp_2x.sizes.toml"
+    assert not loaded.first_cut
+
+
+def test_sizes_come_from_the_file_beside_the_target(tmp_path):
+    path = without_sizes(tmp_path)
+    sizes = BASE.read_text()
+    (tmp_path / "block.sizes.toml").write_text(sizes[re.search(r"(?m)^\[sizes\]", sizes).start():]
+                                               .replace("fingers = 300", "fingers = 123", 1))
+    loaded = target.load(path)
+    assert loaded.fets["MT"]["fingers"] == 123
+    assert loaded.sizes_from == tmp_path / "block.sizes.toml"
+
+
+def test_missing_sizes_file_fails(tmp_path):
+    message = failure(without_sizes(tmp_path))
+    assert "no sizes file" in message and "hutch_rail size" in message
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    path = without_sizes(tmp_path)
+    (tmp_path / "block.sizes.toml").write_text("[sizes\nMT = 1\n")
+    assert "block.sizes.toml: not a valid TOML file" in failure(path)
+
+
+def test_sizes_file_with_a_bad_size_names_the_file(tmp_path):
+    path = without_sizes(tmp_path)
+    sizes = BASE.read_text()
+    (tmp_path / "block.sizes.toml").write_text(sizes[re.search(r"(?m)^\[sizes\]", sizes).start():]
+                                               .replace('w       = "4 um"', 'w       = "4 V"', 1))
+    message = failure(path)
+    assert message.startswith(str(tmp_path / "block.sizes.toml")) and "sizes.MT.w" in message
+
+
+def test_sizing_reads_no_sizes(tmp_path):
+    loaded = target.load(without_sizes(tmp_path), sizes=False)
+    assert loaded.fets == {} and loaded.sizes_from is None

@@ -48,6 +48,7 @@ plateau     = "0.5 V"
 cmid_band   = "0.15 V"
 rc_load     = 10.0
 keeper      = 10.0
+release     = 2.0
 bias        = 10.0
 
 # ----------------------------------------------------------------------------

@@ -13,7 +13,7 @@ On a fresh machine, from the repository's root:
 | `make`      | Builds every netlist, bench, layout and view of every block |
 | `make test` | Runs the unit tests, then `signoff run` on every block |
 
-`make size` runs the sizing tool on the target file and rewrites the sizes file beside it, which the block does not read yet. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+`make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
