@@ -49,7 +49,7 @@ the following table. A pending item is named by its row in the signoff pending l
      - Locked limits set parasitics = "rc". Sizing adds a series-resistance term,
        about 1600 to 2000 um per device
      - pulse_peak_vddh on the RC-extracted netlist, 4.894 V at worst (ss 125 C)
-       with the plan's first-cut 1200 um per device, and 4.381 V with the
+       with the plan's first-cut 1200 um per device, and 4.410 V with the
        sizing tool's 1312 um and a 0.8 V margin on the plateau (report "Sizing of
        rail_clamp_2x", section 6). The tool's clamp width adds contacts and
        buses, and its channel voltage at 1 A was within 1 % of the schematic
@@ -260,5 +260,5 @@ a turn-on spike within the first 0.2 ns. A smaller MR, coupling capacitors and a
 capacitor on mid were tried and left it at 6.01 V at best. The row stays open in the
 pending list, with the attempts and the analysis in the report "Powered pulse of
 rail_clamp_2x". No change of topology was made, so no design review was held for it.
-The re-sized block (MP1 40 fingers, MP2 four short fingers) reached 5.91 V to 6.45 V,
+The re-sized block (MP1 40 fingers, MP2 four short fingers) reached 5.94 V to 6.49 V,
 still above the row.

@@ -123,16 +123,16 @@ stepped by 1 V.
 ==========================================
 
 The predictions are compared with the extracted netlist in the following table. The
-leakage and plateau figures come from the signoff run of the re-sized block (the
-working tree of this change, run whole with 'make signoff'). tau came from the
-power-up lag of rc on the same extracted netlist, divided by the ramp's slope, printed
-by 'python3 -m hutch_rail.study extracted_tau'.
+leakage and plateau figures come from the clean-clone CI run of the commit that built
+the block from the sizes file (.ci/run with an empty
+HOME, 1369 s of signoff). tau came from the power-up lag of rc on a fresh extraction of the same layout,
+divided by the ramp's slope, printed by 'python3 -m hutch_rail.study extracted_tau'.
 
 ==========================  =========  ==========  ========
 Figure                      Predicted  Extracted   Factor
 ==========================  =========  ==========  ========
 Standby current, tt_27      6.10 nA    5.52 nA     1.10
-Standby current, ff_125     720 nA     589 nA      1.22
+Standby current, ff_125     614 nA     589 nA      1.04
 VDD_H at 1 A, ss_125,       4.20 V     3.99 V      1.05
 at 90 ns
 tau, tt_27                  248 ns     267 ns      0.93
@@ -141,7 +141,9 @@ tau, ff_m40                 380 ns     341 ns      1.11
 ==========================  =========  ==========  ========
 
 The tool's plateau holds 0.71 Ohm of contacts and buses, more than the extraction
-found, so it lies 5 % high. The extracted tau at tt_27 is 7 % longer than the hand
+found, so it lies 5 % high. The device table and every project run use ngspice's hsa
+mode, as the kit's start-up file and signoff's runs do, because several devices sit on
+a model bin edge. The extracted tau at tt_27 is 7 % longer than the hand
 value because the extraction adds wiring capacitance on rc. At ss_125 and ff_m40 the
 difference is mostly the resistors' temperature drift, which the tool keeps and
 ngspice drops (the row of the pending list on resistor temperature). With every R1 body
@@ -154,25 +156,26 @@ ff_m40, within 1 % of the prediction.
 The block's figures before and after the re-sizing are listed in the following table,
 each the worst over the nine corners unless a corner is named. The first-cut figures
 come from the clean-clone CI run of the previous change, the re-sized ones from the
-signoff run named in section 5.
+CI run named in section 5.
 
 =================================  ==================  ==================
 Figure                             First cut           Re-sized
 =================================  ==================  ==================
-Pulse peak, unpowered              4.847 V, ss_125     4.381 V, ss_125
-Pulse peak, powered                7.12 V, ss_m40      6.45 V, ss_m40
+Pulse peak, unpowered              4.847 V, ss_125     4.410 V, ss_125
+Pulse peak, powered                7.12 V, ss_m40      6.49 V, ss_m40
 Standby, tt_27                     5.36 nA             5.52 nA
 Standby, ff_125                    509 nA              589 nA
 Power-up current                   0.52 uA, ff_125     0.60 uA, ff_125
 Worst device pair                  1.80 V              1.80 V
 Worst pair, sequence rule          1.813 V, ff_125     1.813 V, ff_125
-Area                               10400 um2           9986 um2
+Area                               10400 um2           10639 um2
 =================================  ==================  ==================
 
-The margins cost no area. The wider clamp (328 against 300 fingers) and the larger
-MP1 are paid for by the single R1 segment and the smaller MP2 and MR. The powered
-pulse stays above its 5.0 V row and the 4.5 V
-goal, and the report "Powered pulse of rail_clamp_2x" holds the attempts.
+The margins cost 239 um2, about 2 % of the first cut's area. The wider clamp (328
+against 300 fingers), the larger MP1 and RT's four segments are mostly paid for by the
+single R1 segment and the smaller MP2 and MR. The powered pulse stays above its 5.0 V
+row and the 4.5 V goal, and the report "Powered pulse of rail_clamp_2x" holds the
+attempts.
 
 7. Layout
 =========
