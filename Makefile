@@ -17,13 +17,14 @@ export PDK_ROOT
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists views layout test pytest signoff crossings extended clean
+.PHONY: all netlists views layout lef model test pytest signoff crossings extended datasheet clean
 
-all: netlists layout
+all: netlists layout lef model
 
 # Netlists are built into build/rendered, which signoff reads. The copies
-# in cells/ and benches/ are committed views, refreshed by 'make views' and
-# compared with the built ones by signoff's rebuilt check.
+# in cells/ and benches/, and the LEF in views/, are committed views,
+# refreshed by 'make views' and compared with the built ones by signoff's
+# rebuilt check.
 RENDERED := build/rendered
 
 netlists: $(foreach b,$(BLOCKS),$(RENDERED)/cells/$(b).spice)
@@ -31,8 +32,11 @@ netlists: $(foreach b,$(BLOCKS),$(RENDERED)/cells/$(b).spice)
 $(RENDERED)/cells/%.spice: targets/%.toml targets/%.sizes.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
 	$(PYTHON) -m hutch_rail render $< --root $(RENDERED)
 
-views: netlists
+views: netlists lef
 	$(foreach b,$(BLOCKS),$(PYTHON) -m hutch_rail render targets/$(b).toml;)
+	@mkdir -p views
+	$(foreach b,$(BLOCKS),cp build/lef/$(b).lef views/$(b).lef;)
+	$(PYTHON) -m hutch_rail.va_model
 
 layout: $(foreach b,$(BLOCKS),build/gds/$(b).gds)
 
@@ -42,6 +46,30 @@ build/gds/%.gds: targets/%.toml targets/%.sizes.toml $(PACKAGE) $(wildcard templ
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
 		|| { tail -20 build/layout/$*.magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/$*.magic.log; exit 1; }
+
+# The abstract is written from the same drawing as the GDS, not read back
+# from Magic. Every sizes file is a prerequisite, because the drawing takes
+# its sizes from the one beside its target.
+lef: $(foreach b,$(BLOCKS),build/lef/$(b).lef)
+
+build/lef/%.lef: targets/%.toml $(wildcard targets/*.sizes.toml) $(PACKAGE)
+	$(PYTHON) -m hutch_rail lef $< --out $@
+
+# The Verilog-A model, compiled to OSDI for ngspice. Its source is written
+# by 'python3 -m hutch_rail.va_model' from the sizes and the fit file, and
+# 'make model-fit' refits the fit file from the kit's devices and the
+# schematic benches after a change of sizes.
+model: build/views/rail_clamp_2x.osdi
+
+build/views/%.osdi: views/%.va
+	@mkdir -p build/views
+	openvaf $< -o $@
+
+.PHONY: model-fit
+
+model-fit:
+	$(PYTHON) -m hutch_rail.va_fit
+	$(PYTHON) -m hutch_rail.va_model
 
 # Device sizes from each target's requirements, written beside the target.
 .PHONY: size
@@ -79,6 +107,20 @@ crossings: all
 # pulse benches on the extracted netlist at tt, 27 C.
 extended: crossings
 	signoff sim signoff/rail_clamp_2x.toml stress pulse --corner tt_27 --samples 200 -j 4
+
+# ----------------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------------
+
+# The page reads the last full signoff run's table and values, so run
+# 'make signoff' first. Its plots are rerun on that run's own extracted
+# netlist at the worst corner of each plotted row, two ngspice runs at a time.
+SIGNOFF_RUN := build/signoff/rail_clamp_2x
+
+datasheet: all
+	@test -s $(SIGNOFF_RUN)/spec/values.csv || { echo "no signoff run in $(SIGNOFF_RUN); run make signoff first"; exit 1; }
+	$(PYTHON) -m hutch_rail.datasheet --run $(SIGNOFF_RUN)/spec --out doc/rail_clamp_2x.rst \
+		--figures doc/figures --netlist $(SIGNOFF_RUN)/netlists/rail_clamp_2x.spice --workers 2
 
 clean:
 	rm -rf build

@@ -245,8 +245,10 @@ named by their row in the signoff pending list.
      - The Verilog-A model is checked only with VDD floating
      - Medium
      - The model carries the powered path and is compared on pulse_powered too
-     - Not built yet. Pending: hutch_rail:view:verilog_a_model. The
-       pulse_powered bench it will be compared on now exists.
+     - views/rail_clamp_2x.va, written by hutch_rail.va_model and compared
+       with the transistor schematic at tt 27 C by the test file of the
+       model: standby, pulse peak and plateau, esd_ramp trigger, the powered
+       peak (5.57 V against 5.75 V) and the release after a 5 V hold.
 
 5. Powered pulse
 ================

@@ -18,6 +18,9 @@ def main(argv=None):
     command.add_argument("target")
     command.add_argument("--out", required=True)
     command.add_argument("--gds", required=True)
+    command = commands.add_parser("lef", help="write a target's LEF abstract from its layout")
+    command.add_argument("target")
+    command.add_argument("--out", required=True)
     command = commands.add_parser("size", help="compute a target's device sizes from its requirements and margins")
     command.add_argument("target")
     command.add_argument("--sizes", help="sizes file to write (default: the target's name with .sizes.toml)")
@@ -26,6 +29,8 @@ def main(argv=None):
 
     if arguments.command == "size":
         return size_command(arguments)
+    if arguments.command == "lef":
+        return lef_command(arguments)
 
     try:
         if arguments.command == "render":
@@ -38,6 +43,18 @@ def main(argv=None):
     except target.TargetError as error:
         print(f"hutch_rail: {error}", file=sys.stderr)
         return 2
+    return 0
+
+
+def lef_command(arguments):
+    from . import lef
+
+    try:
+        lef.write(arguments.target, arguments.out)
+    except (target.TargetError, lef.LefError) as error:
+        print(f"hutch_rail: {error}", file=sys.stderr)
+        return 2
+    print(f"wrote {arguments.out}")
     return 0
 
 

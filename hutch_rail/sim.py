@@ -92,8 +92,12 @@ def model_lines(point, mismatch=False):
 # Running
 # ----------------------------------------------------------------------------
 
-def prepare(deck, point, folder, cell=None, seed=None, params=None):
+def prepare(deck, point, folder, cell=None, seed=None, params=None, osdi=None):
     deck, folder = Path(deck), Path(folder)
+    libraries = [osdi] if isinstance(osdi, (str, Path)) else list(osdi or [])
+    for library in libraries:
+        if not Path(library).is_file():
+            raise SimulationError(f"{library}: no such compiled model")
     text = deck.read_text()
     if not KIT_LIB.search(text):
         raise SimulationError(f"{deck} loads no sky130.lib.spice section")
@@ -110,8 +114,12 @@ def prepare(deck, point, folder, cell=None, seed=None, params=None):
     end = len(lines) - 1 if lines[-1].strip().lower() == ".end" else len(lines)
     lines[end:end] = extra
     (folder / "deck.sp").write_text("\n".join(lines) + "\n.end\n")
-    # the kit's own start-up file sets hsa, which picks the model bins that signoff's runs use
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n")
+
+    # The kit's own start-up file sets hsa, which picks the model bins that
+    # signoff's runs use. ngspice 45 has no pre_osdi, and an osdi line in
+    # .spiceinit is read before the netlist, so compiled models load there.
+    loads = "".join(f"osdi {Path(library).resolve()}\n" for library in libraries)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n" + loads)
     return folder / "deck.sp"
 
 
@@ -128,9 +136,10 @@ def failures(output):
     return found
 
 
-def run(deck, point, folder, cell=None, seed=None, params=None):
-    """Figures that the deck prints as 'name = number'. Any ngspice error fails."""
-    path = prepare(deck, point, folder, cell, seed, params)
+def run(deck, point, folder, cell=None, seed=None, params=None, osdi=None):
+    """Figures that the deck prints as 'name = number'. Any ngspice error fails.
+    osdi names compiled Verilog-A models (one path or a list) to load first."""
+    path = prepare(deck, point, folder, cell, seed, params, osdi)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True, text=True)
     except FileNotFoundError:

@@ -124,9 +124,9 @@ stepped by 1 V.
 
 The predictions are compared with the extracted netlist in the following table. The
 leakage and plateau figures come from the clean-clone CI run of the commit that built
-the block from the sizes file (.ci/run with an empty
-HOME, 1369 s of signoff). tau came from the power-up lag of rc on a fresh extraction of the same layout,
-divided by the ramp's slope, printed by 'python3 -m hutch_rail.study extracted_tau'.
+the block from the sizes file (.ci/run with an empty HOME, 1369 s of signoff). tau
+came from the power-up lag of rc on a fresh extraction of the same layout, divided by
+the ramp's slope, printed by 'python3 -m hutch_rail.study extracted_tau'.
 
 ==========================  =========  ==========  ========
 Figure                      Predicted  Extracted   Factor

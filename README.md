@@ -12,10 +12,17 @@ On a fresh machine, from the repository's root:
 |-------------|--------------|
 | `make`      | Builds every netlist, bench, layout and view of every block |
 | `make test` | Runs the unit tests, then `signoff run` on every block |
+| `make datasheet` | Writes doc/rail_clamp_2x.rst and its plots from the last signoff run in build/ |
 
-`make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make views` refreshes the committed netlists in cells/ and benches/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+`make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make datasheet` needs a finished `make signoff` in build/, and reruns the pulse, power-up and ESD-ramp benches on the extracted netlist for its plots. `make views` refreshes the committed netlists in cells/ and benches/ and the LEF abstract in views/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
+
+## Verilog-A model
+
+views/rail_clamp_2x.va is a behavioural model of rail_clamp_2x at tt, 27 C, for chip-level runs. It keeps the block's gate nodes and drivers with one smooth channel law per device, so a powered hit shows MR fighting MP1 and the keeper as the transistors do. The source is written by `python3 -m hutch_rail.va_model` from the sizing tool's predictions (tau and standby current) and views/rail_clamp_2x.fit.toml, which `make model-fit` rewrites from single-device runs of the kit and the schematic benches. `make model` compiles it with OpenVAF to build/views/rail_clamp_2x.osdi.
+
+ngspice 45 has no `pre_osdi` command, so the library is loaded with a line `osdi build/views/rail_clamp_2x.osdi` in `.spiceinit`, and views/rail_clamp_2x_model.spice then stands in for cells/rail_clamp_2x.spice. `sim.run(..., cell=..., osdi=...)` does both. tests/test_va_model.py compares the model with the schematic on the standby, pulse, esd_ramp and pulse_powered benches and on a held 5 V ramp that sees tau.
 
 ## Tools
 
@@ -23,8 +30,9 @@ The project needs the tools below on PATH, with the sky130A kit under `$PDK_ROOT
 
 | Tool | Use |
 |------|-----|
-| Python 3.11 with Jinja2, NumPy, SciPy and pytest | Target reader, templates, layout writer, tests |
+| Python 3.11 with Jinja2, NumPy, SciPy, Matplotlib and pytest | Target reader, templates, layout writer, datasheet, tests |
 | ngspice 45, built with KLU | Benches; the extracted netlist is solved with KLU |
+| OpenVAF | Compiles the Verilog-A model to OSDI for ngspice |
 | Magic | Layout, extraction |
 | Netgen, KLayout | LVS and DRC, called by signoff |
 | `signoff` | The project's sign-off command |
@@ -37,12 +45,14 @@ The folders are listed in the following table.
 
 | Path | Contents |
 |------|----------|
-| hutch_rail/ | Python package: target reader, renderer, layout writer, ngspice runner, stress, clamp-current and resistor-temperature benches, studies |
+| hutch_rail/ | Python package: target reader, renderer, layout and LEF writers, ngspice runner, stress, clamp-current and resistor-temperature benches, studies |
 | targets/ | One target file for each block |
-| templates/ | Jinja2 cell and bench templates |
+| templates/ | Jinja2 cell, bench and datasheet templates |
 | cells/, benches/ | Generated netlists and decks, each naming its generator |
+| views/ | LEF abstract, Verilog-A model, its fit file and its ngspice wrapper |
+| views/ | Generated LEF abstract, naming its generator |
 | signoff/ | Signoff configuration, locked limits, pending list |
 | tests/ | pytest, with tests/cases/ and tests/fixtures/ |
-| doc/ | Datasheets, design review table, reports |
+| doc/ | Datasheet with its figures, design review table, reports |
 
 The locked limits in `signoff/` are a copy of the project's lock, made with `rsync -rl --exclude pending`, and are never edited here.
