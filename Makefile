@@ -2,14 +2,15 @@
 # Makefile : netlists, layouts, tests and signoff of hutch-rail
 # ----------------------------------------------------------------------------
 
-PYTHON   ?= python3
-MAGIC    ?= magic
-PDK_ROOT ?= /opt/pdk
-MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON       ?= python3
+MAGIC        ?= magic
+CHECK_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
+PDK_ROOT     ?= /opt/pdk
+MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-BLOCKS   := rail_clamp_2x
-BENCHES  := standby powerup pulse
-PACKAGE  := $(wildcard hutch_rail/*.py)
+BLOCKS       := rail_clamp_2x
+BENCHES      := standby powerup pulse
+PACKAGE      := $(wildcard hutch_rail/*.py)
 
 export PDK_ROOT
 
@@ -17,7 +18,7 @@ export PDK_ROOT
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists views layout lef model test pytest signoff crossings extended datasheet clean
+.PHONY: all netlists views layout lef model check-layout test pytest signoff crossings extended datasheet clean
 
 all: netlists layout lef model
 
@@ -55,6 +56,22 @@ lef: $(foreach b,$(BLOCKS),build/lef/$(b).lef)
 build/lef/%.lef: targets/%.toml $(wildcard targets/*.sizes.toml) $(PACKAGE)
 	$(PYTHON) -m hutch_rail lef $< --out $@
 
+# ----------------------------------------------------------------------------
+# Layout checks
+# ----------------------------------------------------------------------------
+# The guard ring and the tap spacing, which neither DRC nor LVS sees. Every
+# check runs on every block, and the target fails afterwards if any failed.
+# CHECK_PYTHON must import klayout.db.
+
+check-layout: layout
+	@status=0; \
+	for block in $(BLOCKS); do \
+		for check in guard_ring taps; do \
+			$(CHECK_PYTHON) checks/$$check.py build/gds/$$block.gds targets/$$block.toml || status=1; \
+		done; \
+	done; \
+	exit $$status
+
 # The Verilog-A model, compiled to OSDI for ngspice. Its source is written
 # by 'python3 -m hutch_rail.va_model' from the sizes and the fit file, and
 # 'make model-fit' refits the fit file from the kit's devices and the
@@ -83,7 +100,7 @@ size:
 # Tests and signoff
 # ----------------------------------------------------------------------------
 
-test: all pytest signoff
+test: all check-layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

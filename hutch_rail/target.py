@@ -96,6 +96,20 @@ ASSUMPTIONS = {
 
 SIZING = {"requirements": REQUIREMENTS, "margins": MARGINS, "assumptions": ASSUMPTIONS}
 
+# ----------------------------------------------------------------------------
+# Layout checks
+# ----------------------------------------------------------------------------
+# Optional for the reader, required by the KLayout checks in checks/.
+# tap_spacing and guard_contact_gap are greatest distances, finger_width is
+# the widest clamp finger and guard_width the narrowest guard ring.
+
+LAYOUT = {
+    "tap_spacing":       ("m", 0.1e-6,          100e-6),
+    "finger_width":      ("m", FET_W[0] * 1e-6, FET_W[1] * 1e-6),
+    "guard_width":       ("m", 0.15e-6,         10e-6),
+    "guard_contact_gap": ("m", 0.34e-6,         100e-6),
+}
+
 
 class TargetError(ValueError):
     pass
@@ -116,6 +130,7 @@ class Target:
     margins: dict = field(default_factory=dict)
     assumptions: dict = field(default_factory=dict)
     overrides: dict = field(default_factory=dict)
+    layout: dict = field(default_factory=dict)
     sizes_from: Path = None
 
 
@@ -237,7 +252,7 @@ def load(path, sizes=True):
 
 
 def parse(raw, path=Path("target"), sizes=True):
-    unknown(raw, ("block", "operating", "sizes", *SIZING, "overrides"), "top level")
+    unknown(raw, ("block", "operating", "sizes", *SIZING, "overrides", "layout"), "top level")
 
     block = table(raw, "block", "top level")
     unknown(block, ("name", "kit"), "block")
@@ -264,6 +279,8 @@ def parse(raw, path=Path("target"), sizes=True):
     fets, resistors, capacitors, first_cut = ({}, {}, {}, False) if not sizes else read_sizes(raw)
 
     sections = {key: sizing_section(raw[key], key, schema) for key, schema in SIZING.items() if key in raw}
+    if "layout" in raw:
+        sections["layout"] = sizing_section(raw["layout"], "layout", LAYOUT)
     overrides = {}
     if "overrides" in raw:
         for label, data in table(raw, "overrides", "top level").items():

@@ -241,3 +241,51 @@ def test_sizes_file_with_a_bad_size_names_the_file(tmp_path):
 def test_sizing_reads_no_sizes(tmp_path):
     loaded = target.load(without_sizes(tmp_path), sizes=False)
     assert loaded.fets == {} and loaded.sizes_from is None
+
+
+# ----------------------------------------------------------------------------
+# Limits of the layout checks
+# ----------------------------------------------------------------------------
+
+LAYOUT = {"tap_spacing": "3 um", "finger_width": "4 um", "guard_width": "0.41 um", "guard_contact_gap": "1.5 um"}
+
+
+def with_layout(**changes):
+    raw = tomllib.loads(BASE.read_text())
+    raw["layout"] = {**LAYOUT, **changes}
+    return raw
+
+
+def test_project_target_gives_layout_limits():
+    limits = target.load(ROOT / "targets" / "rail_clamp_2x.toml").layout
+    assert limits == pytest.approx({"tap_spacing": 3e-6, "finger_width": 4e-6,
+                                    "guard_width": 0.41e-6, "guard_contact_gap": 1.5e-6})
+
+
+def test_layout_limits_optional_for_the_reader():
+    assert target.load(BASE).layout == {}
+    assert target.parse(with_layout()).layout["tap_spacing"] == pytest.approx(3e-6)
+
+
+@pytest.mark.parametrize("key, text, message", [
+    ("tap_spacing",       "3 V",      "layout.tap_spacing: '3 V' is not in m"),
+    ("tap_spacing",       3,          "layout.tap_spacing: expected a value in m"),
+    ("finger_width",      "0.4 um",   "layout.finger_width: 0.4 um lies outside"),
+    ("guard_width",       "0.1 um",   "layout.guard_width: 0.1 um lies outside"),
+    ("guard_contact_gap", "200 um",   "layout.guard_contact_gap: 200 um lies outside"),
+])
+def test_bad_layout_limits(key, text, message):
+    with pytest.raises(target.TargetError, match=re.escape(message)):
+        target.parse(with_layout(**{key: text}))
+
+
+def test_layout_keys_checked():
+    with pytest.raises(target.TargetError, match="unknown key 'tap_pitch'"):
+        target.parse(with_layout(tap_pitch="3 um"))
+    raw = with_layout()
+    del raw["layout"]["finger_width"]
+    with pytest.raises(target.TargetError, match="missing key 'finger_width'"):
+        target.parse(raw)
+    raw["layout"] = "3 um"
+    with pytest.raises(target.TargetError, match="'layout' must be a table"):
+        target.parse(raw)

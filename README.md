@@ -11,8 +11,11 @@ On a fresh machine, from the repository's root:
 | Command     | What it does |
 |-------------|--------------|
 | `make`      | Builds every netlist, bench, layout and view of every block |
-| `make test` | Runs the unit tests, then `signoff run` on every block |
+| `make check-layout` | Runs the KLayout guard-ring and tap checks on every block's GDS |
+| `make test` | Runs the layout checks and the unit tests, then `signoff run` on every block |
 | `make datasheet` | Writes doc/rail_clamp_2x.rst and its plots from the last signoff run in build/ |
+
+`make check-layout` reads each block's GDS and the [layout] limits of its target file. The guard-ring check wants a closed p+ tap ring in the substrate around every finger group of the clamp devices, with contacts, li1 and metal1 on it and a path through metal to the VSS label. The tap check measures, for every clamp finger, the farthest point of its gate from a contacted p+ tap of its own well, and the finger's drawn width. Each check prints what it measured and exits with 1 on a violation and 2 on input that it cannot read.
 
 `make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make datasheet` needs a finished `make signoff` in build/, and reruns the pulse, power-up and ESD-ramp benches on the extracted netlist for its plots. `make views` refreshes the committed netlists in cells/ and benches/ and the LEF abstract in views/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
 
@@ -35,6 +38,7 @@ The project needs the tools below on PATH, with the sky130A kit under `$PDK_ROOT
 | OpenVAF | Compiles the Verilog-A model to OSDI for ngspice |
 | Magic | Layout, extraction |
 | Netgen, KLayout | LVS and DRC, called by signoff |
+| KLayout's Python module (`klayout.db`) | Guard-ring and tap checks, run with `$PYTHON_EXE` when it is set |
 | `signoff` | The project's sign-off command |
 
 `signoff run signoff/NAME.toml` judges a block against its locked specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which CI prints, and no release is cut while that list holds a row.
@@ -48,6 +52,7 @@ The folders are listed in the following table.
 | hutch_rail/ | Python package: target reader, renderer, layout and LEF writers, ngspice runner, stress, clamp-current and resistor-temperature benches, studies |
 | targets/ | One target file for each block |
 | templates/ | Jinja2 cell, bench and datasheet templates |
+| checks/ | KLayout guard-ring and tap checks |
 | cells/, benches/ | Generated netlists and decks, each naming its generator |
 | views/ | LEF abstract, Verilog-A model, its fit file and its ngspice wrapper |
 | views/ | Generated LEF abstract, naming its generator |
