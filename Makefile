@@ -8,9 +8,10 @@ CHECK_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),$(PYTHON))
 PDK_ROOT     ?= /opt/pdk
 MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-BLOCKS       := rail_clamp_2x
+BLOCKS       := rail_clamp_2x rail_clamp_1x
+NETLISTS     := $(BLOCKS)
 BENCHES      := standby powerup pulse
-PACKAGE      := $(wildcard hutch_rail/*.py)
+PACKAGE      := $(wildcard hutch_rail/*.py hutch_rail/layout/*.py hutch_rail/layout/floorplans/*.py)
 
 export PDK_ROOT
 
@@ -28,13 +29,14 @@ all: netlists layout lef model
 # rebuilt check.
 RENDERED := build/rendered
 
-netlists: $(foreach b,$(BLOCKS),$(RENDERED)/cells/$(b).spice)
+netlists: $(foreach b,$(NETLISTS),$(RENDERED)/cells/$(b).spice)
 
-$(RENDERED)/cells/%.spice: targets/%.toml targets/%.sizes.toml $(wildcard templates/cells/*.j2) $(wildcard templates/benches/*.j2) $(PACKAGE)
+$(RENDERED)/cells/%.spice: targets/%.toml targets/%.sizes.toml $(wildcard templates/cells/*.j2) \
+		$(wildcard templates/benches/*.j2) $(wildcard templates/benches/*/*.j2) $(PACKAGE)
 	$(PYTHON) -m hutch_rail render $< --root $(RENDERED)
 
 views: netlists lef
-	$(foreach b,$(BLOCKS),$(PYTHON) -m hutch_rail render targets/$(b).toml;)
+	$(foreach b,$(NETLISTS),$(PYTHON) -m hutch_rail render targets/$(b).toml;)
 	@mkdir -p views
 	$(foreach b,$(BLOCKS),cp build/lef/$(b).lef views/$(b).lef;)
 	$(PYTHON) -m hutch_rail.va_model
@@ -105,13 +107,16 @@ test: all check-layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every block is run whole, even after one has failed, and the target fails
+# afterwards if any did.
 signoff: all
-	@for block in $(BLOCKS); do \
+	@status=0; \
+	for block in $(BLOCKS); do \
 		start=$$(date +%s); \
-		signoff run signoff/$$block.toml; status=$$?; \
+		signoff run signoff/$$block.toml || status=1; \
 		echo "signoff run of $$block took $$(( $$(date +%s) - start )) s"; \
-		[ $$status -eq 0 ] || exit $$status; \
-	done
+	done; \
+	exit $$status
 
 # Outside CI: the corner crossings that the locked table leaves out, on the
 # extracted netlist.

@@ -42,7 +42,7 @@ LAYERS = {
     "capm":   (89, 44),
 }
 
-REQUIRED = ("dnwell", "nwell", "diff", "tap", "psdm", "poly", "licon", "li1", "mcon", "met1")
+REQUIRED = ("nwell", "diff", "tap", "psdm", "poly", "licon", "li1", "mcon", "met1")
 
 # label and pin purposes of each conductor that can carry a port name
 TEXTS = {
@@ -54,7 +54,9 @@ TEXTS = {
 }
 
 GRID_UM = 0.005
-CLAMPS = {"substrate": "MB", "p-well": "MT"}
+
+# where a clamp device may stand, as the target's [layout] clamp names it
+WELLS = {"p-well": "isolated p-wells", "substrate": "the substrate"}
 
 
 class CheckError(Exception):
@@ -184,8 +186,11 @@ def well_taps(block, wells):
 # Clamp fingers
 # ----------------------------------------------------------------------------
 # A clamp finger is an nfet gate (poly over diff outside every n-well) in a
-# diffusion island with two or more gates. The single-finger MR and MK fall
-# out, and the count of each clamp device must match the target's sizes.
+# diffusion island with two or more gates, in a well that the target gives
+# a clamp device, and drawn at that device's gate length. Single-finger
+# devices fall out, and so do islands of another length, such as the 1x
+# clamp's inverter nfets. The count of each clamp device must match the
+# target's sizes.
 
 def finger_width(island, box):
     """The gate's extent across the island, the drawn channel width."""
@@ -202,34 +207,52 @@ def finger_width(island, box):
 
 
 def clamp_fingers(block):
-    """The fingers of MT and MB, and a note for each count that disagrees with the target."""
+    """The clamp fingers, their groups, the p-wells, the nfet islands left
+    out for their gate length, and a note for each count that disagrees
+    with the target."""
     regions = block.regions
+    clamp = block.target.clamp
+    lengths = {device: round(block.target.fets[device]["l"] / block.layout.dbu) for device in clamp.values()}
     gates = ((regions["poly"] & regions["diff"]) - regions["nwell"]).merged()
     wells = pwells(block)
-    fingers, groups = [], []
+    fingers, groups, others = [], [], []
     for island in regions["diff"].each():
         shape = db.Region(island)
         inside = gates.inside(shape)
         if inside.count() < 2:
             continue
         well = well_of(block, wells, shape)
-        if well is None:
+        device = clamp.get("substrate" if well == 0 else "p-well") if well is not None else None
+        if device is None:
             continue
-        groups.append(island.bbox())
-        device = CLAMPS["substrate"] if well == 0 else CLAMPS["p-well"]
+        found = []
         for gate in inside.each():
             box = gate.bbox()
             width, length = finger_width(island, box)
-            fingers.append(Finger(box, device, well, width, length))
+            found.append(Finger(box, device, well, width, length))
+        if any(finger.length != lengths[device] for finger in found):
+            others.append(island.bbox())
+            continue
+        groups.append(island.bbox())
+        fingers += found
 
     mismatches = []
-    for device in CLAMPS.values():
+    for well in ("substrate", "p-well"):
+        if well not in clamp:
+            continue
+        device = clamp[well]
         drawn = sum(1 for f in fingers if f.device == device)
         wanted = block.target.fets[device]["fingers"]
         if drawn != wanted:
-            where = "the substrate" if device == CLAMPS["substrate"] else "isolated p-wells"
-            mismatches.append(f"{drawn} clamp fingers in {where}, but the target gives {device} {wanted}")
-    return fingers, groups, wells, mismatches
+            mismatches.append(f"{drawn} clamp fingers in {WELLS[well]}, but the target gives {device} {wanted}")
+    return fingers, groups, others, wells, mismatches
+
+
+def clamp_summary(block, fingers):
+    """Each clamp device's finger count and well, in the order of WELLS."""
+    clamp = block.target.clamp
+    return ", ".join(f"{clamp[well]} {sum(1 for f in fingers if f.device == clamp[well])} in {where}"
+                     for well, where in WELLS.items() if well in clamp)
 
 
 # ----------------------------------------------------------------------------
@@ -238,6 +261,13 @@ def clamp_fingers(block):
 
 def line(label, text):
     print(f"  {label:<18} {text}")
+
+
+def left_out(block, others):
+    """Reports the multi-finger nfet islands that were not taken for clamp fingers."""
+    if others:
+        lengths = " or ".join(sorted({f"{block.target.fets[device]['l']:g} um" for device in block.target.clamp.values()}))
+        line("other nfet groups", f"{len(others)}, not drawn at the clamp's {lengths}, left out")
 
 
 def run(name, check, arguments):

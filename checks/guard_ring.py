@@ -6,7 +6,7 @@
 import statistics
 import sys
 
-from clamp_layout import LAYERS, clamp_fingers, db, line, open_block, p_taps, run, texts
+from clamp_layout import LAYERS, clamp_fingers, db, left_out, line, open_block, p_taps, run, texts
 
 GROUND = "VSS"
 SHOWN = 5
@@ -170,10 +170,11 @@ def check(gds, target_path):
     block = open_block(gds, target_path)
     limits = block.limits
     regions = block.regions
-    fingers, groups, _, failures = clamp_fingers(block)
+    fingers, groups, others, _, failures = clamp_fingers(block)
 
     print(f"guard_ring: {block.target.name} in {gds}")
     line("clamp fingers", f"{len(fingers)} in {len(groups)} groups")
+    left_out(block, others)
     if not groups:
         return failures + ["no clamp finger groups to enclose (nfet gates in groups of two or more)"]
 

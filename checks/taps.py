@@ -7,7 +7,7 @@ import sys
 
 import numpy
 
-from clamp_layout import GRID_UM, clamp_fingers, line, open_block, run, well_taps
+from clamp_layout import GRID_UM, clamp_fingers, clamp_summary, left_out, line, open_block, run, well_taps
 
 SHOWN = 5
 
@@ -52,13 +52,12 @@ def check(gds, target_path):
     block = open_block(gds, target_path)
     limits = block.limits
     step = max(1, round(GRID_UM / block.layout.dbu))
-    fingers, groups, wells, failures = clamp_fingers(block)
+    fingers, groups, others, wells, failures = clamp_fingers(block)
     taps = well_taps(block, wells)
 
     print(f"taps: {block.target.name} in {gds}")
-    counts = {device: sum(1 for f in fingers if f.device == device) for device in ("MT", "MB")}
-    line("clamp fingers", f"{len(fingers)} in {len(groups)} groups, MT {counts['MT']} in isolated p-wells, "
-                          f"MB {counts['MB']} in the substrate")
+    line("clamp fingers", f"{len(fingers)} in {len(groups)} groups, {clamp_summary(block, fingers)}")
+    left_out(block, others)
     line("contacted p+ taps", ", ".join(f"{count} in {'the substrate' if well == 0 else f'p-well {well}'}"
                                         for well, (count, _) in taps.items()))
     if not fingers:
@@ -76,11 +75,11 @@ def check(gds, target_path):
     measured.sort(key=lambda item: -item[0])
 
     spacing = limits["tap_spacing"]
-    for device in ("MB", "MT"):
-        mine = [item for item in measured if item[1].device == device]
+    for well in ("substrate", "p-well"):
+        mine = [item for item in measured if item[1].device == block.target.clamp.get(well)]
         if mine:
             distance, finger, tap = mine[0]
-            line(f"worst of {device}", describe(block, distance, finger, tap))
+            line(f"worst of {finger.device}", describe(block, distance, finger, tap))
     distance, finger, tap = measured[0]
     line("worst finger", f"{finger.device}, {describe(block, distance, finger, tap)}")
     line("tap spacing", f"{block.um(spacing):.3f} um")

@@ -34,8 +34,8 @@ the following table. A pending item is named by its row in the signoff pending l
      - Fault defined as both MiMs cut tenfold. The catch condition is dropped from
        sizing (see case 2 below)
      - The sizing tool's tau window, with no catch condition (report "Sizing of
-       rail_clamp_2x"). Pending: hutch_rail:sizing:equations, until the block is
-       built from its sizes. The fault entry is planted, as for finding 1.
+       rail_clamp_2x"), from which the block is built. The fault entry is
+       planted, as for finding 1.
    * - 3
      - Power-up false trigger at 125 C through MP2's leakage
      - High
@@ -112,8 +112,8 @@ table.
        ff -40 C is 5.0 mV against the 0.75 V that turns MP1 on, and the on-time at
        ss 125 C is 1551 ns with the temperature factor kept (report "RC constant
        window"). The window holds.
-     - Sizing rule in that report, now the sizing tool's window. Pending:
-       hutch_rail:sizing:equations, until the block is built from its sizes.
+     - Sizing rule in that report, now the sizing tool's window, from which the
+       block is built (tau 248 ns at tt_27 on the hand values).
 
 3. Review of the mid bleed resistor
 ===================================
@@ -169,8 +169,8 @@ findings and their outcome are listed in the following table.
      - A longer or narrower MP1, from the sizing tool
      - MP1 was lengthened to 0.18 um for the sequence rule's clamp current
        (section 4, finding 3.3). sequence_stress then gave 1.813 V at ff_125 in
-       the full signoff run of the block as committed. The sizing tool is still
-       pending.
+       the full signoff run of the block as committed, and 1.813 V on the
+       re-sized block.
    * - 6
      - Value of RM
      - Low
@@ -201,11 +201,10 @@ named by their row in the signoff pending list.
      - The window's upper bound is MP1's current at the power-up lag against
        the 10 uA row, at ff 125 C and ff -40 C
      - The sizing tool's power-up bound, tested with either corner binding
-       (test test_powerup_binds_at_the_leakier_corner). For the block's target the
-       window runs from 146 ns to 79 us in tau at tt_27, set at ff_125 (report
-       "Sizing of rail_clamp_2x"). The block is not built from the tool's sizes
-       yet (pending: hutch_rail:sizing:equations), and powerup_clamp_current runs
-       at all nine corners meanwhile.
+       (test test_powerup_binds_at_the_leakier_corner). The block is built from
+       the tool's sizes, and powerup_clamp_current at all nine corners gave
+       0.60 uA at worst (ff_125) in the clean-clone CI run of the re-sized block
+       (report "Sizing of rail_clamp_2x").
    * - 3.2
      - The 1.8 V clamp is specified only unpowered
      - High
@@ -264,3 +263,116 @@ pending list, with the attempts and the analysis in the report "Powered pulse of
 rail_clamp_2x". No change of topology was made, so no design review was held for it.
 The re-sized block (MP1 40 fingers, MP2 four short fingers) reached 5.94 V to 6.49 V,
 still above the row.
+
+6. Review of the 1.8 V clamp
+============================
+
+Before rail_clamp_1x was signed off, a reviewer who saw only the requirements of the
+block, the plan and the locked table of the block worked failing cases through them,
+with schematic runs of a stand-in block of the reviewer's own sizes. The findings and
+their outcome on the block as built are listed in the following table. The block's
+figures come from a whole signoff run of the block (the working copy of the commit
+that adds it) unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Outcome
+   * - 1, 2
+     - A powered hit: rc starts at 1.8 V, a balanced first stage trips only near
+       3.6 V, and even a skewed one regulates VDD near rc plus its trip voltage,
+       overshooting at each turn of the loop, worst at the cold corners
+     - High
+     - Skewed first stage sized by the tool (condition trip) and fast stages
+       (conditions mp1_pullup, mn2_pulldown, mp3_pullup), judged at all nine
+       corners on the extracted netlist
+     - Met on the schematic (3.30 V at ss_m40), missed on the extracted netlist,
+       3.86 V to 4.23 V. Pending: rail_clamp_1x:spec:pulse_peak_vdd_powered, with
+       three attempts in the report "Powered pulse of rail_clamp_1x".
+   * - 3
+     - After a powered hit the clamp can stay on, holding VDD low through the
+       supply's 100 Ohm, because the starved chain leaves the clamp gate afloat
+     - High
+     - An rc-gated nfet MG from the clamp gate to VSS, and a release row
+     - Seen on the extracted netlist of the hand-sized block, which held VDD at
+       0.42 V 20 us after the hit at ss_m40. MG was added (a change of topology
+       that this review proposed) and is sized by the tool against MP3 (condition
+       gate_release). The project's row powered_release, the supply current 20 us
+       after the hit over its value before, met 1.1 at every corner.
+   * - 4
+     - A fast power-up through a current-limited supply can lock VDD low in the
+       same way
+     - High
+     - The same fix, and a row for a fast power-up
+     - Not run on the block. MG covers the mechanism of finding 3, but no bench
+       ramps VDD faster than the specified 1 ms.
+   * - 5
+     - A skewed first stage of short pfets leaks at ff 125 C early in the power-up
+       and turns the clamp on
+     - High
+     - Long pfets for the devices that are off in standby
+     - MP1 is 0.2 um and MP3 0.25 um long, and the tool holds n1 low early in the
+       power-up (condition n1_hold). powerup_clamp_current met 10 uA at every
+       corner.
+   * - 6
+     - Hot standby of the chain's pfets against the 1710 nA stretch row
+     - Medium
+     - As for finding 5
+     - standby_current_hot met, 241 nA at ff_125.
+   * - 7
+     - Halving a wide clamp may not lift the unpowered peak past 3.6 V
+     - High
+     - List the fault as not caught rather than narrow the clamp
+     - Caught: the halved clamp peaked at 4.54 V at ss_125 on the unpowered pulse.
+   * - 8
+     - The tenfold RC cut is caught by a thin margin
+     - Medium
+     - Report the margin
+     - Not caught: 2.87 V at ss_m40 against 3.6 V. Listed in the pending list as
+       rail_clamp_1x:faults:rc_cut_tenfold, and the design is not weakened.
+   * - 9
+     - One inverter stage removed
+     - Low
+     - None
+     - Caught by standby_current at tt_27.
+   * - 10
+     - Standby and power-up run from one ideal supply, so no terminal pair can
+       exceed 1.8 V, and pulse stress on the oxides is not measured
+     - Medium
+     - Measure pairs during the pulses too
+     - Open. The stress bench now prints the standby current beside the pairs,
+       so that the mismatch row shows mismatch acting. Pulse-time oxide stress
+       is not measured for either block.
+   * - 11
+     - Mismatch of the skewed first stage
+     - Low
+     - None
+     - Not run on the block.
+   * - 12
+     - The tau window at the short-RC corner
+     - Low
+     - The block's own release model
+     - The tool's lower bound on tau for this block comes from the powered peak
+       (rc creeps up during a powered hit), not from the hold, 866 ns against
+       323 ns (report "Sizing of rail_clamp_1x").
+   * - 13
+     - The powered bench does not fix the rail's capacitance, which moves the
+       powered peak by about 0.5 V
+     - Medium
+     - State the rail load in the bench
+     - The powered bench drives VDD through 100 Ohm with no rail capacitor, the
+       unpowered bench loads VDD with 100 pF, as the 2xVDD clamp's benches do.
+       The powered row is judged without a rail capacitor, the harder case.
+   * - 14
+     - On the extracted netlist the clamp's drains sit on pieces of VDD, so a
+       turn-on bench that sums nfet terminals on VDD by name may miss them
+     - Medium
+     - Select the terminals on every piece of the rail
+     - The clamp_current bench takes every nfet terminal on VDD or on a piece
+       named VDD__, tested on a netlist with a piece of the rail (test
+       test_one_rail_sum_matches_the_vss_return).

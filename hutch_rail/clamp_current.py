@@ -15,9 +15,6 @@ from . import target as targets
 ROOT = Path(__file__).resolve().parent.parent
 
 NFET        = "sky130_fd_pr__nfet_01v8"
-RAIL        = "VDD_H"
-PORTS       = {"VDD_H": "vddh", "VDD": "vdd", "VSS": "vss"}
-FLOATING    = ["Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p"]
 
 PULSE_LEVEL = 0.9
 PULSE_READ  = 0.9
@@ -29,6 +26,29 @@ RAMP_LEVEL  = 10e-3
 
 class ClampError(RuntimeError):
     pass
+
+
+@dataclass(frozen=True)
+class Rails:
+    rail: str
+    node: str
+    ports: dict
+    floating: tuple
+
+
+# the pulsed rail of each block, its bench node and the load on the others
+BLOCKS = {
+    "rail_clamp_2x": Rails("VDD_H", "vddh", {"VDD_H": "vddh", "VDD": "vdd", "VSS": "vss"},
+                           ("Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p")),
+    "rail_clamp_1x": Rails("VDD", "vdd", {"VDD": "vdd", "VSS": "vss"},
+                           ("Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p")),
+}
+
+
+def rails_of(block):
+    if block not in BLOCKS:
+        raise ClampError(f"no pulsed rail is known for block {block} (known: {', '.join(BLOCKS)})")
+    return BLOCKS[block]
 
 
 @dataclass
@@ -51,22 +71,22 @@ class Run:
 # Netlist
 # ----------------------------------------------------------------------------
 
-def on_rail(node):
+def on_rail(node, rail="VDD_H"):
     node = node.upper()
-    return node == RAIL or node.startswith(RAIL + "__")
+    return node == rail or node.startswith(rail + "__")
 
 
-def clamp_terminals(text, cell):
-    """Drains and sources of the cell's nfets that sit on a piece of VDD_H."""
+def clamp_terminals(text, cell, rail="VDD_H"):
+    """Drains and sources of the cell's nfets that sit on a piece of the pulsed rail."""
     try:
         ports, found = stress.devices(text, cell)
     except stress.StressError as error:
         raise ClampError(str(error)) from None
     terminals = [Terminal(device.name, terminal)
                  for device in found if device.model.lower() == NFET
-                 for terminal in ("d", "s") if on_rail(device.terminals[terminal])]
+                 for terminal in ("d", "s") if on_rail(device.terminals[terminal], rail)]
     if not terminals:
-        raise ClampError(f"{cell} has no {NFET} with its drain or source on {RAIL}")
+        raise ClampError(f"{cell} has no {NFET} with its drain or source on {rail}")
     return ports, terminals
 
 
@@ -133,13 +153,13 @@ def pulse_figures(run, operating, stop):
     return figures, reached
 
 
-def ramp_figures(run):
+def ramp_figures(run, node="vddh"):
     times = run.column("time")
-    vddh = run.column("v(vddh)")
+    rail = run.column(f"v({node})")
     reached = crossing(times, run.clamp, RAMP_LEVEL)
     figures = {
-        "ramp_trigger_vddh_v":  float(vddh[-1]) if reached is None else value_at(times, vddh, reached),
-        "ramp_clamp_current_a": value_at(times, run.clamp, RAMP_TIME + RAMP_HOLD),
+        f"ramp_trigger_{node}_v": float(rail[-1]) if reached is None else value_at(times, rail, reached),
+        "ramp_clamp_current_a":   value_at(times, run.clamp, RAMP_TIME + RAMP_HOLD),
     }
     return figures, reached
 
@@ -148,28 +168,30 @@ def ramp_figures(run):
 # Decks
 # ----------------------------------------------------------------------------
 
-def pulse_stimulus(operating):
+def pulse_stimulus(operating, rails=BLOCKS["rail_clamp_2x"]):
     current, width, edge = (operating[key] for key in ("pulse_current", "pulse_width", "pulse_edge"))
 
     # the pulse bench's stop time
     stop = width + 2 * edge + 10e-9
     stimulus = [
-        f"Ipulse 0 vddh PULSE(0 {current:.10g} 0 {edge:.10g} {edge:.10g} {width - edge:.10g} 1)",
-        *FLOATING,
+        f"Ipulse 0 {rails.node} PULSE(0 {current:.10g} 0 {edge:.10g} {edge:.10g} {width - edge:.10g} 1)",
+        *rails.floating,
         f"Vtick tick 0 PWL({render.ticks()})",
         "Rtick tick 0 1k",
     ]
     return stimulus, f"tran 10p {stop:.6g} 0 {render.PULSE_STEP:g}", stop
 
 
-def ramp_stimulus():
+def ramp_stimulus(rails=BLOCKS["rail_clamp_2x"]):
     end = RAMP_TIME + RAMP_HOLD
-    stimulus = [f"Vvddh vddh 0 PWL(0 0 {RAMP_TIME:g} {RAMP_TOP:g} {end:g} {RAMP_TOP:g})", *FLOATING]
+    node = rails.node
+    floating = [line for line in rails.floating if not line.split()[1] == node]
+    stimulus = [f"V{node} {node} 0 PWL(0 0 {RAMP_TIME:g} {RAMP_TOP:g} {end:g} {RAMP_TOP:g})", *floating]
     return stimulus, f"tran 10p {end:g} 0 20p"
 
 
-def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=()):
-    pins = " ".join(PORTS[port.upper()] for port in ports)
+def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=(), rails=BLOCKS["rail_clamp_2x"]):
+    pins = " ".join(rails.ports[port.upper()] for port in ports)
     devices = sorted({terminal.device for terminal in terminals})
     return "\n".join([
         f"* clamp_current : {cell} clamp nfets' own current, {raw.stem}",
@@ -180,7 +202,7 @@ def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=
         *stimulus,
         ".control",
         "set filetype=binary",
-        " ".join(["save v(vddh)", *also]),
+        " ".join([f"save v({rails.node})", *also]),
         *(f"save {' '.join(vectors(device))}" for device in devices),
         analysis,
         f"write {raw.name}",
@@ -206,11 +228,12 @@ def read_saved(path):
     return [names[index] for index in kept], values[:, kept]
 
 
-def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, name, also=()):
+def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, name, also=(),
+             rails=BLOCKS["rail_clamp_2x"]):
     raw = folder / f"{name}.raw"
     path = folder / f"{name}.sp"
     path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, terminals,
-                         stimulus, analysis, raw, also))
+                         stimulus, analysis, raw, also, rails))
     raw.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -225,19 +248,20 @@ def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder
     return Run(names, values, clamp_sum(terminals, names, values))
 
 
-def measure(header, netlist, cell, operating, folder, also=()):
+def measure(header, netlist, cell, operating, folder, also=(), block="rail_clamp_2x"):
     """Pulse and ramp runs of the cell, with the terminals that were summed."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stress.single_thread(folder)
-    ports, terminals = clamp_terminals(Path(netlist).read_text(), cell)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise ClampError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    rails = rails_of(block)
+    ports, terminals = clamp_terminals(Path(netlist).read_text(), cell, rails.rail)
+    if sorted(port.upper() for port in ports) != sorted(rails.ports):
+        raise ClampError(f"{cell} has ports {' '.join(ports)}, not {' '.join(rails.ports)}")
 
-    stimulus, analysis, stop = pulse_stimulus(operating)
-    pulse = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "pulse", also)
-    stimulus, analysis = ramp_stimulus()
-    ramp = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "ramp", also)
+    stimulus, analysis, stop = pulse_stimulus(operating, rails)
+    pulse = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "pulse", also, rails)
+    stimulus, analysis = ramp_stimulus(rails)
+    ramp = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "ramp", also, rails)
     return pulse, ramp, stop, terminals
 
 
@@ -252,10 +276,11 @@ def main(argv=None):
         if not arguments.header or not arguments.netlist:
             raise ClampError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
         goal = targets.load(arguments.target)
+        rails = rails_of(goal.name)
         pulse, ramp, stop, terminals = measure(arguments.header, arguments.netlist, arguments.cell or goal.name,
-                                               goal.operating, arguments.folder)
+                                               goal.operating, arguments.folder, block=goal.name)
         rise, t90 = pulse_figures(pulse, goal.operating, stop)
-        held, trigger = ramp_figures(ramp)
+        held, trigger = ramp_figures(ramp, rails.node)
     except (ClampError, stress.StressError, sim.SimulationError, targets.TargetError, OSError, ValueError) as error:
         print(f"clamp_current: {error}", file=sys.stderr)
         return 1
@@ -266,7 +291,7 @@ def main(argv=None):
     # summed terminals
     drains = sum(terminal.terminal == "d" for terminal in terminals)
     count = len({terminal.device for terminal in terminals})
-    print(f"Summed {len(terminals)} nfet terminals on {RAIL}: {drains} drains and "
+    print(f"Summed {len(terminals)} nfet terminals on {rails.rail}: {drains} drains and "
           f"{len(terminals) - drains} sources of {count} devices")
 
     # crossings
@@ -278,7 +303,7 @@ def main(argv=None):
         print(f"Pulse: the clamp current reached {level:g} A at {t90 * 1e9:.4g} ns")
     if trigger is None:
         print(f"Ramp: the clamp current never reached {RAMP_LEVEL * 1e3:g} mA, "
-              f"VDD_H at the end given as ramp_trigger_vddh_v")
+              f"{rails.rail} at the end given as ramp_trigger_{rails.node}_v")
     else:
         print(f"Ramp: the clamp current reached {RAMP_LEVEL * 1e3:g} mA at {trigger * 1e9:.4g} ns")
     return 0

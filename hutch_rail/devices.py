@@ -30,11 +30,13 @@ MODELS = {
 DEVICES = [
     ("nfet",       4.0, 0.15),   # MT, MB
     ("nfet",       2.0, 0.5),    # MK
-    ("nfet",       5.0, 0.15),   # MR
+    ("nfet",       5.0, 0.15),   # MR, and MN1, MN2, MN3 of the 1.8 V clamp
     ("nfet",       2.0, 1.0),    # MR
+    ("nfet",       4.0, 0.18),   # MN of the 1.8 V clamp
     ("pfet",       5.0, 0.15),   # MP1, MP2
     ("pfet",       5.0, 0.18),   # MP1, MP2
-    ("pfet",       5.0, 0.25),   # MP1, MP2
+    ("pfet",       5.0, 0.2),    # MP1 of the 1.8 V clamp
+    ("pfet",       5.0, 0.25),   # MP1, MP2, and MP3 of the 1.8 V clamp
     ("pfet",       5.0, 0.5),    # MP1, MP2
     ("pfet",       0.5, 4.0),    # MS
     ("pfet_diode", 0.5, 4.0),    # MS

@@ -88,8 +88,21 @@ def cell_text(target, target_path):
     return environment().get_template(template).render(**context, **helpers(target))
 
 
+def bench_templates(name):
+    """A block with a folder of its own under templates/benches renders the
+    benches in it. The 2xVDD clamp renders the shared ones."""
+    folder = TEMPLATES / "benches" / name
+    if folder.is_dir():
+        return {path.name.removesuffix(".sp.j2"): f"benches/{name}/{path.name}"
+                for path in sorted(folder.glob("*.sp.j2"))}
+    return {bench: f"benches/{bench}.sp.j2" for bench in BENCHES}
+
+
 def bench_text(target, bench, target_path):
-    template = f"benches/{bench}.sp.j2"
+    templates = bench_templates(target.name)
+    if bench not in templates:
+        raise targets.TargetError(f"{target.name} has no bench {bench} (known: {', '.join(templates)})")
+    template = templates[bench]
     op = target.operating
     tstop = op["pulse_width"] + 2 * op["pulse_edge"] + 10e-9
     release_from = op["pulse_width"] + op["pulse_edge"] + RELEASE_AFTER
@@ -115,7 +128,7 @@ def render(target_path, root=ROOT):
     if shown.is_relative_to(ROOT):
         shown = shown.relative_to(ROOT)
     outputs = {Path(root, "cells", f"{target.name}.spice"): cell_text(target, shown)}
-    for bench in BENCHES:
+    for bench in bench_templates(target.name):
         outputs[Path(root, "benches", f"{target.name}_{bench}.sp")] = bench_text(target, bench, shown)
     for path, text in outputs.items():
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# size.py : device sizes of the 2xVDD clamp from hand equations
+# size.py : device sizes of the rail clamps from hand equations
 # ----------------------------------------------------------------------------
 
 import math
@@ -41,6 +41,20 @@ RT_WIDTH = 0.35
 R2_WIDTH = 0.69
 RM_WIDTH = 0.35
 
+# finger geometry of the 1.8 V clamp, w and l in um. MN, MP1, MN2 and MP3
+# are off in standby, so the pfets among them are long for their off-state
+# current at ff_125, where a 0.15 um pfet leaks about 90 nA per um.
+CHAIN_FINGERS = {
+    "MN":  (4.0, 0.18),
+    "MP1": (5.0, 0.2),
+    "MN1": (5.0, 0.15),
+    "MP2": (5.0, 0.15),
+    "MN2": (5.0, 0.15),
+    "MP3": (5.0, 0.25),
+    "MN3": (5.0, 0.15),
+    "MG":  (2.0, 0.15),
+}
+
 # drain and source contacts of MT and of MB, in series
 CONTACT_SIDES = 4
 
@@ -50,12 +64,27 @@ PLATEAU_CEILING = 20.0
 
 CONDITIONS = ("plateau", "bias_budget", "bias_leak", "cmid_band", "mp2_pullup", "mp1_pullup", "rc_load",
               "hold", "powerup", "standby", "keeper", "release", "top_rise", "top_load", "gate_feed", "rc_area")
+CHAIN_CONDITIONS = ("plateau", "mp3_pullup", "gate_release", "keeper", "mn2_pulldown", "n2_keeper", "trip", "mp1_pullup",
+                    "n1_hold", "rc_load", "hold", "powerup", "standby", "powered_peak", "rc_area")
+
+RAIL_NAMES = {"vddh": "VDD_H", "vdd": "VDD"}
 
 RELEASE_MODEL = (
     "After a hit, rc charges towards the clamp's plateau Vp with tau, and MP1 turns off "
     "once VDD_H - rc falls below Vt1, so t_on = tau x ln(Vp / Vt1). The model assumes "
     "VDD_H holds at the plateau for the whole hold, and leaves out MR charging the "
     "floating VDD, which lengthens the simulated hold.")
+
+CHAIN_RELEASE_MODEL = (
+    "After a hit, rc charges towards the clamp's plateau Vp with tau, and the first stage "
+    "switches back once VDD - rc falls below its switch point Vt1, so t_on = tau x ln(Vp / Vt1). "
+    "The model assumes VDD holds at the plateau for the whole hold.")
+
+POWERED_MODEL = (
+    "In a powered hit rc starts at VDD. The chain fires whenever VDD exceeds rc by the first "
+    "stage's trip point Vt, pulls VDD down and lets it rise again, while R1 charges rc by about "
+    "Vt x width / tau over the pulse. The highest peak is therefore VDD + Vt x (1 + width / tau). "
+    "The overshoot while the chain switches is not predicted, and the margin covers it.")
 
 
 class SizingError(ValueError):
@@ -114,10 +143,15 @@ def gate_capacitance(w, l, cox):
     return w * l * cox
 
 
-def contact_resistance(fingers, per_cut, cuts):
-    """Adjacent fingers share a diffusion strip, so each of the four sides
-    has fingers / 2 strips of cuts in parallel."""
-    return CONTACT_SIDES * per_cut / (cuts * fingers / 2)
+def contact_resistance(fingers, per_cut, cuts, sides=CONTACT_SIDES):
+    """Adjacent fingers share a diffusion strip, so each side in series has
+    fingers / 2 strips of cuts in parallel."""
+    return sides * per_cut / (cuts * fingers / 2)
+
+
+def powered_peak(vdd, trip, width, tau):
+    """Highest VDD of a powered hit in the chain's release model, in V."""
+    return vdd + trip * (1 + width / tau)
 
 
 @lru_cache(maxsize=None)
@@ -181,6 +215,58 @@ def clamp_channel(curves, corner, fingers, current):
     return vddh, clamp_split(curves, corner, fingers, vddh)[0]
 
 
+def channel_voltage(curves, corner, w, l, current):
+    """VDD at which one clamp nfet with its gate on VDD carries the current,
+    without contacts and buses; infinite where no VDD below the ceiling does."""
+    def excess(v):
+        return drain(curves, corner, "nfet", w, l, v, v) - current
+
+    if excess(PLATEAU_CEILING) < 0:
+        return math.inf
+    return optimize.brentq(excess, 1e-3, PLATEAU_CEILING, xtol=1e-5)
+
+
+def trip_point(curves, corner, pfet, nfet, rc):
+    """VDD - rc at which the first stage switches with rc held: the pfet
+    (gate on rc, source on VDD) carries what the nfet (gate on rc) does,
+    with n1 at VDD / 2. pfet and nfet are (total w, l) in um."""
+    def excess(x):
+        half = (rc + x) / 2
+        return drain(curves, corner, "pfet", *pfet, x, half) - drain(curves, corner, "nfet", *nfet, rc, half)
+
+    if excess(0.0) >= 0:
+        return 0.0
+    if excess(VGS_TOP) < 0:
+        return math.inf
+    return optimize.brentq(excess, 0.0, VGS_TOP, xtol=1e-6)
+
+
+def release_point(curves, corner, pfet, nfet, vdd):
+    """VDD - rc at which the first stage switches back with VDD held, n1 at
+    VDD / 2."""
+    def excess(x):
+        return drain(curves, corner, "pfet", *pfet, x, vdd / 2) - drain(curves, corner, "nfet", *nfet, vdd - x, vdd / 2)
+
+    if excess(0.0) >= 0:
+        return 0.0
+    if excess(vdd) < 0:
+        return math.inf
+    return optimize.brentq(excess, 0.0, vdd, xtol=1e-6)
+
+
+def gate_supply(curves, corner, w, l, allowed):
+    """VDD at which a clamp nfet with its gate on VDD draws the allowed
+    current, at most VGS_TOP."""
+    def excess(v):
+        return drain(curves, corner, "nfet", w, l, v, v) - allowed
+
+    if excess(VDS_LOW) >= 0:
+        return VDS_LOW
+    if excess(VGS_TOP) < 0:
+        return VGS_TOP
+    return optimize.brentq(excess, VDS_LOW, VGS_TOP, xtol=1e-6)
+
+
 def release_voltage(curves, corner, w, l, current, vds):
     """|vgs| at which the pfet carries the stated current."""
     if drain(curves, corner, "pfet", w, l, 0.0, vds) >= current:
@@ -225,6 +311,10 @@ def cmid_voltage(curves, corner, fingers, vddh, leakage):
 # ----------------------------------------------------------------------------
 # Passives
 # ----------------------------------------------------------------------------
+
+def limits_path(name):
+    return ROOT / "signoff" / f"{name}.limits.toml"
+
 
 class Passives:
     """res_xhigh_po and cap_mim_m3_1 at each corner of the locked limits,
@@ -293,6 +383,7 @@ class Condition:
 class Result:
     path: Path
     name: str
+    names: tuple = (*target.FETS, *target.RESISTORS, *target.CAPACITORS)
     conditions: list = field(default_factory=list)
     computed: dict = field(default_factory=dict)
     sizes: dict = field(default_factory=dict)
@@ -304,9 +395,79 @@ class Result:
     predictions: dict = field(default_factory=dict)
     limits: tuple = ()
     window: dict = field(default_factory=dict)
+    ratio: dict = field(default_factory=dict)
 
     def missed(self):
         return [condition for condition in self.conditions if not condition.met and not condition.covered]
+
+
+# ----------------------------------------------------------------------------
+# Topologies
+# ----------------------------------------------------------------------------
+# The Sizing class runs the clamp, the RC network, the window, the standby
+# and the area for every block. A topology adds its own steps by name: its
+# drivers after the clamp, and its finishing steps after the standby.
+
+@dataclass(frozen=True)
+class Topology:
+    clamp: tuple          # clamp devices, in series from the rail
+    finger: tuple         # clamp finger, w and l in um
+    contact_sides: int    # contacted sides in series
+    rail: str             # operating key of the protected rail
+    standby_drain: str    # rail under MP1's drain in standby
+    rc_gates: tuple       # gates on rc
+    keeper: tuple         # clamp gate keeper, its driver, its finger
+    conditions: tuple
+    drivers: tuple        # steps after the clamp
+    finish: tuple         # steps after the standby
+    checks: str           # input checks of the topology
+    release: str          # Vt1 of the release model
+    release_model: str
+    leakage: str          # off-state currents in standby
+    bound: str            # a further lower bound on tau
+    clamp_model: str
+
+
+TOPOLOGIES = {
+    "stacked": Topology(
+        clamp         = ("MT", "MB"),
+        finger        = CLAMP_FINGER,
+        contact_sides = CONTACT_SIDES,
+        rail          = "vddh",
+        standby_drain = "vdd",
+        rc_gates      = ("MP1", "MR"),
+        keeper        = ("MK", "MP2", MK_FINGER),
+        conditions    = CONDITIONS,
+        drivers       = ("stack", "lower_driver", "release_driver", "upper_driver"),
+        finish        = ("keeper", "top_resistor", "gate_resistor", "mid_resistor"),
+        checks        = "stacked_inputs",
+        release       = "current_release",
+        release_model = RELEASE_MODEL,
+        leakage       = "stacked_leakage",
+        bound         = "",
+        clamp_model   = f"both gates at VDD_H, MT and MB solved for equal current at {SHORT_RC}",
+    ),
+    "chain": Topology(
+        clamp         = ("MN",),
+        finger        = CHAIN_FINGERS["MN"],
+        contact_sides = 2,
+        rail          = "vdd",
+        standby_drain = "vss",
+        rc_gates      = ("MP1", "MN1"),
+        keeper        = ("MN3", "MP3", CHAIN_FINGERS["MN3"]),
+        conditions    = CHAIN_CONDITIONS,
+        drivers       = ("last_stage", "gate_release", "keeper", "middle_stage", "first_stage"),
+        finish        = ("powered_check",),
+        checks        = "chain_inputs",
+        release       = "switch_release",
+        release_model = CHAIN_RELEASE_MODEL,
+        leakage       = "chain_leakage",
+        bound         = "powered_bound",
+        clamp_model   = f"MN's gate at VDD, solved at {SHORT_RC}",
+    ),
+}
+
+SIDES = {2: "two", 4: "four"}
 
 
 # ----------------------------------------------------------------------------
@@ -317,19 +478,23 @@ class Sizing:
     def __init__(self, path, curves, passives=None):
         self.path = Path(path)
         self.target = target.load(self.path, sizes=False)
+        self.devices = target.BLOCKS[self.target.name]
+        self.shape = TOPOLOGIES[self.devices.topology]
         self.curves = curves
-        self.passives = passives or Passives()
-        for key in target.SIZING:
+        self.passives = passives or Passives(sim.corners(limits_path(self.target.name)))
+        for key in target.SHARED:
             if not getattr(self.target, key):
                 raise target.TargetError(f"{self.path}: missing key '{key}'")
         self.operating = self.target.operating
         self.need = self.target.requirements
         self.margin = self.target.margins
         self.given = self.target.assumptions
-        self.result = Result(self.path, self.target.name)
+        self.result = Result(self.path, self.target.name, self.devices.names())
         self.result.present = present_sizes(self.path)
         self.check_inputs()
-        self.gap = self.operating["vddh"] - self.operating["vdd"]
+        self.rail = self.operating[self.shape.rail]
+        self.gap = self.rail - self.operating["vdd"]
+        self.mp1_drain = self.gap if self.shape.standby_drain == "vdd" else self.rail
         self.segment = round(self.given["segment_length"] * 1e6, 6)
         self.cox = {kind: oxide(kind)[1] for kind in ("nfet", "pfet")}
 
@@ -340,30 +505,43 @@ class Sizing:
         raise target.TargetError(f"{self.path}: {key}: {message}")
 
     def check_inputs(self):
-        operating, need, given = self.operating, self.need, self.given
+        operating, need = self.operating, self.need
         if operating["powerup_time"] <= need["hold_factor"] * operating["pulse_width"]:
             self.wrong("operating.powerup_time", "must be longer than requirements.hold_factor x "
                        "operating.pulse_width, or the clamp would still hold when the power-up ends")
-        for low, high in (("standby_budget", "standby_limit"), ("bias_budget", "standby_budget"),
-                          ("area_budget", "area_limit")):
+        for low, high in (("standby_budget", "standby_limit"), ("area_budget", "area_limit")):
             if need[low] > need[high]:
                 self.wrong(f"requirements.{low}", f"lies above requirements.{high}")
         if self.margin["plateau"] >= need["pulse_limit"]:
             self.wrong("margins.plateau", "leaves no plateau below requirements.pulse_limit")
-        if given["trigger_voltage"] <= operating["vddh"] / 2:
-            self.wrong("assumptions.trigger_voltage", "must exceed half of operating.vddh, "
-                       "the swing of the clamp gates")
+        getattr(self, self.shape.checks)()
+        known = self.shape.conditions
         for label, entry in self.target.overrides.items():
             for name in entry["covers"]:
-                if name not in CONDITIONS:
+                if name not in known:
                     self.wrong(f"overrides.{label}.covers", f"no condition named '{name}' "
-                               f"(known: {', '.join(CONDITIONS)})")
+                               f"(known: {', '.join(known)})")
         missing = [corner for corner in self.passives.corners() if corner not in self.curves.corners()]
         if missing:
             self.fail(f"the device data hold no corner {missing[0]}")
         for corner in (TYPICAL, SHORT_RC, HOT, *POWERUP):
             if corner not in self.passives.corners():
                 self.fail(f"the locked limits hold no corner {corner}")
+
+    def stacked_inputs(self):
+        if self.need["bias_budget"] > self.need["standby_budget"]:
+            self.wrong("requirements.bias_budget", "lies above requirements.standby_budget")
+        if self.given["trigger_voltage"] <= self.operating["vddh"] / 2:
+            self.wrong("assumptions.trigger_voltage", "must exceed half of operating.vddh, "
+                       "the swing of the clamp gates")
+
+    def chain_inputs(self):
+        room = self.need["powered_limit"] - self.margin["powered"]
+        if self.operating["vdd"] + self.given["trip_voltage"] >= room:
+            self.wrong("assumptions.trip_voltage", "operating.vdd plus the trip voltage leaves no room under "
+                       "requirements.powered_limit - margins.powered")
+        if self.operating["vdd"] + self.given["trip_voltage"] > VGS_TOP:
+            self.wrong("assumptions.trip_voltage", f"puts VDD above the {VGS_TOP:g} V of the device data")
 
     # sizes and overrides
 
@@ -390,79 +568,93 @@ class Sizing:
 
     def fet(self, device, corner, vgs, vds, size=None):
         size = size or self.result.sizes[device]
-        kind = target.FETS[device]
+        kind = self.devices.fets[device]
         return drain(self.curves, corner, kind, size["w"] * size["fingers"], size["l"], vgs, vds)
 
     def gate(self, device, size=None):
         size = size or self.result.sizes[device]
-        return gate_capacitance(size["w"] * size["fingers"], size["l"], self.cox[target.FETS[device]])
+        return gate_capacitance(size["w"] * size["fingers"], size["l"], self.cox[self.devices.fets[device]])
 
     def resistor(self, device, corner):
         size = self.result.sizes[device]
         return self.passives.resistance(size["w"], size["l"], corner, size["segments"])
 
     def rc_capacitance(self, corner):
-        return self.passives.series(self.result.sizes["C1"], self.result.sizes["C2"], corner)
+        sizes = [self.result.sizes[device] for device in self.devices.capacitors]
+        if len(sizes) == 1:
+            return self.passives.capacitance(**sizes[0], corner=corner)
+        return self.passives.series(*sizes, corner)
+
+    def taus(self):
+        return {corner: self.resistor("R1", corner) * self.rc_capacitance(corner) for corner in self.passives.corners()}
 
     # steps
 
     def run(self):
         self.clamp()
-        self.stack()
-        self.lower_driver()
-        self.release_driver()
-        self.upper_driver()
+        for step in self.shape.drivers:
+            getattr(self, step)()
         self.capacitors()
         self.window()
         self.standby()
-        self.keeper()
-        self.top_resistor()
-        self.gate_resistor()
-        self.mid_resistor()
+        for step in self.shape.finish:
+            getattr(self, step)()
         self.area()
         self.check_bounds()
         return self.result
 
+    def channel(self, size, current):
+        """The clamp's channel voltage and mid node at the current."""
+        if len(self.shape.clamp) == 2:
+            return clamp_channel(self.curves, SHORT_RC, size["fingers"], current)
+        return channel_voltage(self.curves, SHORT_RC, size["w"] * size["fingers"], size["l"], current), math.nan
+
     def clamp(self):
+        shape = self.shape
         current = self.operating["pulse_current"]
         limit = self.need["pulse_limit"] - self.margin["plateau"]
         per_cut, cuts = self.given["contact_resistance"], self.given["cuts_per_strip"]
         bus = self.need["bus_resistance"]
+        w, l = shape.finger
 
-        def plateau(fingers):
-            channel, mid = clamp_channel(self.curves, SHORT_RC, fingers, current)
-            return channel + current * (contact_resistance(fingers, per_cut, cuts) + bus), channel, mid
+        def plateau(size):
+            channel, mid = self.channel(size, current)
+            contacts = contact_resistance(size["fingers"], per_cut, cuts, shape.contact_sides)
+            return channel + current * (contacts + bus), channel, mid
 
         least, most = target.FINGERS
-        if plateau(most)[0] > limit:
-            self.fail(f"plateau at {SHORT_RC}: even {most} fingers of {CLAMP_FINGER[0]:g} um per device "
-                      f"leave VDD_H above {show(limit, 'V')} at {show(current, 'A')}")
+        if plateau({"w": w, "l": l, "fingers": most})[0] > limit:
+            self.fail(f"plateau at {SHORT_RC}: even {most} fingers of {w:g} um per device "
+                      f"leave {RAIL_NAMES[shape.rail]} above {show(limit, 'V')} at {show(current, 'A')}")
         while least < most:
             middle = (least + most) // 2
-            if plateau(middle)[0] <= limit:
+            if plateau({"w": w, "l": l, "fingers": middle})[0] <= limit:
                 most = middle
             else:
                 least = middle + 1
-        computed = {"w": CLAMP_FINGER[0], "l": CLAMP_FINGER[1], "fingers": least}
-        final = self.settle("MT", computed)
-        self.settle("MB", computed)
-        if self.result.sizes["MB"] != final:
-            self.fail("MT and MB must be equal, so override both or neither")
+        computed = {"w": w, "l": l, "fingers": least}
+        finals = [self.settle(device, computed) for device in shape.clamp]
+        if any(final != finals[0] for final in finals):
+            self.fail(f"{' and '.join(shape.clamp)} must be equal, so override both or neither")
 
-        fingers = final["fingers"]
-        total, channel, mid = plateau(fingers)
-        contacts = contact_resistance(fingers, per_cut, cuts)
+        final = finals[0]
+        total, channel, mid = plateau(final)
+        contacts = contact_resistance(final["fingers"], per_cut, cuts, shape.contact_sides)
         self.plateau = total
+        channels = f"channel {show(channel, 'V')}" if math.isnan(mid) else \
+            f"channels {show(channel, 'V')} (mid {show(mid, 'V')})"
         self.add("plateau", SHORT_RC,
-                 f"channels {show(channel, 'V')} (mid {show(mid, 'V')}) + {show(current, 'A')} x "
+                 f"{channels} + {show(current, 'A')} x "
                  f"(contacts {show(contacts, 'Ohm')} + buses {show(bus, 'Ohm')}) = {show(total, 'V')} <= "
                  f"{show(self.need['pulse_limit'], 'V')} - {show(self.margin['plateau'], 'V')} = {show(limit, 'V')}",
                  total, limit, True)
         self.result.predictions["plateau_" + SHORT_RC] = total
+        sides = shape.contact_sides
         self.result.notes.append(
-            f"Clamp: both gates at VDD_H, MT and MB solved for equal current at {SHORT_RC}. Contacts are "
-            f"{show(per_cut, 'Ohm')} a cut, {cuts} cuts a {CLAMP_FINGER[0]:g} um strip, strips shared by "
-            f"adjacent fingers, and four sides in series, {show(contact_resistance(300, per_cut, cuts), 'Ohm')} "
+            f"Clamp: {shape.clamp_model}. Contacts are "
+            f"{show(per_cut, 'Ohm')} a cut, {cuts} cuts a {w:g} um strip, strips shared by "
+            f"adjacent fingers, and {SIDES[sides]} sides in series, "
+            f"{show(contact_resistance(300, per_cut, cuts, sides), 'Ohm')} "
             "at 300 fingers. The turn-on spike is not predicted. The pulse bench judges it on the "
             "extracted netlist.")
 
@@ -504,11 +696,13 @@ class Sizing:
             f"Bias stack: the largest junction on cmid leaks {show(leakage, 'A')} at {HOT} and follows "
             "one stack device's current over the other corners.")
 
-    def pull_up(self, load):
-        """Current that charges the load by VDD_H / 2 within the pull-up share
-        of the turn-on limit."""
+    def pull_up(self, load, rail=None):
+        """Current that moves the load by half the rail within the pull-up
+        share of the turn-on limit. The rail is the protected one unless
+        stated."""
+        rail = self.rail if rail is None else rail
         time = self.given["pullup_share"] * self.need["turn_on_limit"]
-        return load * self.operating["vddh"] / 2 / time, time
+        return load * rail / 2 / time, time
 
     def fingers_for(self, device, w, l, needed):
         trigger = self.given["trigger_voltage"]
@@ -605,22 +799,25 @@ class Sizing:
         self.pullup_condition("MP1", "both clamp gates", load, needed, time)
 
     def mim_side(self, capacitance):
-        """Side of the two equal MiMs whose series capacitance reaches the
-        given one at the lowest MiM corner, rounded up."""
-        sides = [self.passives.side(2 * capacitance, corner) for corner in self.passives.corners()]
+        """Side of the equal MiMs whose series capacitance reaches the given
+        one at the lowest MiM corner, rounded up."""
+        count = len(self.devices.capacitors)
+        sides = [self.passives.side(count * capacitance, corner) for corner in self.passives.corners()]
         return max(target.MIM_SIDE[0], ceiling(max(sides)))
 
     def capacitors(self):
-        gates = self.gate("MP1") + self.gate("MR")
+        gates = sum(self.gate(device) for device in self.shape.rc_gates)
         least = self.margin["rc_load"] * gates
         side = self.mim_side(least)
-        self.settle("C1", {"w": side, "l": side})
-        self.settle("C2", {"w": side, "l": side})
+        for device in self.devices.capacitors:
+            self.settle(device, {"w": side, "l": side})
         corner = min(self.passives.corners(), key=self.rc_capacitance)
         capacitance = self.rc_capacitance(corner)
+        named = " and ".join(self.devices.capacitors) + (" in series" if len(self.devices.capacitors) > 1 else "")
+        loads = " + ".join(f"{device} {show(self.gate(device), 'F')}" for device in self.shape.rc_gates)
         self.add("rc_load", corner,
-                 f"C1 and C2 in series {show(capacitance, 'F')} >= {self.margin['rc_load']:g} x gates on rc "
-                 f"(MP1 {show(self.gate('MP1'), 'F')} + MR {show(self.gate('MR'), 'F')}) = {show(least, 'F')}",
+                 f"{named} {show(capacitance, 'F')} >= {self.margin['rc_load']:g} x gates on rc "
+                 f"({loads}) = {show(least, 'F')}",
                  capacitance, least, False)
         toxe = {kind: oxide(kind)[0] for kind in ("nfet", "pfet")}
         self.result.notes.append(
@@ -628,8 +825,49 @@ class Sizing:
             + ", ".join(f"{kind}_01v8 {toxe[kind] * 1e9:.3f} nm, {self.cox[kind] * 1e15:.2f} fF/um2"
                         for kind in ("nfet", "pfet")) + ".")
 
+    # RC window
+
+    def current_release(self, total, l):
+        """Vt1 of the stacked clamp: MP1's |vgs| at the release current."""
+        release = release_voltage(self.curves, SHORT_RC, total, l, self.given["release_current"], self.gap)
+        if not 0 < release < self.plateau:
+            self.fail(f"hold at {SHORT_RC}: MP1 reaches {show(self.given['release_current'], 'A')} at |vgs| "
+                      f"{show(release, 'V')}, not between 0 V and the plateau {show(self.plateau, 'V')}, "
+                      "so the release model gives no hold")
+        return release, (f"Vt1 is MP1's |vgs| at {show(self.given['release_current'], 'A')} and |vds| "
+                         f"{show(self.gap, 'V')} at {SHORT_RC}, {show(release, 'V')}.")
+
+    def switch_release(self, total, l):
+        """Vt1 of the chain: the first stage's switch point with VDD at the
+        plateau."""
+        mn1 = self.result.sizes["MN1"]
+        release = release_point(self.curves, SHORT_RC, (total, l), (mn1["w"] * mn1["fingers"], mn1["l"]),
+                                self.plateau)
+        if not 0 < release < self.plateau:
+            self.fail(f"hold at {SHORT_RC}: the first stage switches at VDD - rc = {show(release, 'V')}, "
+                      f"not between 0 V and the plateau {show(self.plateau, 'V')}, so the release model "
+                      "gives no hold")
+        return release, (f"Vt1 is the first stage's switch point at {SHORT_RC} with VDD at the plateau, "
+                         f"{show(release, 'V')}.")
+
+    def powered_bound(self, factor):
+        """Least nominal tau that keeps the powered peak under its bound at
+        every corner."""
+        vdd, width = self.operating["vdd"], self.operating["pulse_width"]
+        bound = self.need["powered_limit"] - self.margin["powered"]
+        least = {}
+        for corner, trip in self.switch.items():
+            room = bound - vdd - trip
+            if room <= 0:
+                self.fail(f"powered peak at {corner}: the first stage trips {show(trip, 'V')} above rc, so VDD "
+                          f"reaches {show(vdd + trip, 'V')} before the clamp turns on, at or above "
+                          f"{show(self.need['powered_limit'], 'V')} - {show(self.margin['powered'], 'V')}")
+            least[corner] = width * trip / room / factor[corner]
+        corner = max(least, key=least.get)
+        return {f"powered peak at {corner}": least[corner]}
+
     def window(self):
-        vddh, ramp = self.operating["vddh"], self.operating["powerup_time"]
+        rail, ramp = self.rail, self.operating["powerup_time"]
         width = self.operating["pulse_width"]
         mp1 = self.result.sizes["MP1"]
         total = mp1["w"] * mp1["fingers"]
@@ -640,37 +878,36 @@ class Sizing:
         factor = {corner: unit[corner] / unit[TYPICAL] for corner in unit}
 
         # hold, from the release model
-        release = release_voltage(self.curves, SHORT_RC, total, mp1["l"], self.given["release_current"], self.gap)
-        if not 0 < release < self.plateau:
-            self.fail(f"hold at {SHORT_RC}: MP1 reaches {show(self.given['release_current'], 'A')} at |vgs| "
-                      f"{show(release, 'V')}, not between 0 V and the plateau {show(self.plateau, 'V')}, "
-                      "so the release model gives no hold")
+        release, described = getattr(self, self.shape.release)(total, mp1["l"])
         ratio = math.log(self.plateau / release)
         hold = self.need["hold_factor"] * width * self.margin["hold"]
-        lower = hold / (ratio * factor[SHORT_RC])
+        bounds = {f"hold at {SHORT_RC}": hold / (ratio * factor[SHORT_RC])}
+        if self.shape.bound:
+            bounds.update(getattr(self, self.shape.bound)(factor))
+        reason = max(bounds, key=bounds.get)
+        lower = bounds[reason]
 
         # power-up, the largest tau under the allowed current
         allowed = self.need["powerup_limit"] / self.margin["powerup"]
-        upper = {corner: longest_tau(self.curves, corner, total, mp1["l"], allowed, self.gap, vddh, ramp,
+        upper = {corner: longest_tau(self.curves, corner, total, mp1["l"], allowed, self.mp1_drain, rail, ramp,
                                      factor[corner]) for corner in POWERUP}
         binding = min(upper, key=upper.get)
-        self.result.window = {"lower": lower, "upper": upper, "binding": binding, "release": release,
-                              "plateau": self.plateau, "unit": unit[TYPICAL]}
-        self.result.notes.append(f"Release model: {RELEASE_MODEL} Vt1 is MP1's |vgs| at "
-                                 f"{show(self.given['release_current'], 'A')} and |vds| {show(self.gap, 'V')} "
-                                 f"at {SHORT_RC}, {show(release, 'V')}.")
+        self.result.window = {"lower": lower, "bounds": bounds, "upper": upper, "binding": binding,
+                              "release": release, "plateau": self.plateau, "unit": unit[TYPICAL]}
+        self.result.notes.append(f"Release model: {self.shape.release_model} {described}")
         self.result.notes.append(
-            f"RC window at {TYPICAL}: hold at {SHORT_RC} needs tau >= {show(lower, 's')}, power-up allows "
-            + ", ".join(f"{show(upper[corner], 's')} at {corner}" for corner in POWERUP) + ".")
+            f"RC window at {TYPICAL}: "
+            + ", ".join(f"{label} needs tau >= {show(value, 's')}" for label, value in bounds.items())
+            + ", power-up allows " + ", ".join(f"{show(upper[corner], 's')} at {corner}" for corner in POWERUP) + ".")
         if upper[binding] == 0:
-            leak = drain(self.curves, binding, "pfet", total, mp1["l"], 0.0, self.gap)
+            leak = drain(self.curves, binding, "pfet", total, mp1["l"], 0.0, self.mp1_drain)
             self.fail(f"empty RC window: power-up at {binding}: MP1 draws {show(leak, 'A')} with no lag, "
                       f"above {show(self.need['powerup_limit'], 'A')} / {self.margin['powerup']:g}")
         if lower > upper[binding]:
-            self.fail(f"empty RC window: hold at {SHORT_RC} needs tau >= {show(lower, 's')} at {TYPICAL}, "
+            self.fail(f"empty RC window: {reason} needs tau >= {show(lower, 's')} at {TYPICAL}, "
                       f"but power-up at {binding} allows at most {show(upper[binding], 's')}")
 
-        # R1 in whole segments, the shortest tau that keeps the hold
+        # R1 in whole segments, the shortest tau within the window
         segments = max(1, math.ceil(round(lower / unit[TYPICAL], 9)))
         if segments > target.SEGMENTS[1]:
             self.fail(f"R1: {segments} segments of {segment:g} um are more than the {target.SEGMENTS[1]} that a target allows")
@@ -684,7 +921,7 @@ class Sizing:
             "and tau is recomputed from them.")
 
         # conditions on the final R1 and MiMs
-        tau = {corner: self.resistor("R1", corner) * self.rc_capacitance(corner) for corner in self.passives.corners()}
+        tau = self.taus()
         for corner in self.passives.corners():
             self.result.corners.append((corner, "tau", tau[corner]))
         self.result.predictions["tau_" + TYPICAL] = tau[TYPICAL]
@@ -696,46 +933,225 @@ class Sizing:
                  f"{self.need['hold_factor']:g} x {show(width, 's')} x {self.margin['hold']:g} = {show(hold, 's')}",
                  held, hold, False)
         for corner in POWERUP:
-            behind = lag(tau[corner], vddh, ramp)
-            drawn = drain(self.curves, corner, "pfet", total, mp1["l"], behind, self.gap)
+            behind = lag(tau[corner], rail, ramp)
+            drawn = drain(self.curves, corner, "pfet", total, mp1["l"], behind, self.mp1_drain)
             self.add("powerup", corner,
-                     f"lag {show(tau[corner], 's')} x {show(vddh, 'V')} / {show(ramp, 's')} = {show(behind, 'V')}, "
+                     f"lag {show(tau[corner], 's')} x {show(rail, 'V')} / {show(ramp, 's')} = {show(behind, 'V')}, "
                      f"MP1 draws {show(drawn, 'A')} <= {show(self.need['powerup_limit'], 'A')} / "
                      f"{self.margin['powerup']:g} = {show(allowed, 'A')}",
                      drawn, allowed, True)
+
+    # standby
+
+    def stacked_leakage(self, corner):
+        clamp, bias = self.hot_rest(corner)
+        return [("MP1", self.fet("MP1", corner, 0.0, self.gap)), ("clamp", clamp), ("bias stack", bias)]
+
+    def chain_leakage(self, corner):
+        """The devices that are off in standby, each across the whole rail."""
+        vdd = self.operating["vdd"]
+        return [(device, self.fet(device, corner, 0.0, vdd)) for device in ("MN", "MP1", "MN2", "MP3")]
 
     def standby(self):
         limit = self.need["standby_hot_limit"] / self.margin["standby_hot"]
         for corner, bound, shown in ((TYPICAL, self.need["standby_budget"], show(self.need["standby_budget"], "A")),
                                      (HOT, limit, f"{show(self.need['standby_hot_limit'], 'A')} / "
                                                   f"{self.margin['standby_hot']:g} = {show(limit, 'A')}")):
-            off = self.fet("MP1", corner, 0.0, self.gap)
-            clamp, bias = self.hot_rest(corner)
-            total = off + clamp + bias
+            parts = getattr(self, self.shape.leakage)(corner)
+            total = sum(current for _, current in parts)
             self.result.predictions["standby_" + corner] = total
             self.add("standby", corner,
-                     f"MP1 {show(off, 'A')} + clamp {show(clamp, 'A')} + bias stack {show(bias, 'A')} = "
-                     f"{show(total, 'A')} <= {shown}",
+                     " + ".join(f"{label} {show(current, 'A')}" for label, current in parts)
+                     + f" = {show(total, 'A')} <= {shown}",
                      total, bound, True)
 
+    # keepers
+
     def keeper(self):
-        w, l = MK_FINGER
+        keeper, driver, finger = self.shape.keeper
+        self.size_keeper("keeper", keeper, driver, finger)
+
+    def size_keeper(self, name, keeper, driver, finger):
+        """Least fingers of the keeper, on at VDD with keeper_drop across
+        it, that carry the keeper margin times the driver's off-state
+        current at every corner."""
+        w, l = finger
+        kind = self.devices.fets[keeper]
         vdd, drop, factor = self.operating["vdd"], self.given["keeper_drop"], self.margin["keeper"]
         rows = []
         for corner in self.passives.corners():
-            leak = self.fet("MP2", corner, 0.0, vdd)
-            per = drain(self.curves, corner, "nfet", w, l, vdd, drop)
+            leak = self.fet(driver, corner, 0.0, vdd)
+            per = drain(self.curves, corner, kind, w, l, vdd, drop)
             rows.append((corner, leak, per))
         fingers = max(max(1, math.ceil(round(factor * leak / per, 9))) for _, leak, per in rows)
-        final = self.settle("MK", {"w": w, "l": l, "fingers": min(fingers, target.FINGERS[1])})
-        worst = min(rows, key=lambda row: self.fet("MK", row[0], vdd, drop) / row[1])
+        final = self.settle(keeper, {"w": w, "l": l, "fingers": min(fingers, target.FINGERS[1])})
+        worst = min(rows, key=lambda row: self.fet(keeper, row[0], vdd, drop) / row[1])
         corner, leak, _ = worst
-        held = self.fet("MK", corner, vdd, drop)
-        self.add("keeper", corner,
-                 f"MK {final['fingers']} x {final['w']:g}/{final['l']:g} um at vgs {show(vdd, 'V')}, vds "
-                 f"{show(drop, 'V')} sinks {show(held, 'A')} >= {factor:g} x MP2 off {show(leak, 'A')} = "
-                 f"{show(factor * leak, 'A')}",
+        held = self.fet(keeper, corner, vdd, drop)
+        gate, across, verb = ("vgs", "vds", "sinks") if kind == "nfet" else ("|vgs|", "|vds|", "sources")
+        self.add(name, corner,
+                 f"{keeper} {final['fingers']} x {final['w']:g}/{final['l']:g} um at {gate} {show(vdd, 'V')}, "
+                 f"{across} {show(drop, 'V')} {verb} {show(held, 'A')} >= {factor:g} x {driver} off "
+                 f"{show(leak, 'A')} = {show(factor * leak, 'A')}",
                  held, factor * leak, False)
+
+    # inverter chain
+
+    def switching(self):
+        """VDD while the chain switches in a powered hit: rc still at VDD's
+        standby value, and VDD a trip voltage above it."""
+        return self.operating["vdd"] + self.given["trip_voltage"]
+
+    def stage(self, name, device, load, what):
+        """Least fingers of a chain device that move its load by half the
+        switching VDD within the pull-up share at every corner, its input
+        having swung fully."""
+        w, l = CHAIN_FINGERS[device]
+        rail = self.switching()
+        needed, time = self.pull_up(load, rail)
+        single = {"w": w, "l": l, "fingers": 1}
+        weakest = min(self.fet(device, corner, rail, rail / 2, single) for corner in self.passives.corners())
+        fingers = max(1, math.ceil(round(needed / weakest, 9)))
+        if fingers > target.FINGERS[1]:
+            self.fail(f"{device}: {target.FINGERS[1]} fingers carry less than {show(needed, 'A')} at "
+                      f"{show(rail, 'V')} at every corner")
+        self.settle(device, {"w": w, "l": l, "fingers": fingers})
+
+        carried = {corner: self.fet(device, corner, rail, rail / 2) for corner in self.passives.corners()}
+        corner = min(carried, key=carried.get)
+        bars = "|" if self.devices.fets[device] == "pfet" else ""
+        self.add(name, corner,
+                 f"{device} {show(carried[corner], 'A')} at {bars}vgs{bars} {show(rail, 'V')}, {bars}vds{bars} "
+                 f"{show(rail / 2, 'V')} >= {what} {show(load, 'F')} x {show(rail / 2, 'V')} / "
+                 f"{show(time, 's')} = {show(needed, 'A')}",
+                 carried[corner], needed, False)
+
+    def last_stage(self):
+        self.stage("mp3_pullup", "MP3", self.gate("MN"), "MN's gate")
+
+    def gate_release(self):
+        """MG pulls MN's gate down while rc is high, so that a clamp left on
+        by a powered hit lets go once VDD has fallen below rc. One finger is
+        drawn, and MP3 must out-drive it by the keeper margin at the start
+        of a powered hit, with rc still at VDD."""
+        w, l = CHAIN_FINGERS["MG"]
+        self.settle("MG", {"w": w, "l": l, "fingers": 1})
+        vdd, factor = self.operating["vdd"], self.margin["keeper"]
+        rows = []
+        for corner in self.passives.corners():
+            pull = self.fet("MP3", corner, vdd, vdd / 2)
+            fight = self.fet("MG", corner, vdd, vdd / 2)
+            rows.append((pull / fight, corner, pull, fight))
+        _, corner, pull, fight = min(rows)
+        self.add("gate_release", corner,
+                 f"MP3 {show(pull, 'A')} at |vgs| {show(vdd, 'V')}, |vds| {show(vdd / 2, 'V')} >= {factor:g} x "
+                 f"MG {show(fight, 'A')} at vgs {show(vdd, 'V')} = {show(factor * fight, 'A')}",
+                 pull, factor * fight, False)
+
+    def middle_stage(self):
+        self.stage("mn2_pulldown", "MN2", self.gate("MP3") + self.gate("MN3"), "n2")
+        self.size_keeper("n2_keeper", "MP2", "MN2", CHAIN_FINGERS["MP2"])
+
+    def first_stage(self):
+        """MP1 against MN1. MP1 must out-drive MN1 once VDD is a trip voltage
+        above rc, and then charge n1 within the pull-up share, while MN1
+        must still hold n1 low against MP1's off-state current early in the
+        power-up, where MN with its gate on VDD would draw the allowed
+        current."""
+        vdd, trip = self.operating["vdd"], self.given["trip_voltage"]
+        rail = self.switching()
+        half = rail / 2
+        load = self.gate("MP2") + self.gate("MN2")
+        needed, time = self.pull_up(load, rail)
+        factor, margin = self.margin["trip"], self.margin["n1_hold"]
+        allowed = self.need["powerup_limit"] / self.margin["powerup"]
+        (wp, lp), (wn, ln) = CHAIN_FINGERS["MP1"], CHAIN_FINGERS["MN1"]
+        corners = self.passives.corners()
+
+        # per finger, at the trip point and early in the power-up
+        mn = self.result.sizes["MN"]
+        supply = {corner: min(gate_supply(self.curves, corner, mn["w"] * mn["fingers"], mn["l"], allowed), vdd)
+                  for corner in corners}
+        pull = {corner: drain(self.curves, corner, "pfet", wp, lp, trip, half) for corner in corners}
+        fight = {corner: drain(self.curves, corner, "nfet", wn, ln, vdd, half) for corner in corners}
+        sink = {corner: drain(self.curves, corner, "nfet", wn, ln, supply[corner], supply[corner] / 2)
+                for corner in corners}
+        leak = {corner: drain(self.curves, corner, "pfet", wp, lp, 0.0, supply[corner] / 2) for corner in corners}
+
+        least = max(factor * fight[corner] / pull[corner] for corner in corners)
+        most = min(sink[corner] / (margin * leak[corner]) for corner in corners)
+        tight = min(corners, key=lambda corner: sink[corner] / leak[corner])
+        self.result.ratio = {"least": least, "most": most, "corner": tight}
+        if least > most:
+            self.fail(f"first stage: MP1 needs {least:.4g} fingers a finger of MN1 to trip at "
+                      f"{show(trip, 'V')} above rc with margin {factor:g}, but MN1 holds n1 at {tight} "
+                      f"only up to {most:.4g} with margin {margin:g}")
+        chosen = None
+        for count in range(1, target.FINGERS[1] + 1):
+            fingers = max(1, math.ceil(round(count * least, 9)),
+                          *(math.ceil(round((needed + count * fight[corner]) / pull[corner], 9)) for corner in corners))
+            if fingers > target.FINGERS[1]:
+                break
+            if all(count * sink[corner] >= margin * fingers * leak[corner] for corner in corners):
+                chosen = count, fingers
+                break
+        if chosen is None:
+            self.fail(f"first stage: no MN1 up to {target.FINGERS[1]} fingers gives an MP1 that trips, charges n1 "
+                      f"within {show(time, 's')} and lets MN1 hold n1 at power-up")
+        self.settle("MN1", {"w": wn, "l": ln, "fingers": chosen[0]})
+        self.settle("MP1", {"w": wp, "l": lp, "fingers": chosen[1]})
+
+        # conditions on the final MP1 and MN1
+        carried = {corner: self.fet("MP1", corner, trip, half) for corner in corners}
+        against = {corner: self.fet("MN1", corner, vdd, half) for corner in corners}
+        corner = min(corners, key=lambda corner: carried[corner] / against[corner])
+        self.add("trip", corner,
+                 f"MP1 {show(carried[corner], 'A')} at |vgs| {show(trip, 'V')}, |vds| {show(half, 'V')} >= "
+                 f"{factor:g} x MN1 {show(against[corner], 'A')} at vgs {show(vdd, 'V')} = "
+                 f"{show(factor * against[corner], 'A')}",
+                 carried[corner], factor * against[corner], False)
+        net = {corner: carried[corner] - against[corner] for corner in corners}
+        corner = min(net, key=net.get)
+        self.add("mp1_pullup", corner,
+                 f"MP1 {show(carried[corner], 'A')} - MN1 {show(against[corner], 'A')} at the trip point = "
+                 f"{show(net[corner], 'A')} >= n1 {show(load, 'F')} x {show(half, 'V')} / {show(time, 's')} = "
+                 f"{show(needed, 'A')}",
+                 net[corner], needed, False)
+        held = {corner: self.fet("MN1", corner, supply[corner], supply[corner] / 2) for corner in corners}
+        off = {corner: self.fet("MP1", corner, 0.0, supply[corner] / 2) for corner in corners}
+        corner = min(corners, key=lambda corner: held[corner] / off[corner])
+        low = supply[corner]
+        self.add("n1_hold", corner,
+                 f"at VDD {show(low, 'V')}, where MN draws {show(allowed, 'A')} with its gate on VDD, MN1 "
+                 f"{show(held[corner], 'A')} at vgs {show(low, 'V')}, vds {show(low / 2, 'V')} >= {margin:g} x "
+                 f"MP1 off {show(off[corner], 'A')} = {show(margin * off[corner], 'A')}",
+                 held[corner], margin * off[corner], False)
+
+        mp1, mn1 = self.result.sizes["MP1"], self.result.sizes["MN1"]
+        self.switch = {corner: trip_point(self.curves, corner, (mp1["w"] * mp1["fingers"], mp1["l"]),
+                                          (mn1["w"] * mn1["fingers"], mn1["l"]), vdd) for corner in corners}
+        for corner in corners:
+            self.result.corners.append((corner, "trip", self.switch[corner]))
+        self.result.notes.append(
+            f"First stage: MP1 must carry {factor:g} times MN1 once VDD is {show(trip, 'V')} above rc, with "
+            f"rc at {show(vdd, 'V')} and n1 at half of VDD. Early in the power-up MN1 must hold n1 low "
+            "against MP1's off-state current, at the VDD where MN with its gate on VDD would draw "
+            f"{show(self.need['powerup_limit'], 'A')} / {self.margin['powerup']:g}. MP1's lag in |vgs| is "
+            f"left out there, a few mV at a 1 ms ramp. MP1 may take {least:.4g} to {most:.4g} fingers a finger "
+            f"of MN1, the upper end set at {tight}.")
+
+    def powered_check(self):
+        vdd, width = self.operating["vdd"], self.operating["pulse_width"]
+        limit = self.need["powered_limit"] - self.margin["powered"]
+        tau = self.taus()
+        peaks = {corner: powered_peak(vdd, trip, width, tau[corner]) for corner, trip in self.switch.items()}
+        corner = max(peaks, key=peaks.get)
+        self.add("powered_peak", corner,
+                 f"VDD {show(vdd, 'V')} + trip {show(self.switch[corner], 'V')} x (1 + {show(width, 's')} / "
+                 f"tau {show(tau[corner], 's')}) = {show(peaks[corner], 'V')} <= "
+                 f"{show(self.need['powered_limit'], 'V')} - {show(self.margin['powered'], 'V')} = {show(limit, 'V')}",
+                 peaks[corner], limit, True)
+        self.result.notes.append(f"Powered hit: {POWERED_MODEL}")
 
     def segments_for(self, resistance, w, corner, rounding):
         """Whole segments no longer than the segment length, each rounded
@@ -804,8 +1220,8 @@ class Sizing:
                                  f"{show(self.resistor('RM', TYPICAL), 'Ohm')} in whole segments.")
 
     def area(self):
-        c1, c2, r1 = self.result.sizes["C1"], self.result.sizes["C2"], self.result.sizes["R1"]
-        mims = c1["w"] * c1["l"] + c2["w"] * c2["l"]
+        mims = sum(self.result.sizes[device]["w"] * self.result.sizes[device]["l"] for device in self.devices.capacitors)
+        r1 = self.result.sizes["R1"]
         body = r1["segments"] * r1["l"] * r1["w"]
         share = self.need["rc_area_share"]
         allowed = share * self.need["area_budget"] * 1e12
@@ -817,7 +1233,7 @@ class Sizing:
     def check_bounds(self):
         """The final sizes must pass the target reader's bounds."""
         raw = {key: value for key, value in self.target.raw.items() if key in ("block", "operating")}
-        raw["sizes"] = sizes_table(self.result.sizes)
+        raw["sizes"] = sizes_table(self.result.sizes, self.result.names)
         try:
             target.parse(raw, self.path)
         except target.TargetError as error:
@@ -835,9 +1251,9 @@ def present_sizes(path):
     return {**loaded.fets, **loaded.resistors, **loaded.capacitors}
 
 
-def sizes_table(sizes):
+def sizes_table(sizes, names=None):
     table = {"first_cut": False}
-    for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
+    for device in names or (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
         size = sizes[device]
         entry = {"w": length(size["w"]), "l": length(size["l"])}
         for key in ("fingers", "segments"):
@@ -850,6 +1266,10 @@ def sizes_table(sizes):
 # ----------------------------------------------------------------------------
 # Report and sizes file
 # ----------------------------------------------------------------------------
+
+# unit and width of each column of the corner table
+CORNER_COLUMNS = {"tau": ("s", 9), "cmid": ("V", 8), "trip": ("V", 8)}
+
 
 def describe(size):
     if "fingers" in size:
@@ -877,16 +1297,18 @@ def report(result, full=True):
                 lines.append(f"  {row['l']:>6g} {row['fingers']:>8} {show(row['carried'], 'A'):>9} "
                              f"{show(row['off'], 'A'):>9} {show(row['hot'], 'A'):>12} {show(row['gates'], 'F'):>12} "
                              f"{row['mim']:>6.0f} um2  {verdict}")
-        taus = [(corner, value) for corner, kind, value in result.corners if kind == "tau"]
-        mids = dict((corner, value) for corner, kind, value in result.corners if kind == "cmid")
-        if taus:
-            lines += ["", "Corners", f"  {'corner':<8} {'tau':>9} {'cmid':>8}"]
-            lines += [f"  {corner:<8} {show(value, 's'):>9} {show(mids.get(corner, math.nan), 'V'):>8}"
-                      for corner, value in taus]
+        values = {(corner, kind): value for corner, kind, value in result.corners}
+        kinds = [kind for kind in CORNER_COLUMNS if any(key[1] == kind for key in values)]
+        if kinds:
+            lines += ["", "Corners", f"  {'corner':<8}" + "".join(f" {kind:>{CORNER_COLUMNS[kind][1]}}" for kind in kinds)]
+            for corner in dict.fromkeys(corner for corner, _, _ in result.corners):
+                lines.append(f"  {corner:<8}" + "".join(
+                    f" {show(values.get((corner, kind), math.nan), CORNER_COLUMNS[kind][0]):>{CORNER_COLUMNS[kind][1]}}"
+                    for kind in kinds))
     lines += ["", "Conditions"] + [f"  {condition.line()}" for condition in result.conditions]
     lines += ["", "Sizes (fets: fingers x w/l, resistors: segments x w/l, MiMs: w x l, in um)",
               f"  {'device':<7} {'computed':<18} {'present':<18} override"]
-    for device in (*target.FETS, *target.RESISTORS, *target.CAPACITORS):
+    for device in result.names:
         final = result.sizes[device]
         computed = describe(result.computed[device])
         first = describe(result.present[device]) if device in result.present else "-"
@@ -926,7 +1348,7 @@ def sizes_text(result, out):
     for key, value in result.predictions.items():
         lines.append(f"{key:<{width}} = \"{show(value, units[key.split('_')[0]], 4)}\"")
     lines += ["", "[sizes]", "first_cut = false"]
-    for device, entry in sizes_table(result.sizes).items():
+    for device, entry in sizes_table(result.sizes, result.names).items():
         if device == "first_cut":
             continue
         lines.append("")

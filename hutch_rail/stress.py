@@ -26,6 +26,7 @@ TERMINALS = [
 ]
 KIT_MODEL = re.compile(r"(?i)^sky130_fd_pr__\w+$")
 PORTS = {"VDD_H": "vddh", "VDD": "vdd", "VSS": "0"}
+ONE_RAIL = ("VDD", "VSS")
 
 
 class StressError(RuntimeError):
@@ -129,8 +130,11 @@ def deck(header, netlist, cell, ports, stimulus, analysis, raw):
 
 
 def phases(vddh, vdd, ramp):
-    standby = ([f"Vvddh vddh 0 {vddh}", f"Vvdd vdd 0 {vdd}"], "op")
-    powerup = ([f"Vvddh vddh 0 PWL(0 0 {ramp:g} {vddh})", f"Vvdd vdd 0 PWL(0 0 {ramp:g} {vdd})"],
+    """Standby and power-up. A block on VDD alone has vddh None."""
+    high = [] if vddh is None else [f"Vvddh vddh 0 {vddh}"]
+    ramped = [] if vddh is None else [f"Vvddh vddh 0 PWL(0 0 {ramp:g} {vddh})"]
+    standby = ([*high, f"Vvdd vdd 0 {vdd}"], "op")
+    powerup = ([*ramped, f"Vvdd vdd 0 PWL(0 0 {ramp:g} {vdd})"],
                f"tran {ramp / 1000:g} {1.2 * ramp:g} 0 {ramp / 500:g}")
     return {"standby": standby, "powerup": powerup}
 
@@ -287,14 +291,19 @@ def single_thread(folder):
         init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "set num_threads=1\n")
 
 
-def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None):
+def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None, currents=None):
+    """Worst pairs, device count, MiM names and sequence draws. A currents
+    dict, if given, receives the standby current drawn from the top rail."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     single_thread(folder)
     text = Path(netlist).read_text()
     ports, found = devices(text, cell)
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise StressError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    expected = ONE_RAIL if vddh is None else tuple(PORTS)
+    if sorted(port.upper() for port in ports) != sorted(expected):
+        raise StressError(f"{cell} has ports {' '.join(ports)}, not {' '.join(expected)}")
+    if vddh is None and (step or sequence):
+        raise StressError(f"{cell} has no VDD_H, so it has no power sequence or VDD_H step to run")
     results = {}
     if step:
         runs = step_phase(vddh, vdd, step)
@@ -315,7 +324,14 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
         results[phase] = read_raw(raw)
         raw.unlink()
     mims = {device.name for device in found if "cap_mim" in device.model}
-    return ranking(found, results), len(found), mims, clamp_draws(results)
+    draws = [] if vddh is None else clamp_draws(results)
+    if currents is not None and "standby" in results:
+        names, values = results["standby"]
+        source = "i(vvdd)" if vddh is None else "i(vvddh)"
+        if source not in names:
+            raise StressError(f"the standby run has no {source}")
+        currents["standby"] = -float(values[0, names.index(source)])
+    return ranking(found, results), len(found), mims, draws
 
 
 def main(argv=None):
@@ -328,20 +344,23 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
+        goal = targets.load(arguments.target)
         if arguments.corner:
-            point = sim.corner(arguments.corner)
+            point = sim.corner(arguments.corner, limits=ROOT / "signoff" / f"{goal.name}.limits.toml")
             arguments.header = str(sim.header(point, arguments.folder))
             os.environ["SIGNOFF_VDD"] = str(point.vdd)
             if "vddh" in point.params:
                 os.environ["SIGNOFF_VDDH"] = str(point.params["vddh"])
         if not arguments.header or not arguments.netlist:
             raise StressError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        goal = targets.load(arguments.target)
-        vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
+        vddh = None
+        if "vddh" in goal.operating:
+            vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
         vdd = float(os.environ.get("SIGNOFF_VDD", goal.operating["vdd"]))
+        currents = {}
         ranked, count, capacitors, draws = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
                                goal.operating["powerup_time"], arguments.folder, arguments.sequence,
-                               arguments.step * 1e6 if arguments.step else None)
+                               arguments.step * 1e6 if arguments.step else None, currents)
     except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
@@ -352,6 +371,10 @@ def main(argv=None):
     mims = [worst for worst in ranked if worst.device in capacitors]
     if mims:
         print(f"v_mim_pair_max_v = {mims[0].volts:.6g}")
+    # On one rail every pair of the standby and power-up runs is pinned, so
+    # the standby current, which mismatch moves, is printed beside them.
+    if "standby" in currents:
+        print(f"i_standby_na = {currents['standby'] * 1e9:.6g}")
     if arguments.sequence:
         print(f"i_sequence_clamp_peak_ua = {draws[0].amps * 1e6:.6g}")
     print(f"Worst pairs of {count} devices:")

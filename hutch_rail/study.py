@@ -435,11 +435,11 @@ def rc_deck(bias):
     return path
 
 
-def body_factor(corner):
+def body_factor(corner, limits=sim.ROOT / "signoff" / "rail_clamp_2x.limits.toml"):
     """Temperature factor of the res_xhigh_po body at a corner. ngspice drops
     tc1 and tc2 of a resistor whose value is an expression, so the kit's body
     resistance is flat over temperature in simulation."""
-    point = sim.corner(corner)
+    point = sim.corner(corner, limits=limits)
     sheet = passive_cards(point)["sw_sky130_fd_pr__res_xhigh_po_rs"]
     delta = point.temp - TNOM
     return 1 + (-1.47e-3 - 5e-7 * sheet) * delta + BODY_TC2 * delta**2

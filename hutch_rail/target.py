@@ -45,11 +45,42 @@ SEGMENTS = (1, 100)
 MIM_SIDE = (2.0, 100.0)
 
 # ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+# Each block names its operating keys, its devices and the topology that
+# the sizing tool sizes it as. FETS, RESISTORS and CAPACITORS above stay the
+# 2xVDD clamp's.
+
+@dataclass(frozen=True)
+class Devices:
+    operating: tuple
+    fets: dict
+    resistors: tuple
+    capacitors: tuple
+    topology: str
+
+    def names(self):
+        return (*self.fets, *self.resistors, *self.capacitors)
+
+
+BLOCKS = {
+    "rail_clamp_2x": Devices(tuple(OPERATING), FETS, RESISTORS, CAPACITORS, "stacked"),
+    "rail_clamp_1x": Devices(
+        ("vdd", "pulse_current", "pulse_width", "pulse_edge", "powerup_time"),
+        {"MN": "nfet", "MP1": "pfet", "MN1": "nfet", "MP2": "pfet", "MN2": "nfet", "MP3": "pfet", "MN3": "nfet",
+         "MG": "nfet"},
+        ("R1",),
+        ("C1",),
+        "chain",
+    ),
+}
+
+# ----------------------------------------------------------------------------
 # Sizing sections
 # ----------------------------------------------------------------------------
 # Optional for the reader, required by the sizing tool. Each entry is (unit,
 # least, greatest): a unit in its base form, None for a plain number, int
-# for a whole number.
+# for a whole number. A topology takes the shared keys and its own.
 
 REQUIREMENTS = {
     "standby_limit":     ("A",   1e-12, 1e-3),
@@ -59,7 +90,6 @@ REQUIREMENTS = {
     "turn_on_limit":     ("s",   1e-10, 1e-6),
     "area_limit":        ("m2",  1e-10, 1e-6),
     "standby_budget":    ("A",   1e-12, 1e-3),
-    "bias_budget":       ("A",   1e-12, 1e-3),
     "area_budget":       ("m2",  1e-10, 1e-6),
     "rc_area_share":     (None,  0.01,  1.0),
     "bus_resistance":    ("Ohm", 0.0,   10.0),
@@ -71,37 +101,69 @@ MARGINS = {
     "powerup":     (None, 1.0,  100.0),
     "standby_hot": (None, 1.0,  100.0),
     "plateau":     ("V",  0.0,  2.0),
-    "cmid_band":   ("V",  0.01, 1.0),
     "rc_load":     (None, 1.0,  100.0),
     "keeper":      (None, 1.0,  1e6),
-    "release":     (None, 1.0,  1e3),
-    "bias":        (None, 1.0,  1e6),
 }
 
 ASSUMPTIONS = {
-    "release_current":    ("A",   1e-9,  1e-3),
-    "trigger_voltage":    ("V",   0.5,   10.0),
-    "pullup_share":       (None,  0.01,  1.0),
+    "pullup_share":       (None,  1e-3,  1.0),
     "contact_resistance": ("Ohm", 1.0,   1e4),
     "cuts_per_strip":     (int,   1,     100),
-    "cmid_leakage":       ("A",   0.0,   1e-6),
     "keeper_drop":        ("V",   0.01,  1.0),
-    "top_rise":           ("V",   1e-3,  1.0),
-    "rt_share":           (None,  1e-6,  0.5),
-    "rail_gap":           ("V",   0.1,   3.96),
-    "r2_time":            ("s",   1e-12, 1e-6),
-    "rm_resistance":      ("Ohm", 1e3,   1e7),
     "segment_length":     ("m",   RES_L[0] * 1e-6, 100e-6),
 }
 
-SIZING = {"requirements": REQUIREMENTS, "margins": MARGINS, "assumptions": ASSUMPTIONS}
+# stacked: two clamp nfets on VDD_H, with VDD as a bias
+STACKED = {
+    "requirements": {
+        "bias_budget": ("A", 1e-12, 1e-3),
+    },
+    "margins": {
+        "cmid_band": ("V",  0.01, 1.0),
+        "release":   (None, 1.0,  1e3),
+        "bias":      (None, 1.0,  1e6),
+    },
+    "assumptions": {
+        "release_current": ("A",   1e-9,  1e-3),
+        "trigger_voltage": ("V",   0.5,   10.0),
+        "cmid_leakage":    ("A",   0.0,   1e-6),
+        "top_rise":        ("V",   1e-3,  1.0),
+        "rt_share":        (None,  1e-6,  0.5),
+        "rail_gap":        ("V",   0.1,   3.96),
+        "r2_time":         ("s",   1e-12, 1e-6),
+        "rm_resistance":   ("Ohm", 1e3,   1e7),
+    },
+}
+
+# chain: one clamp nfet on VDD, its gate driven from rc by three inverters
+CHAIN = {
+    "requirements": {
+        "powered_limit": ("V", 1.0, 20.0),
+    },
+    "margins": {
+        "trip":    (None, 1.0, 100.0),
+        "n1_hold": (None, 1.0, 1e6),
+        "powered": ("V",  0.0, 2.0),
+    },
+    "assumptions": {
+        "trip_voltage": ("V", 0.1, 3.0),
+    },
+}
+
+SHARED = {"requirements": REQUIREMENTS, "margins": MARGINS, "assumptions": ASSUMPTIONS}
+SIZING = {
+    topology: {section: {**SHARED[section], **own[section]} for section in SHARED}
+    for topology, own in (("stacked", STACKED), ("chain", CHAIN))
+}
 
 # ----------------------------------------------------------------------------
 # Layout checks
 # ----------------------------------------------------------------------------
 # Optional for the reader, required by the KLayout checks in checks/.
 # tap_spacing and guard_contact_gap are greatest distances, finger_width is
-# the widest clamp finger and guard_width the narrowest guard ring.
+# the widest clamp finger and guard_width the narrowest guard ring. clamp
+# names the clamp nfet of each kind of well, because two clamp devices of
+# one length are told apart only by the well that they stand in.
 
 LAYOUT = {
     "tap_spacing":       ("m", 0.1e-6,          100e-6),
@@ -109,6 +171,8 @@ LAYOUT = {
     "guard_width":       ("m", 0.15e-6,         10e-6),
     "guard_contact_gap": ("m", 0.34e-6,         100e-6),
 }
+
+CLAMP_WELLS = ("p-well", "substrate")
 
 
 class TargetError(ValueError):
@@ -131,6 +195,7 @@ class Target:
     assumptions: dict = field(default_factory=dict)
     overrides: dict = field(default_factory=dict)
     layout: dict = field(default_factory=dict)
+    clamp: dict = field(default_factory=dict)
     sizes_from: Path = None
 
 
@@ -252,53 +317,58 @@ def load(path, sizes=True):
 
 
 def parse(raw, path=Path("target"), sizes=True):
-    unknown(raw, ("block", "operating", "sizes", *SIZING, "overrides", "layout"), "top level")
+    unknown(raw, ("block", "operating", "sizes", *SHARED, "overrides", "layout"), "top level")
 
     block = table(raw, "block", "top level")
     unknown(block, ("name", "kit"), "block")
     name = entry(block, "name", "block")
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_]\w*", name):
         raise TargetError(f"block.name: {name!r} is not a cell name")
+    if name not in BLOCKS:
+        raise TargetError(f"block.name: {name!r} is not a block of the project (known: {', '.join(BLOCKS)})")
+    devices = BLOCKS[name]
     kit = entry(block, "kit", "block")
     if kit not in KITS:
         raise TargetError(f"block.kit: {kit!r} is not a kit on this machine (known: {', '.join(KITS)})")
 
     # operating point
     section = table(raw, "operating", "top level")
-    unknown(section, OPERATING, "operating")
+    unknown(section, devices.operating, "operating")
     operating = {}
-    for key, (unit, least, greatest) in OPERATING.items():
+    for key in devices.operating:
+        unit, least, greatest = OPERATING[key]
         text = entry(section, key, "operating")
         value = quantity(text, unit, f"operating.{key}")
         operating[key] = bounded(value, least * (1 - 1e-12), greatest * (1 + 1e-12), f"operating.{key}", text)
-    if operating["vdd"] >= operating["vddh"]:
+    if "vddh" in operating and operating["vdd"] >= operating["vddh"]:
         raise TargetError("operating.vdd: must lie below operating.vddh")
     if operating["pulse_edge"] * 2 >= operating["pulse_width"]:
         raise TargetError("operating.pulse_edge: two edges must fit inside operating.pulse_width")
 
-    fets, resistors, capacitors, first_cut = ({}, {}, {}, False) if not sizes else read_sizes(raw)
+    fets, resistors, capacitors, first_cut = ({}, {}, {}, False) if not sizes else read_sizes(raw, devices)
 
-    sections = {key: sizing_section(raw[key], key, schema) for key, schema in SIZING.items() if key in raw}
+    schemas = SIZING[devices.topology]
+    sections = {key: sizing_section(raw[key], key, schema) for key, schema in schemas.items() if key in raw}
     if "layout" in raw:
-        sections["layout"] = sizing_section(raw["layout"], "layout", LAYOUT)
+        sections["layout"], sections["clamp"] = layout_section(raw["layout"], devices)
     overrides = {}
     if "overrides" in raw:
         for label, data in table(raw, "overrides", "top level").items():
-            overrides[label] = override(data, f"overrides.{label}")
+            overrides[label] = override(data, f"overrides.{label}", devices)
     return Target(path, name, kit, operating, fets, resistors, capacitors, first_cut, raw,
                   overrides=overrides, **sections)
 
 
-def read_sizes(raw):
+def read_sizes(raw, devices):
     """The fets, resistors and MiMs of a [sizes] table, and its first_cut flag."""
     sizes = table(raw, "sizes", "top level")
-    unknown(sizes, ("first_cut", *FETS, *RESISTORS, *CAPACITORS), "sizes")
+    unknown(sizes, ("first_cut", *devices.names()), "sizes")
     first_cut = sizes.get("first_cut", False)
     if not isinstance(first_cut, bool):
         raise TargetError(f"sizes.first_cut: expected true or false, got {first_cut!r}")
 
     fets = {}
-    for device in FETS:
+    for device in devices.fets:
         where = f"sizes.{device}"
         data = table(sizes, device, "sizes")
         unknown(data, ("w", "l", "fingers"), where)
@@ -309,7 +379,7 @@ def read_sizes(raw):
         }
 
     resistors = {}
-    for device in RESISTORS:
+    for device in devices.resistors:
         where = f"sizes.{device}"
         data = table(sizes, device, "sizes")
         unknown(data, ("w", "l", "segments"), where)
@@ -323,7 +393,7 @@ def read_sizes(raw):
         }
 
     capacitors = {}
-    for device in CAPACITORS:
+    for device in devices.capacitors:
         where = f"sizes.{device}"
         data = table(sizes, device, "sizes")
         unknown(data, ("w", "l"), where)
@@ -359,7 +429,23 @@ def sizing_section(data, name, schema):
     return values
 
 
-def override(data, where):
+def layout_section(data, devices):
+    """The limits of the layout checks, and the clamp device of each kind of well."""
+    if not isinstance(data, dict):
+        raise TargetError("top level: 'layout' must be a table")
+    limits = sizing_section({key: value for key, value in data.items() if key != "clamp"}, "layout", LAYOUT)
+    clamp = table(data, "clamp", "layout")
+    unknown(clamp, CLAMP_WELLS, "layout.clamp")
+    if not clamp:
+        raise TargetError(f"layout.clamp: names no clamp device (wells: {', '.join(CLAMP_WELLS)})")
+    nfets = [name for name, kind in devices.fets.items() if kind == "nfet"]
+    for well, device in clamp.items():
+        if device not in nfets:
+            raise TargetError(f"layout.clamp.{well}: {device!r} is not an nfet of the block (nfets: {', '.join(nfets)})")
+    return limits, dict(clamp)
+
+
+def override(data, where, devices):
     """An override: the device, the size fields it replaces and why."""
     if not isinstance(data, dict):
         raise TargetError(f"{where}: must be a table")
@@ -367,14 +453,14 @@ def override(data, where):
     reason = entry(data, "reason", where)
     if not isinstance(reason, str) or not reason.strip():
         raise TargetError(f"{where}.reason: must say why, as a string")
-    if device in FETS:
+    if device in devices.fets:
         fields = {"w": FET_W, "l": FET_L, "fingers": FINGERS}
-    elif device in RESISTORS:
+    elif device in devices.resistors:
         fields = {"w": (RES_WIDTHS[0], RES_WIDTHS[-1]), "l": RES_L, "segments": SEGMENTS}
-    elif device in CAPACITORS:
+    elif device in devices.capacitors:
         fields = {"w": MIM_SIDE, "l": MIM_SIDE}
     else:
-        known = ", ".join((*FETS, *RESISTORS, *CAPACITORS))
+        known = ", ".join(devices.names())
         raise TargetError(f"{where}.device: {device!r} is not a device of the block (known: {known})")
     unknown(data, ("device", "reason", "covers", *fields), where)
     covers = data.get("covers", [])
@@ -389,6 +475,6 @@ def override(data, where):
                 sizes[key] = length_um(data, key, bounds, where)
     if not sizes:
         raise TargetError(f"{where}: names no size of {device} ({', '.join(fields)})")
-    if device in RESISTORS and "w" in sizes and sizes["w"] not in RES_WIDTHS:
+    if device in devices.resistors and "w" in sizes and sizes["w"] not in RES_WIDTHS:
         raise TargetError(f"{where}.w: res_xhigh_po comes in widths {', '.join(map(str, RES_WIDTHS))} um")
     return {"device": device, "sizes": sizes, "reason": reason.strip(), "covers": covers}

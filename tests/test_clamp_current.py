@@ -293,3 +293,42 @@ def test_weak_lower_driver_moves_turn_on_and_ramp_trigger(tmp_path):
     assert "XMP2  gate  bias  top   top   sky130_fd_pr__pfet_01v8 w=0.42 l=2 m=1" in cell
     assert slowed["t90_ns"] > nominal["t90_ns"] + 0.005
     assert slowed["ramp_trigger_vddh_v"] > nominal["ramp_trigger_vddh_v"] + 1.0
+
+
+# ----------------------------------------------------------------------------
+# One rail
+# ----------------------------------------------------------------------------
+
+def test_one_rail_stimulus_pulses_vdd():
+    rails = clamp_current.rails_of("rail_clamp_1x")
+    stimulus, _, _ = clamp_current.pulse_stimulus(OPERATING, rails)
+    assert "Ipulse 0 vdd PULSE(0 1 0 2e-09 2e-09 9.8e-08 1)" in stimulus
+    ramp, _ = clamp_current.ramp_stimulus(rails)
+    assert ramp[0].startswith("Vvdd vdd 0 PWL(0 0 1e-08 5 ")
+    assert not [line for line in ramp[1:] if line.split()[1] == "vdd"]
+
+
+def test_unknown_block_fails():
+    with pytest.raises(clamp_current.ClampError, match="no pulsed rail is known for block nokit_clamp"):
+        clamp_current.rails_of("nokit_clamp")
+
+
+def test_one_rail_sum_matches_the_vss_return(tmp_path):
+    header = sim.header(sim.corner("tt_27"), tmp_path)
+    pulse, ramp, _, terminals = clamp_current.measure(header, CLAMP / "tiny_one_rail.spice", "tiny_one_rail",
+                                                      OPERATING, tmp_path / "run", also=("i(vsense)",),
+                                                      block="rail_clamp_1x")
+    assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X1", "d"), ("X2", "s")]
+    times = pulse.column("time")
+    read = 0.9 * OPERATING["pulse_width"]
+    clamp = clamp_current.value_at(times, pulse.clamp, read)
+    assert clamp == pytest.approx(clamp_current.value_at(times, pulse.column("i(vsense)"), read), rel=0.02)
+    assert clamp == pytest.approx(OPERATING["pulse_current"], rel=0.02)
+    figures, _ = clamp_current.ramp_figures(ramp, "vdd")
+    assert set(figures) == {"ramp_trigger_vdd_v", "ramp_clamp_current_a"}
+
+
+def test_two_rail_cell_under_the_one_rail_block_fails(tmp_path):
+    header = sim.header(sim.corner("tt_27"), tmp_path)
+    with pytest.raises(clamp_current.ClampError, match="tiny has no sky130_fd_pr__nfet_01v8 with its drain or source on VDD$"):
+        clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, tmp_path / "run", block="rail_clamp_1x")

@@ -13,6 +13,7 @@ import klayout.db as db
 import pytest
 
 from conftest import CASES, ROOT
+from hutch_rail import target
 
 CHECKS       = ROOT / "checks"
 CHECK_PYTHON = os.environ.get("PYTHON_EXE") or sys.executable
@@ -40,6 +41,7 @@ tap_spacing       = "2 um"
 finger_width      = "4 um"
 guard_width       = "0.41 um"
 guard_contact_gap = "1.5 um"
+clamp             = { p-well = "MT", substrate = "MB" }
 """
 
 # ----------------------------------------------------------------------------
@@ -81,10 +83,10 @@ def tap_column(drawing, x, y, height):
     drawing.box("met1", x + 75, y, x + 335, y + height)
 
 
-def finger_group(drawing, x, y, tap_right, width=4000):
+def finger_group(drawing, x, y, tap_right, width=4000, length=150):
     drawing.box("diff", x, y, x + 1400, y + width)
     for gate in (400, 850):
-        drawing.box("poly", x + gate, y - 130, x + gate + 150, y + width + 130)
+        drawing.box("poly", x + gate, y - 130, x + gate + length, y + width + 130)
     tap_column(drawing, tap_right - 410, y, width)
 
 
@@ -233,6 +235,17 @@ def test_wide_finger_fails(tmp_path, small):
     assert "is 4.005 um wide, past the 4.000 um finger width" in text
 
 
+def test_other_gate_length_left_out(tmp_path, small):
+    drawing = drawn_block()
+    finger_group(drawing, 3000, 0, 5000, length=300)
+    gds = drawing.write(tmp_path / "inverter.gds")
+    for check in ("guard_ring", "taps"):
+        code, text = run_check(check, gds, small)
+        assert code == 0, text
+        assert re.search(r"other nfet groups +1, not drawn at the clamp's 0\.15 um, left out", text)
+    assert "4 in 2 groups, MT 2 in isolated p-wells, MB 2 in the substrate" in text
+
+
 def test_finger_count_against_target(tmp_path):
     target_path = limits_target(tmp_path, fingers=3)
     for check in ("taps", "guard_ring"):
@@ -299,19 +312,19 @@ def test_wrong_arguments():
 # Each build draws a copy of the block with Magic, so a missing tool fails
 # here rather than skipping.
 
-def built_block(folder, patches=()):
+def built_block(folder, patches=(), cell=CELL):
     for part in ("hutch_rail", "targets"):
         shutil.copytree(ROOT / part, folder / part)
     for patch in patches:
         subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=folder, check=True)
-    subprocess.run([sys.executable, "-m", "hutch_rail", "layout", f"targets/{CELL}.toml",
-                    "--out", f"{CELL}.tcl", "--gds", f"{CELL}.gds"], cwd=folder, check=True, capture_output=True)
+    subprocess.run([sys.executable, "-m", "hutch_rail", "layout", f"targets/{cell}.toml",
+                    "--out", f"{cell}.tcl", "--gds", f"{cell}.gds"], cwd=folder, check=True, capture_output=True)
     magicrc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{CELL}.tcl"],
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), f"{cell}.tcl"],
                    cwd=folder, check=True, capture_output=True, timeout=600)
-    gds = folder / f"{CELL}.gds"
+    gds = folder / f"{cell}.gds"
     assert gds.is_file() and gds.stat().st_size > 0
-    return gds, folder / "targets" / f"{CELL}.toml"
+    return gds, folder / "targets" / f"{cell}.toml"
 
 
 @pytest.fixture(scope="module")
@@ -328,6 +341,20 @@ def test_block_passes_both_checks(clean_block):
     assert code == 0, text
     assert "656 in 66 groups, MT 328 in isolated p-wells, MB 328 in the substrate" in text
     assert re.search(r"worst finger +MB, .* 2\.650 um from the tap", text)
+
+
+def test_1x_block_passes_both_checks(tmp_path):
+    gds, target_path = built_block(tmp_path, cell="rail_clamp_1x")
+    fingers = target.load(target_path).fets["MN"]["fingers"]
+    groups = -(-fingers // 10)
+    code, text = run_check("guard_ring", gds, target_path)
+    assert code == 0, text
+    assert f"closed around all {groups} groups" in text and "ring net reaches the VSS label on met4" in text
+    code, text = run_check("taps", gds, target_path)
+    assert code == 0, text
+    assert f"{fingers} in {groups} groups, MN {fingers} in the substrate" in text
+    assert re.search(r"other nfet groups +\d+, not drawn at the clamp's 0\.18 um, left out", text)
+    assert re.search(r"worst finger +MN, .* 2\.800 um from the tap", text)
 
 
 def test_moved_tap_column_caught(tmp_path):

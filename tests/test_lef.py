@@ -17,6 +17,7 @@ from hutch_rail import target as targets
 from hutch_rail.__main__ import main
 
 TARGET = ROOT / "targets" / "rail_clamp_2x.toml"
+TARGET_1X = ROOT / "targets" / "rail_clamp_1x.toml"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 MAGICRC = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 TECH_LEF = os.path.join(PDK_ROOT, "sky130A", "libs.ref", "sky130_fd_sc_hd", "techlef", "sky130_fd_sc_hd__nom.tlef")
@@ -44,20 +45,24 @@ def written(tmp_path_factory):
     return path
 
 
-@pytest.fixture(scope="module")
-def abstract(written):
+def read_back(path):
     options = db.LoadLayoutOptions()
     config = db.LEFDEFReaderConfiguration()
     config.pin_property_name = "pin"
     options.lefdef_config = config
     found = db.Layout()
-    found.read(str(written), options)
+    found.read(str(path), options)
     return found
 
 
-def layer(found, name):
+@pytest.fixture(scope="module")
+def abstract(written):
+    return read_back(written)
+
+
+def layer(found, name, cell="rail_clamp_2x"):
     """Every shape of the macro on one of KLayout's LEF layers, such as met4.PIN."""
-    cell = found.cell("rail_clamp_2x")
+    cell = found.cell(cell)
     index = next((i for i in found.layer_indexes() if found.get_info(i).name == name), None)
     return [] if index is None else list(cell.shapes(index).each())
 
@@ -125,6 +130,23 @@ def test_pins_do_not_touch_one_another(abstract):
         for n, first in enumerate(names):
             for second in names[n + 1:]:
                 assert nets[first].interacting(nets[second]).is_empty(), f"{first} touches {second} on {metal}"
+
+
+def test_1x_abstract_has_its_rails_on_metal4(tmp_path):
+    path = tmp_path / "rail_clamp_1x.lef"
+    assert main(["lef", str(TARGET_1X), "--out", str(path)]) == 0
+    found = read_back(path)
+    pins = {(shape.property("pin"), metal) for metal in lef.ROUTING.values()
+            for shape in layer(found, f"{metal}.PIN", "rail_clamp_1x")}
+    assert pins == {("VDD", "met4"), ("VSS", "met4")}
+    text = path.read_text()
+    assert re.search(r"PIN VDD\n.*\n    USE POWER ;", text) and re.search(r"PIN VSS\n.*\n    USE GROUND ;", text)
+
+    canvas = layout.draw(targets.load(TARGET_1X))
+    for magic_layer, name in lef.ROUTING.items():
+        cover = db.Region([shape.box for kind in ("PIN", "OBS") for shape in layer(found, f"{name}.{kind}", "rail_clamp_1x")])
+        bare = drawn(canvas, magic_layer) - cover
+        assert bare.is_empty(), f"{name} bare at {bare.bbox()}"
 
 
 # ----------------------------------------------------------------------------

@@ -466,7 +466,7 @@ def test_bad_areas(text):
 
 @pytest.mark.parametrize("section, key, unit, least, greatest", [
     (name, key, unit, least, greatest)
-    for name, schema in target.SIZING.items() for key, (unit, least, greatest) in schema.items()
+    for name, schema in target.SIZING["stacked"].items() for key, (unit, least, greatest) in schema.items()
     if unit not in (int, None, "m2", "m")])
 def test_section_bounds(section, key, unit, least, greatest):
     raw = tomllib.loads(BASE.read_text())

@@ -10,7 +10,7 @@ import numpy
 import pytest
 
 from conftest import CASES, ROOT
-from hutch_rail import sim, stress
+from hutch_rail import render, sim, stress
 
 STRESS = CASES / "stress"
 
@@ -277,3 +277,69 @@ def test_draw_doubles_with_the_resistance_halved(bleed):
     assert draws["bleed_halved"][0].amps == pytest.approx(2 * draws["bleed"][0].amps, rel=0.01)
     undriven = [{draw.phase: draw.amps for draw in draws[name]}["vddh_up_down_vdd_undriven"] for name in draws]
     assert undriven[1] == pytest.approx(2 * undriven[0], rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# A block on VDD alone
+# ----------------------------------------------------------------------------
+
+def test_one_rail_cell_against_operating_point(tmp_path):
+    point = sim.corner("tt_27", limits=ROOT / "signoff" / "rail_clamp_1x.limits.toml")
+    header = sim.header(point, tmp_path)
+    cell = ROOT / "cells" / "rail_clamp_1x.spice"
+    ranked, count, mims, draws = stress.measure(header, cell, "rail_clamp_1x", None, 1.8, 1e-3, tmp_path / "stress")
+    assert count == len(re.findall(r"(?m)^X", cell.read_text())) and mims == {"XC1"} and draws == []
+
+    # every node of the block lies between the rails
+    assert ranked[0].volts == pytest.approx(1.8, abs=1e-3)
+    spans = {(worst.device, worst.pair): worst for worst in ranked}
+    assert spans[("XMN", "d-s")].volts == pytest.approx(1.8, abs=1e-3)
+    assert spans[("XC1", "c0-c1")].volts == pytest.approx(1.8, abs=1e-3)
+
+
+def test_one_rail_runs_no_sequence(tmp_path):
+    with pytest.raises(stress.StressError, match="no VDD_H"):
+        stress.measure(tmp_path / "header.spice", ROOT / "cells" / "rail_clamp_1x.spice", "rail_clamp_1x",
+                       None, 1.8, 1e-3, tmp_path, sequence=1.8)
+
+
+def test_two_rail_cell_needs_vddh(tmp_path):
+    with pytest.raises(stress.StressError, match="not VDD VSS"):
+        stress.measure(tmp_path / "header.spice", ROOT / "cells" / "rail_clamp_2x.spice", "rail_clamp_2x",
+                       None, 1.8, 1e-3, tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Standby current beside the pairs
+# ----------------------------------------------------------------------------
+
+# The standby current that stress prints for the mismatch row is checked
+# once against the standby bench on the same schematic at tt_27, within
+# 1 %, which catches a wrong sign or source.
+def test_standby_current_matches_the_standby_bench(tmp_path, capsys):
+    limits = ROOT / "signoff" / "rail_clamp_1x.limits.toml"
+    rendered = tmp_path / "rendered"
+    render.render(ROOT / "targets" / "rail_clamp_1x.toml", root=rendered)
+    cell = rendered / "cells" / "rail_clamp_1x.spice"
+    assert stress.main(["--target", str(ROOT / "targets" / "rail_clamp_1x.toml"), "--netlist", str(cell),
+                        "--corner", "tt_27", "--folder", str(tmp_path / "stress")]) == 0
+    printed = capsys.readouterr().out
+    measured = float(re.search(r"(?m)^i_standby_na = (\S+)$", printed)[1])
+    bench = sim.run(rendered / "benches" / "rail_clamp_1x_standby.sp", sim.corner("tt_27", limits),
+                    tmp_path / "bench", cell=cell)["i_vdd_na"]
+    assert measured == pytest.approx(bench, rel=0.01)
+    assert measured > 0
+
+
+def test_standby_current_needs_its_source(tmp_path, monkeypatch):
+    header = sim.header(sim.corner("tt_27"), tmp_path)
+    original = stress.read_raw
+
+    def renamed(path):
+        names, values = original(path)
+        return [name.replace("i(vvdd)", "i(vother)") for name in names], values
+
+    monkeypatch.setattr(stress, "read_raw", renamed)
+    with pytest.raises(stress.StressError, match=r"the standby run has no i\(vvdd\)"):
+        stress.measure(header, ROOT / "cells" / "rail_clamp_1x.spice", "rail_clamp_1x", None, 1.8, 1e-3,
+                       tmp_path / "stress", currents={})

@@ -11,10 +11,11 @@ from conftest import CASES, ROOT
 from hutch_rail import render, target
 
 BASE = CASES / "targets" / "base.toml"
+ONE_RAIL = CASES / "targets" / "one_rail.toml"
 
 
-def edited(tmp_path, old, new, name="edited.toml"):
-    text = BASE.read_text()
+def edited(tmp_path, old, new, name="edited.toml", source=BASE):
+    text = source.read_text()
     assert old in text, old
     path = tmp_path / name
     path.write_text(text.replace(old, new, 1))
@@ -179,6 +180,72 @@ def test_finger_bounds(tmp_path, value, good):
 
 
 # ----------------------------------------------------------------------------
+# The 1.8 V clamp
+# ----------------------------------------------------------------------------
+
+def test_one_rail_case_reads():
+    loaded = target.load(ONE_RAIL)
+    assert loaded.name == "rail_clamp_1x"
+    assert loaded.operating == pytest.approx({"vdd": 1.8, "pulse_current": 1.0, "pulse_width": 100e-9,
+                                              "pulse_edge": 2e-9, "powerup_time": 1e-3})
+    assert set(loaded.fets) == {"MN", "MP1", "MN1", "MP2", "MN2", "MP3", "MN3", "MG"}
+    assert loaded.fets["MN"] == {"w": 4.0, "l": 0.18, "fingers": 500}
+    assert loaded.resistors == {"R1": {"w": 0.35, "l": 10.0, "segments": 2}}
+    assert loaded.capacitors == {"C1": {"w": 80.0, "l": 80.0}}
+
+
+def test_project_one_rail_target_reads():
+    loaded = target.load(ROOT / "targets" / "rail_clamp_1x.toml")
+    assert loaded.name == "rail_clamp_1x" and not loaded.first_cut
+    assert set(loaded.requirements) == set(target.SIZING["chain"]["requirements"])
+    assert loaded.sizes_from == ROOT / "targets" / "rail_clamp_1x.sizes.toml"
+
+
+def test_one_rail_missing_device(tmp_path):
+    text = ONE_RAIL.read_text()
+    path = tmp_path / "no_mn3.toml"
+    path.write_text(re.sub(r"(?s)\[sizes\.MN3\].*?\n\n", "", text))
+    assert "sizes: missing key 'MN3'" in failure(path)
+
+
+def test_one_rail_wrong_unit(tmp_path):
+    path = edited(tmp_path, 'vdd           = "1.8 V"', 'vdd           = "1.8 A"', source=ONE_RAIL)
+    message = failure(path)
+    assert "operating.vdd" in message and "not in V" in message
+
+
+def test_one_rail_size_in_wrong_unit(tmp_path):
+    path = edited(tmp_path, 'w        = "0.35 um"', 'w        = "0.35 Ohm"', source=ONE_RAIL)
+    assert "sizes.R1.w" in failure(path)
+
+
+def test_one_rail_takes_no_vddh(tmp_path):
+    path = edited(tmp_path, "[operating]\n", '[operating]\nvddh          = "3.3 V"\n', source=ONE_RAIL)
+    assert "unknown key 'vddh'" in failure(path)
+
+
+def test_one_rail_takes_no_device_of_the_other_block(tmp_path):
+    path = edited(tmp_path, "[sizes.MN3]", "[sizes.MK]", source=ONE_RAIL)
+    assert "unknown key 'MK'" in failure(path)
+
+
+def test_unknown_block(tmp_path):
+    path = edited(tmp_path, 'name = "rail_clamp_2x"', 'name = "rail_clamp_3x"')
+    message = failure(path)
+    assert "block.name" in message and "rail_clamp_3x" in message and "rail_clamp_1x" in message
+
+
+def test_override_names_a_device_of_its_own_block(tmp_path):
+    good = ONE_RAIL.read_text() + '\n[overrides.first]\ndevice = "MP1"\nfingers = 100\nreason = "a test"\n'
+    path = tmp_path / "override.toml"
+    path.write_text(good)
+    assert target.load(path).overrides["first"]["sizes"] == {"fingers": 100}
+    path.write_text(good.replace('device = "MP1"', 'device = "MT"'))
+    message = failure(path)
+    assert "overrides.first.device" in message and "MN3" in message and "MK" not in message
+
+
+# ----------------------------------------------------------------------------
 # A bad target writes nothing
 # ----------------------------------------------------------------------------
 
@@ -247,7 +314,8 @@ def test_sizing_reads_no_sizes(tmp_path):
 # Limits of the layout checks
 # ----------------------------------------------------------------------------
 
-LAYOUT = {"tap_spacing": "3 um", "finger_width": "4 um", "guard_width": "0.41 um", "guard_contact_gap": "1.5 um"}
+LAYOUT = {"tap_spacing": "3 um", "finger_width": "4 um", "guard_width": "0.41 um", "guard_contact_gap": "1.5 um",
+          "clamp": {"p-well": "MT", "substrate": "MB"}}
 
 
 def with_layout(**changes):
@@ -256,14 +324,19 @@ def with_layout(**changes):
     return raw
 
 
-def test_project_target_gives_layout_limits():
-    limits = target.load(ROOT / "targets" / "rail_clamp_2x.toml").layout
-    assert limits == pytest.approx({"tap_spacing": 3e-6, "finger_width": 4e-6,
-                                    "guard_width": 0.41e-6, "guard_contact_gap": 1.5e-6})
+@pytest.mark.parametrize("block, clamp", [
+    ("rail_clamp_2x", {"p-well": "MT", "substrate": "MB"}),
+    ("rail_clamp_1x", {"substrate": "MN"}),
+])
+def test_project_target_gives_layout_limits(block, clamp):
+    loaded = target.load(ROOT / "targets" / f"{block}.toml")
+    assert loaded.layout == pytest.approx({"tap_spacing": 3e-6, "finger_width": 4e-6,
+                                           "guard_width": 0.41e-6, "guard_contact_gap": 1.5e-6})
+    assert loaded.clamp == clamp
 
 
 def test_layout_limits_optional_for_the_reader():
-    assert target.load(BASE).layout == {}
+    assert target.load(BASE).layout == {} and target.load(BASE).clamp == {}
     assert target.parse(with_layout()).layout["tap_spacing"] == pytest.approx(3e-6)
 
 
@@ -288,4 +361,23 @@ def test_layout_keys_checked():
         target.parse(raw)
     raw["layout"] = "3 um"
     with pytest.raises(target.TargetError, match="'layout' must be a table"):
+        target.parse(raw)
+
+
+@pytest.mark.parametrize("clamp, message", [
+    ({"p-well": "MT", "substrate": "MP1"}, "layout.clamp.substrate: 'MP1' is not an nfet of the block (nfets: MT, MB, MK, MR)"),
+    ({"substrate": "MN"},                  "layout.clamp.substrate: 'MN' is not an nfet of the block"),
+    ({"deep n-well": "MT"},                "layout.clamp: unknown key 'deep n-well'"),
+    ({},                                   "layout.clamp: names no clamp device (wells: p-well, substrate)"),
+    ("MB",                                 "layout: 'clamp' must be a table"),
+])
+def test_bad_clamp_devices(clamp, message):
+    with pytest.raises(target.TargetError, match=re.escape(message)):
+        target.parse(with_layout(clamp=clamp))
+
+
+def test_clamp_devices_required_with_the_limits():
+    raw = with_layout()
+    del raw["layout"]["clamp"]
+    with pytest.raises(target.TargetError, match="layout: missing key 'clamp'"):
         target.parse(raw)

@@ -1,0 +1,133 @@
+==========================
+Sizing of rail_clamp_1x
+==========================
+
+1. Tool
+=======
+
+rail_clamp_1x is sized by the same tool as rail_clamp_2x. The block's entry in
+hutch_rail/target.py names its topology, chain, and the tool runs the shared steps
+(clamp width, RC network, RC window, standby current and RC area) with the chain's own
+steps between them. The chain's requirements, margins and assumptions are in
+targets/rail_clamp_1x.toml, and the tool writes every device size into
+targets/rail_clamp_1x.sizes.toml. The device table gained nfet 4/0.18 um and pfet
+5/0.2 um for MN and MP1. The figures below were printed by the following commands.
+
+.. code-block:: console
+
+   python3 -m hutch_rail.devices
+   python3 -m hutch_rail size targets/rail_clamp_1x.toml --report
+
+The chain's equations are listed in the following table. VDD_s is VDD while the chain
+switches in a powered hit, 1.8 V plus the trip voltage of 1.2 V, and the stage time is
+the pull-up share of 0.0025 times the 15 ns turn-on limit, 37.5 ps.
+
+==============  ===============================================================
+Condition       Equation
+==============  ===============================================================
+plateau         MN's channel at 1 A with its gate on VDD, at ss_125, plus 1 A
+                through the contacts of two sides and the buses
+mp3_pullup      MP3 at abs(vgs) = VDD_s charges MN's gate by VDD_s / 2 within the
+                stage time, at the weakest corner
+keeper          MN3 at vgs = 1.8 V and 50 mV across it sinks 10 times MP3's
+                off-state current, at the worst corner
+mn2_pulldown    MN2 discharges n2 (the gates of MP3 and MN3) by VDD_s / 2 within
+                the stage time
+n2_keeper       MP2 holds n2 against 10 times MN2's off-state current
+trip            MP1 at abs(vgs) = 1.2 V carries 1.6 times MN1 at vgs = 1.8 V,
+                n1 at VDD_s / 2, at the weakest corner
+mp1_pullup      MP1 less MN1 at the trip point charges n1 within the stage time
+n1_hold         At the VDD where MN with its gate on VDD would draw 10 uA / 2,
+                MN1 sinks 1.2 times MP1's off-state current
+powered_peak    1.8 V + Vt x (1 + 100 ns / tau) stays under 3.6 V less 0.5 V at
+                every corner, Vt being the first stage's trip point there
+==============  ===============================================================
+
+The trip and the hold pull MP1's width in opposite directions. With MP1 at 0.2 um the
+trip needs the most at ss_m40, where abs(Vtp) is near 1 V, and the hold allows the
+least at ff_125, where MP1 leaks most, so MP1 may take 78.4 to 92.3 fingers per finger
+of MN1. The powered peak adds a lower bound on tau to the hold. In a powered hit the
+chain fires whenever VDD exceeds rc by the trip point, pulls VDD down and fires again,
+while R1 charges rc over the pulse, so a short tau raises the later peaks.
+
+2. Sizes
+========
+
+The block is built from the sizes in the following table, with no override.
+Transistors are fingers x w/l and resistors segments x w/l, in um. The hand-picked
+sizes are the ones the block was built from before this sizing.
+
+======  ===============  ===============
+Device  Computed         Hand-picked
+======  ===============  ===============
+MN      397 x 4/0.18     400 x 4/0.18
+MP1     157 x 5/0.2      240 x 5/0.2
+MN1     2 x 5/0.15       3 x 5/0.15
+MP2     1 x 5/0.15       8 x 5/0.15
+MN2     9 x 5/0.15       40 x 5/0.15
+MP3     82 x 5/0.25      80 x 5/0.25
+MN3     1 x 5/0.15       1 x 5/0.15
+R1      1 x 0.35/10      1 x 0.35/8
+C1      93.35 x 93.35    100 x 100
+======  ===============  ===============
+
+C1 is 8714 um2 against 10000 um2, and MP1, MN2 and MP2 are smaller. The margins and
+the pull-up share were chosen on schematic runs of the sizes that the tool wrote from
+trial targets. With a share of 0.01 the powered peak reached 4.48 V at ss_27, because
+n2 and the clamp gate followed VDD too slowly. At 0.0025, over the trials of the
+margins, the powered peak at ss_m40 lay between 3.29 V and 3.40 V. The share cannot
+go much lower, because at 0.0022 and below C1's side passed the 100 um that one MiM
+may take.
+
+3. Conditions
+=============
+
+Each condition of the equations, the corner at which it binds and its margin are
+listed in the following table.
+
+============  ========  ======================================================  ========
+Condition     Corner    Figures                                                 Margin
+============  ========  ======================================================  ========
+plateau       ss_125    channel 2.53 V + 1 A x (0.169 + 0.3) Ohm = 3.00 V       1.001
+                        against 3.6 V less 0.6 V
+mp3_pullup    ss_125    MP3 95.6 mA against 2.38 pF x 1.5 V / 37.5 ps           1.004
+keeper        ff_125    MN3 222 uA against 10 x 2.76 nA                         8031
+mn2_pulldown  ff_125    MN2 35.5 mA against 843 fF x 1.5 V / 37.5 ps            1.05
+n2_keeper     ff_125    MP2 79.5 uA against 10 x 16.3 nA                        489
+trip          ss_m40    MP1 7.76 mA against 1.6 x MN1 4.85 mA                   1.001
+mp1_pullup    ss_m40    2.92 mA against 62.3 fF x 1.5 V / 37.5 ps               1.17
+n1_hold       ff_125    at 0.27 V, MN1 35.1 nA against 1.2 x MP1 24.8 nA        1.18
+rc_load       ss_m40    15.5 pF against 12 x 1.29 pF of gates on rc             1.00
+hold          ss_125    on-time 1.23 x 772 ns = 949 ns against 240 ns           3.96
+powerup       ff_125    lag 2.28 mV, MP1 117 nA against 10 uA / 2               42.8
+powerup       ff_m40    lag 3.51 mV, MP1 314 pA against 10 uA / 2               1.6e4
+standby       tt_27     1.59 nA against 50 nA                                   31.4
+standby       ff_125    233 nA against 1710 nA / 1.5                            4.89
+powered_peak  ss_m40    1.8 V + 1.15 V x (1 + 100 ns / 1.13 us) = 3.05 V        1.016
+                        against 3.6 V less 0.5 V
+rc_area       layout    8718 um2 against 0.7 x 15000 um2                        1.20
+============  ========  ======================================================  ========
+
+The powered bound sets tau, 866 ns at tt_27 against 323 ns for the hold, and R1 is one
+10 um segment, 1.28 us at tt_27.
+
+4. Predictions against the schematic
+====================================
+
+The tool's predictions were compared with schematic runs of the same sizes, rendered
+from the sizes file, by tests/test_predictions.py. The figures are listed in the
+following table.
+
+==========================  =========  ==========  ==========
+Figure                      Predicted  ngspice     Tolerance
+==========================  =========  ==========  ==========
+Standby current, tt_27      1.594 nA   1.594 nA    1.5 times
+Standby current, ff_125     233.4 nA   233.4 nA    1.5 times
+MN's channel at 1 A,        2.528 V    2.530 V     10 %
+ss_125, near 90 ns
+tau, tt_27                  1280 ns    1286 ns     10 %
+==========================  =========  ==========  ==========
+
+The standby figures agree this closely because each device off in standby sees the
+whole rail, a point of the device table. The clamp voltage is compared on the channel
+alone, since the schematic has no contacts or buses.

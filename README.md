@@ -4,6 +4,8 @@ hutch-rail sizes, draws and proves low-leakage power-rail ESD clamps on SKY130. 
 
 The first block, `rail_clamp_2x`, is an RC-triggered 2xVDD-tolerant clamp between VDD_H (3.3 V) and VSS, built from 1.8 V devices only and biased from VDD (1.8 V). Its datasheet page, the design review and the study reports are in doc/.
 
+The second block, `rail_clamp_1x`, is an RC-triggered clamp between VDD (1.8 V) and VSS, with an inverter chain driving one large nfet. The same sizing tool sizes it from its own target file, and its netlist, benches and layout are built from those sizes.
+
 ## Commands
 
 On a fresh machine, from the repository's root:
@@ -15,9 +17,11 @@ On a fresh machine, from the repository's root:
 | `make test` | Runs the layout checks and the unit tests, then `signoff run` on every block |
 | `make datasheet` | Writes doc/rail_clamp_2x.rst and its plots from the last signoff run in build/ |
 
-`make check-layout` reads each block's GDS and the [layout] limits of its target file. The guard-ring check wants a closed p+ tap ring in the substrate around every finger group of the clamp devices, with contacts, li1 and metal1 on it and a path through metal to the VSS label. The tap check measures, for every clamp finger, the farthest point of its gate from a contacted p+ tap of its own well, and the finger's drawn width. Each check prints what it measured and exits with 1 on a violation and 2 on input that it cannot read.
+`make check-layout` reads each block's GDS and the [layout] limits of its target file. The clamp devices are those that the table's clamp key names for each kind of well, and an nfet group drawn at another gate length, such as an inverter of rail_clamp_1x, is left out. The guard-ring check wants a closed p+ tap ring in the substrate around every finger group of the clamp devices, with contacts, li1 and metal1 on it and a path through metal to the VSS label. The tap check measures, for every clamp finger, the farthest point of its gate from a contacted p+ tap of its own well, and the finger's drawn width. Each check prints what it measured and exits with 1 on a violation and 2 on input that it cannot read.
 
 `make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make datasheet` needs a finished `make signoff` in build/, and reruns the pulse, power-up and ESD-ramp benches on the extracted netlist for its plots. `make views` refreshes the committed netlists in cells/ and benches/ and the LEF abstract in views/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+
+`python3 -m hutch_rail.schematic targets/NAME.toml` renders a block into build/schematic/, runs each of its benches and the stress measure at every corner of its locked limits, and prints the figures and a verdict for each row that the schematic can answer.
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
@@ -50,6 +54,7 @@ The folders are listed in the following table.
 | Path | Contents |
 |------|----------|
 | hutch_rail/ | Python package: target reader, renderer, layout and LEF writers, ngspice runner, stress, clamp-current and resistor-temperature benches, studies |
+| hutch_rail/layout/ | Layout writer: drawing parts, and one floorplan for each block in floorplans/ |
 | targets/ | One target file for each block |
 | templates/ | Jinja2 cell, bench and datasheet templates |
 | checks/ | KLayout guard-ring and tap checks |
