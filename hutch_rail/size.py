@@ -234,11 +234,7 @@ def trip_point(curves, corner, pfet, nfet, rc):
         half = (rc + x) / 2
         return drain(curves, corner, "pfet", *pfet, x, half) - drain(curves, corner, "nfet", *nfet, rc, half)
 
-    if excess(0.0) >= 0:
-        return 0.0
-    if excess(VGS_TOP) < 0:
-        return math.inf
-    return optimize.brentq(excess, 0.0, VGS_TOP, xtol=1e-6)
+    return first_root(excess, VGS_TOP)
 
 
 def release_point(curves, corner, pfet, nfet, vdd):
@@ -247,11 +243,17 @@ def release_point(curves, corner, pfet, nfet, vdd):
     def excess(x):
         return drain(curves, corner, "pfet", *pfet, x, vdd / 2) - drain(curves, corner, "nfet", *nfet, vdd - x, vdd / 2)
 
+    return first_root(excess, vdd)
+
+
+def first_root(excess, top):
+    """Where a rising excess crosses zero between 0 and top: 0 if it is never
+    negative, infinite if it never reaches zero."""
     if excess(0.0) >= 0:
         return 0.0
-    if excess(vdd) < 0:
+    if excess(top) < 0:
         return math.inf
-    return optimize.brentq(excess, 0.0, vdd, xtol=1e-6)
+    return optimize.brentq(excess, 0.0, top, xtol=1e-6)
 
 
 def gate_supply(curves, corner, w, l, allowed):
@@ -453,7 +455,7 @@ TOPOLOGIES = {
         contact_sides = 2,
         rail          = "vdd",
         standby_drain = "vss",
-        rc_gates      = ("MP1", "MN1"),
+        rc_gates      = ("MP1", "MN1", "MG"),
         keeper        = ("MN3", "MP3", CHAIN_FINGERS["MN3"]),
         conditions    = CHAIN_CONDITIONS,
         drivers       = ("last_stage", "gate_release", "keeper", "middle_stage", "first_stage"),

@@ -147,15 +147,17 @@ def value(data, key, unit, bounds, where):
 
 
 def section(data, key, where):
-    if not isinstance(data.get(key), dict):
-        raise ModelError(f"{where}: missing table [{key}]")
-    return data[key]
+    try:
+        return targets.table(data, key, where)
+    except targets.TargetError as error:
+        raise ModelError(str(error)) from None
 
 
 def extra_keys(data, known, where):
-    extra = sorted(set(data) - set(known))
-    if extra:
-        raise ModelError(f"{where}: unknown key '{extra[0]}'")
+    try:
+        targets.unknown(data, known, where)
+    except targets.TargetError as error:
+        raise ModelError(str(error)) from None
 
 
 def load_fit(path):

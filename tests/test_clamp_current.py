@@ -184,19 +184,21 @@ def test_ngspice_error_fails(tmp_path):
 # Against the VSS return on a hand netlist
 # ----------------------------------------------------------------------------
 
-# Once the gate has settled, all current from VDD_H in tiny.spice returns
-# through Vsense, and two thirds of it through a bank whose source is on
-# VDD_H. 2 % catches a wrong sign, which would leave one third, and a
-# factor of 2.
-@pytest.fixture(scope="module")
-def tiny(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("tiny")
+# Once the gate has settled, all current from the pulsed rail of each tiny
+# netlist returns through Vsense, and two thirds of it through a bank whose
+# source is on the rail. 2 % catches a wrong sign, which would leave one
+# third, and a factor of 2.
+@pytest.fixture(scope="module", params=[("tiny", "rail_clamp_2x"), ("tiny_one_rail", "rail_clamp_1x")])
+def tiny(tmp_path_factory, request):
+    cell, block = request.param
+    folder = tmp_path_factory.mktemp(cell)
     header = sim.header(sim.corner("tt_27"), folder)
-    return clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, folder, also=("i(vsense)",))
+    return clamp_current.measure(header, CLAMP / f"{cell}.spice", cell, OPERATING, folder, also=("i(vsense)",),
+                                 block=block), block
 
 
 def test_pulse_sum_matches_the_vss_return(tiny):
-    pulse, _, _, terminals = tiny
+    (pulse, _, _, terminals), _ = tiny
     assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X1", "d"), ("X2", "s")]
     times = pulse.column("time")
     read = 0.9 * OPERATING["pulse_width"]
@@ -206,7 +208,9 @@ def test_pulse_sum_matches_the_vss_return(tiny):
 
 
 def test_ramp_sum_matches_the_vss_return(tiny):
-    _, ramp, _, _ = tiny
+    (_, ramp, _, _), block = tiny
+    node = clamp_current.rails_of(block).node
+    assert set(clamp_current.ramp_figures(ramp, node)[0]) == {f"ramp_trigger_{node}_v", "ramp_clamp_current_a"}
     times = ramp.column("time")
     clamp = clamp_current.value_at(times, ramp.clamp, 20e-9)
     assert clamp > 0.5
@@ -311,21 +315,6 @@ def test_one_rail_stimulus_pulses_vdd():
 def test_unknown_block_fails():
     with pytest.raises(clamp_current.ClampError, match="no pulsed rail is known for block nokit_clamp"):
         clamp_current.rails_of("nokit_clamp")
-
-
-def test_one_rail_sum_matches_the_vss_return(tmp_path):
-    header = sim.header(sim.corner("tt_27"), tmp_path)
-    pulse, ramp, _, terminals = clamp_current.measure(header, CLAMP / "tiny_one_rail.spice", "tiny_one_rail",
-                                                      OPERATING, tmp_path / "run", also=("i(vsense)",),
-                                                      block="rail_clamp_1x")
-    assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X1", "d"), ("X2", "s")]
-    times = pulse.column("time")
-    read = 0.9 * OPERATING["pulse_width"]
-    clamp = clamp_current.value_at(times, pulse.clamp, read)
-    assert clamp == pytest.approx(clamp_current.value_at(times, pulse.column("i(vsense)"), read), rel=0.02)
-    assert clamp == pytest.approx(OPERATING["pulse_current"], rel=0.02)
-    figures, _ = clamp_current.ramp_figures(ramp, "vdd")
-    assert set(figures) == {"ramp_trigger_vdd_v", "ramp_clamp_current_a"}
 
 
 def test_two_rail_cell_under_the_one_rail_block_fails(tmp_path):

@@ -526,12 +526,17 @@ def test_default_sizes_file_sits_beside_the_target():
     ("absent.toml", ["no such target file"]),
 ])
 def test_bad_input_leaves_the_sizes_file(tmp_path, fake_data, capsys, case, words):
+    refused(tmp_path, capsys, CASES / "size" / case, words)
+
+
+def refused(tmp_path, capsys, path, words):
+    """The command fails on the case, names it and the words, and leaves an
+    older sizes file as it was."""
     out = tmp_path / "sizes.toml"
     out.write_text("kept\n")
-    path = CASES / "size" / case
     assert command.main(["size", str(path), "--sizes", str(out)]) != 0
     message = capsys.readouterr().err
-    assert case in message
+    assert path.name in message
     for word in words:
         assert word in message
     assert out.read_text() == "kept\n"

@@ -12,7 +12,7 @@ from scipy import optimize
 from conftest import CASES, ROOT
 from hutch_rail import __main__ as command
 from hutch_rail import devices, size, target
-from test_size import FakeCurves, condition, variant
+from test_size import FakeCurves, condition, refused, variant
 
 BASE = CASES / "size" / "one_rail_base.toml"
 
@@ -340,16 +340,7 @@ def test_command_writes_the_one_rail_sizes_file(tmp_path, fake_data, capsys):
     ("one_rail_unknown_device.toml", ["overrides.mn_wide.device", "MT"]),
 ])
 def test_bad_one_rail_input_leaves_the_sizes_file(tmp_path, fake_data, capsys, case, words):
-    out = tmp_path / "sizes.toml"
-    out.write_text("kept\n")
-    path = CASES / "size" / case
-    assert command.main(["size", str(path), "--sizes", str(out)]) != 0
-    message = capsys.readouterr().err
-    assert case in message
-    for word in words:
-        assert word in message
-    assert out.read_text() == "kept\n"
-    assert [item.name for item in tmp_path.iterdir()] == ["sizes.toml"]
+    refused(tmp_path, capsys, CASES / "size" / case, words)
 
 
 @pytest.mark.parametrize("name", ["rail_clamp_2x", "rail_clamp_1x"])

@@ -142,3 +142,7 @@ the unpowered plateau takes their full drop at 1 A. During the sizing trials, a 
 with MP1 at 149 fingers, C1 at 83.04 um and R1 at 3.5 um gave a powered run at ss_27
 whose supply current 20 us after the pulse was millions of times its standby value, so
 the release must be watched whenever tau is shortened.
+
+These runs predate MG, the rc-gated release nfet on the clamp gate, and C1 at 93.44 um.
+The block as built is judged by its signoff run on the extracted netlist, and the
+report "Powered pulse of rail_clamp_1x" gives its powered figures with MG.

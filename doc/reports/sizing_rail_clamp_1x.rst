@@ -67,8 +67,9 @@ MP2     1 x 5/0.15       8 x 5/0.15
 MN2     9 x 5/0.15       40 x 5/0.15
 MP3     82 x 5/0.25      80 x 5/0.25
 MN3     1 x 5/0.15       1 x 5/0.15
+MG      1 x 2/0.15       none
 R1      1 x 0.35/10      1 x 0.35/8
-C1      93.35 x 93.35    100 x 100
+C1      93.44 x 93.44    100 x 100
 ======  ===============  ===============
 
 C1 is 8714 um2 against 10000 um2, and MP1, MN2 and MP2 are smaller. The margins and
@@ -92,6 +93,7 @@ plateau       ss_125    channel 2.53 V + 1 A x (0.169 + 0.3) Ohm = 3.00 V       
                         against 3.6 V less 0.6 V
 mp3_pullup    ss_125    MP3 95.6 mA against 2.38 pF x 1.5 V / 37.5 ps           1.004
 keeper        ff_125    MN3 222 uA against 10 x 2.76 nA                         8031
+gate_release  ff_m40    MP3 34.5 mA against 10 x MG 1.13 mA                     3.06
 mn2_pulldown  ff_125    MN2 35.5 mA against 843 fF x 1.5 V / 37.5 ps            1.05
 n2_keeper     ff_125    MP2 79.5 uA against 10 x 16.3 nA                        489
 trip          ss_m40    MP1 7.76 mA against 1.6 x MN1 4.85 mA                   1.001
@@ -131,3 +133,10 @@ tau, tt_27                  1280 ns    1286 ns     10 %
 The standby figures agree this closely because each device off in standby sees the
 whole rail, a point of the device table. The clamp voltage is compared on the channel
 alone, since the schematic has no contacts or buses.
+
+MG, the gate release that the design review of the block proposed (design review,
+section 6, finding 3), was added after the runs above. It is one 2/0.15 um nfet from
+the clamp gate to VSS, gated by rc, and its condition gate_release asks MP3 to carry
+ten times MG's current at the start of a powered hit. Its gate on rc enters the
+gate-load rule, which moved C1 from 93.35 um to 93.44 um. The schematic figures of the
+report "Schematic of rail_clamp_1x" were run without MG.
