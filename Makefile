@@ -134,15 +134,21 @@ extended: crossings
 # Datasheet
 # ----------------------------------------------------------------------------
 
-# The page reads the last full signoff run's table and values, so run
-# 'make signoff' first. Its plots are rerun on that run's own extracted
-# netlist at the worst corner of each plotted row, two ngspice runs at a time.
-SIGNOFF_RUN := build/signoff/rail_clamp_2x
-
+# Each block's page reads the last full signoff run's table and values, so
+# run 'make signoff' first. Its plots are rerun on that run's own extracted
+# netlist at the worst corner of each plotted row, two ngspice runs at a
+# time, and a page that quotes the layout checks runs them on the run's GDS.
+# Every run is looked for before any page is written.
 datasheet: all
-	@test -s $(SIGNOFF_RUN)/spec/values.csv || { echo "no signoff run in $(SIGNOFF_RUN); run make signoff first"; exit 1; }
-	$(PYTHON) -m hutch_rail.datasheet --run $(SIGNOFF_RUN)/spec --out doc/rail_clamp_2x.rst \
-		--figures doc/figures --netlist $(SIGNOFF_RUN)/netlists/rail_clamp_2x.spice --workers 2
+	@for block in $(BLOCKS); do \
+		test -s build/signoff/$$block/spec/values.csv \
+			|| { echo "no signoff run in build/signoff/$$block; run make signoff first"; exit 1; }; \
+	done
+	@for block in $(BLOCKS); do \
+		$(PYTHON) -m hutch_rail.datasheet --block $$block --run build/signoff/$$block/spec --out doc/$$block.rst \
+			--figures doc/figures --netlist build/signoff/$$block/netlists/$$block.spice --workers 2 \
+			--check-python $(CHECK_PYTHON) || exit $$?; \
+	done
 
 clean:
 	rm -rf build

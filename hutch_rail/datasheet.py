@@ -21,10 +21,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
+import jinja2.meta
 import numpy
 from matplotlib.figure import Figure
 
-from . import sim
+from . import clamp_current, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates" / "doc"
@@ -41,17 +42,35 @@ NAME = re.compile(r"\w[\w.+-]*")
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "M": 1e6, "G": 1e9}
 BASES = ("V", "A", "s", "Ohm", "F", "Hz")
 FIGURE_UNITS = {"v": "V", "a": "A", "ma": "mA", "ua": "uA", "na": "nA", "ns": "ns", "us": "us", "ps": "ps"}
-
-# sizing predictions, by quantity, against the bench figure that measures it
-MEASURED_BY = {
-    "standby": "standby.i_vddh_na",
-    "plateau": "pulse.vddh_plateau_v",
-    "tau":     None,
-}
+LAYOUT_CHECKS = ("guard_ring", "taps")
 
 
 class DatasheetError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Blocks
+# ----------------------------------------------------------------------------
+
+def rails_of(block):
+    try:
+        return clamp_current.rails_of(block)
+    except clamp_current.ClampError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def measured_by(block):
+    """Sizing predictions, by quantity, against the bench figure that measures it."""
+    node = rails_of(block).node
+    return {"standby": f"standby.i_{node}_na", "plateau": f"pulse.{node}_plateau_v", "tau": None}
+
+
+def block_file(folder, name):
+    path = ROOT / folder / name
+    if not path.is_file():
+        raise DatasheetError(f"{folder}/{name} does not exist")
+    return path
 
 
 # ----------------------------------------------------------------------------
@@ -297,36 +316,84 @@ def load_run(folder, config):
     corner_names = {entry["name"] for entry in config.get("corner", [])}
     table = read_table(folder / "table.md")
     values = read_values(folder / "values.csv")
-    entries = {entry.get("about") or entry["name"]: entry for entry in config.get("spec", [])}
+    report_path, report = read_report(folder)
+    entries = spec_entries(config)
     names = {entry["name"] for entry in entries.values()}
     for value in values:
         if value.row not in names:
             raise DatasheetError(f"values.csv row {value.row} is no [[spec]] of the configuration")
 
-    rows = []
+    lines = {}
     for line in table:
-        entry = entries.get(line.about)
-        if entry is None:
+        if line.about not in entries:
             raise DatasheetError(f"table.md row {line.about!r} matches no [[spec]] of the configuration")
+        if line.about in lines:
+            raise DatasheetError(f"table.md holds row {line.about!r} twice")
+        lines[line.about] = line
+
+    # rows added to the configuration after the run
+    judged = judged_rows(report)
+    rows = []
+    for about, entry in entries.items():
+        line = lines.get(about)
+        if line is None:
+            if entry["name"] in judged:
+                raise DatasheetError(f"table.md lacks {entry['name']}, which the run's report judges")
+            line = unmeasured(entry)
         low, high = limits(line.limit)
         row = Row(entry["name"], line.about, line.unit, entry.get("figure", ""), low, high, line.limit,
                   line.status, bool(entry.get("stretch")), list(entry.get("corners", [])),
                   int(entry.get("samples", 0)), list(entry.get("out_of_reach", [])),
-                  [value for value in values if value.row == entry["name"]])
+                  [value for value in values if value.row == entry["name"]] if about in lines else [])
         row.layout = bool(row.values) and all(value.corner not in corner_names for value in row.values)
         agree(row, line)
         rows.append(row)
-    missing = {value.row for value in values} - {row.name for row in rows}
+    missing = {value.row for value in values} - {entries[about]["name"] for about in lines}
     if missing:
         raise DatasheetError(f"values.csv holds rows that table.md lacks: {', '.join(sorted(missing))}")
 
-    report_path, report = read_report(folder)
     stamped = report_path or folder / "values.csv"
     written = datetime.datetime.fromtimestamp(stamped.stat().st_mtime, datetime.timezone.utc)
     digest = hashlib.sha256((folder / "values.csv").read_bytes()).hexdigest()[:12]
     run = Run(folder, rows, report, written.strftime("%Y-%m-%d %H:%M UTC"), digest)
     run.changed = changed_inputs(report)
     return run
+
+
+def spec_entries(config):
+    """The configuration's rows by the description that table.md shows."""
+    entries = {}
+    for entry in config.get("spec", []):
+        if not NAME.fullmatch(str(entry.get("name", ""))):
+            raise DatasheetError(f"a [[spec]] of the configuration has no name: {entry}")
+        about = entry.get("about") or entry["name"]
+        if about in entries:
+            raise DatasheetError(f"rows {entries[about]['name']} and {entry['name']} share the description {about!r}")
+        entries[about] = entry
+    return entries
+
+
+def judged_rows(report):
+    """Rows that the run's report judges or, for stretch rows, only records a figure of."""
+    report = report or {}
+    check = report.get("checks", {}).get("spec") or {}
+    recorded = {name.removeprefix("spec.") for name in report.get("figures", {}) if name.startswith("spec.")}
+    return {item.get("name") for item in check.get("items", [])} | recorded
+
+
+def unmeasured(entry):
+    """A configured row that the run's table lacks, shown as signoff shows a row with no value."""
+    low, high = entry.get("min"), entry.get("max")
+    if low is not None and high is not None:
+        text = f"at least {low:g}, at most {high:g}"
+    elif low is not None:
+        text = f"at least {low:g}"
+    elif high is not None:
+        text = f"at most {high:g}"
+    else:
+        text = "no limit"
+    status = "not measured" + (" (stretch)" if entry.get("stretch") else "")
+    return Line(entry.get("about") or entry["name"], text, "", entry.get("unit", ""), "", "", "", status)
 
 
 def agree(row, line):
@@ -426,6 +493,7 @@ class Fault:
     target: str
     status: str = ""
     text: str = ""
+    pending: str = ""
 
     @property
     def outcome(self):
@@ -462,8 +530,101 @@ def read_faults(config, report=None):
         else:
             target = f"{entry.get('command', '').split()[-1]}, printing '{entry.get('says', '')}'"
         outcome = outcomes.get(name, {})
-        faults.append(Fault(name, planted[:1].upper() + planted[1:], target, outcome.get("status", ""), outcome.get("text", "")))
+        faults.append(Fault(name, planted[:1].upper() + planted[1:], target, outcome.get("status", ""),
+                            outcome.get("text", ""), outcome.get("pending", "")))
     return faults
+
+
+# ----------------------------------------------------------------------------
+# Layout checks
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Layout:
+    gds: Path
+    groups: int
+    widths: dict
+    least_width: float
+    pitch: float
+    widest_step: float
+    contact_gap: float
+    farthest: float
+    tap_spacing: float
+
+    @property
+    def ring_width(self):
+        return min(self.widths.values())
+
+    @property
+    def even(self):
+        return len(set(self.widths.values())) == 1
+
+
+def layout_path(config, block):
+    """The GDS as the run's report names it."""
+    pattern = config.get("library", {}).get("layout")
+    if not pattern:
+        raise DatasheetError(f"signoff/{block}.toml names no [library] layout")
+    return pattern.format(cell=block)
+
+
+def check_layout(block, config, report, gds, python):
+    """The guard-ring and tap checks, run on the GDS that the signoff run read."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DatasheetError(f"{shown(gds)} does not exist")
+    name = layout_path(config, block)
+    digest = (report or {}).get("inputs", {}).get(name)
+    if digest is None:
+        raise DatasheetError(f"the run's report holds no digest of {name}, so no GDS can be matched to the run")
+    if hashlib.sha256(gds.read_bytes()).hexdigest() != digest:
+        raise DatasheetError(f"{shown(gds)} is not the {name} that the signoff run read")
+
+    target = block_file("targets", f"{block}.toml")
+    ring, taps = (layout_check(check, python, gds, target) for check in LAYOUT_CHECKS)
+    widths = {side: float(value) for side, value in re.findall(r"(\w+) ([\d.]+) um", printed(ring, "guard_ring", "width"))}
+    if not widths:
+        raise DatasheetError(f"the guard_ring check printed no ring width of {shown(gds)}")
+    contacts = measure(ring, "guard_ring", "contacts", r"\d+, pitch ([\d.]+) um, widest step ([\d.]+) um\b.*")
+    return Layout(gds, int(measure(ring, "guard_ring", "ring", r"closed around all (\d+) groups\b.*")[0]), widths,
+                  float(measure(ring, "guard_ring", "least width", r"([\d.]+) um")[0]),
+                  float(contacts[0]), float(contacts[1]),
+                  float(measure(ring, "guard_ring", "widest allowed", r"([\d.]+) um")[0]),
+                  float(measure(taps, "taps", "worst finger", r".*, ([\d.]+) um from the tap at .*")[0]),
+                  float(measure(taps, "taps", "tap spacing", r"([\d.]+) um")[0]))
+
+
+def layout_check(check, python, gds, target):
+    """What one check of checks/ printed, by label. A check that fails or cannot run stops the page."""
+    script = ROOT / "checks" / f"{check}.py"
+    try:
+        done = subprocess.run([python, str(script), str(gds), str(target)], cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise DatasheetError(f"{shown(script)} did not start under {python}: {error}") from None
+    lines = (done.stdout + done.stderr).splitlines()
+    if done.returncode != 0 or not lines or lines[-1].strip() != f"{check}: PASS":
+        said = next((line.strip() for line in lines if "FAIL" in line or "ERROR" in line), f"exit {done.returncode}")
+        raise DatasheetError(f"the {check} check of {shown(gds)} did not pass: {said}")
+    found = {}
+    for line in lines:
+        match = re.fullmatch(r"  (\S.*?)\s{2,}(\S.*)", line)
+        if match:
+            found[match[1]] = match[2]
+    return found
+
+
+def printed(found, check, label):
+    if label not in found:
+        raise DatasheetError(f"the {check} check printed no '{label}' line")
+    return found[label]
+
+
+def measure(found, check, label, pattern):
+    text = printed(found, check, label)
+    match = re.fullmatch(pattern, text)
+    if not match:
+        raise DatasheetError(f"the {check} check's '{label}' line is not understood: {text!r}")
+    return match.groups()
 
 
 # ----------------------------------------------------------------------------
@@ -475,21 +636,35 @@ class Plot:
     bench: str
     row: str
     signals: tuple
+    rails: tuple
     title: str
     printed: str
     note: str = ""
 
+    @property
+    def current(self):
+        return self.signals[len(self.rails)]
 
-PLOTS = (
-    Plot("pulse", "pulse_peak_vddh", ("v(vddh)", "i(Vsense)"),
-         "VDD_H and the current returned through VSS over the 1 A, 100 ns pulse", "vddh_peak_v"),
-    Plot("powerup", "powerup_clamp_current", ("v(vddh)", "v(vdd)", "i(Vvddh)"),
-         "The rails and the current drawn from VDD_H over the 1 ms power-up", "i_clamp_peak_ua"),
-    Plot("esd_ramp", "ramp_trigger_vddh", ("v(vddh)", "i(Vsense)"),
-         "VDD_H and the current returned through VSS as VDD_H ramps 0 to 5 V in 10 ns", "v_trigger_v",
-         "The deck reads the trigger where the current through VSS reaches 10 mA, and the row where "
-         "the clamp nfets' own current does, so the two figures need not agree."),
-)
+
+def plots(block):
+    """The page's plots, probed on the block's pulsed rail and on every rail in the power-up."""
+    pulsed = rails_of(block)
+    rail, node = pulsed.rail, pulsed.node
+    supplies = {rail: node} | {port: net for port, net in pulsed.ports.items() if net not in ("vss", node)}
+    if len(supplies) > 1:
+        drawn = f"The rails and the current drawn from {rail}"
+    else:
+        drawn = f"{rail} and the current drawn from it"
+    return (
+        Plot("pulse", f"pulse_peak_{node}", (f"v({node})", "i(Vsense)"), (rail,),
+             f"{rail} and the current returned through VSS over the 1 A, 100 ns pulse", f"{node}_peak_v"),
+        Plot("powerup", "powerup_clamp_current", (*(f"v({net})" for net in supplies.values()), f"i(V{node})"),
+             tuple(supplies), f"{drawn} over the 1 ms power-up", "i_clamp_peak_ua"),
+        Plot("esd_ramp", f"ramp_trigger_{node}", (f"v({node})", "i(Vsense)"), (rail,),
+             f"{rail} and the current returned through VSS as {rail} ramps 0 to 5 V in 10 ns", "v_trigger_v",
+             "The deck reads the trigger where the current through VSS reaches 10 mA, and the row where "
+             "the clamp nfets' own current does, so the two figures need not agree."),
+    )
 
 
 @dataclass
@@ -560,7 +735,7 @@ def simulate(plot, corner, block, netlist, folder, version):
 
     started = datetime.datetime.now(datetime.timezone.utc)
     try:
-        figures = sim.run(copy, sim.corner(corner), folder, cell=netlist)
+        figures = sim.run(copy, sim.corner(corner, block_file("signoff", f"{block}.limits.toml")), folder, cell=netlist)
     except sim.SimulationError as error:
         raise DatasheetError(str(error)) from None
     return Simulation(plot, corner, deck, folder / "deck.sp", Path(netlist), started.strftime("%Y-%m-%d %H:%M UTC"),
@@ -574,13 +749,13 @@ def simulate_all(run, block, netlist, folder, workers):
     version = ngspice_version()
     with concurrent.futures.ThreadPoolExecutor(max(1, workers)) as pool:
         futures = [pool.submit(simulate, plot, corner, block, netlist, folder, version)
-                   for plot, corner in plot_corners(run)]
+                   for plot, corner in plot_corners(run, block)]
         return [future.result() for future in futures]
 
 
-def plot_corners(run):
+def plot_corners(run, block):
     """Each plot runs at the worst corner of its row."""
-    return [(plot, run.row(plot.row).worst.corner) for plot in PLOTS]
+    return [(plot, run.row(plot.row).worst.corner) for plot in plots(block)]
 
 
 # ----------------------------------------------------------------------------
@@ -590,7 +765,7 @@ def plot_corners(run):
 def draw(simulation, limit, path):
     """One PNG of a run's waveform, its footer naming the run."""
     figure = Figure(figsize=(8, 6))
-    DRAWINGS[simulation.plot.bench](figure, simulation.wave, simulation.figures, limit)
+    DRAWINGS[simulation.plot.bench](figure, simulation.plot, simulation.wave, simulation.figures, limit)
     for axes in figure.axes:
         axes.grid(True, alpha=0.3)
     figure.suptitle(f"{simulation.plot.title}, {simulation.corner}", fontsize=10)
@@ -608,11 +783,11 @@ def peak(axes, x, y, unit):
     axes.annotate(f"{y[n]:.4g} {unit}", (x[n], y[n]), textcoords="offset points", xytext=(6, 4), fontsize=8)
 
 
-def rail_and_current(axes, time, wave, limit, current, label):
-    axes.plot(time, wave["v(vddh)"], color="C0", label="VDD_H")
+def rail_and_current(axes, time, voltage, rail, limit, current, label):
+    axes.plot(time, voltage, color="C0", label=rail)
     if limit is not None:
         axes.axhline(limit, color="C3", linestyle="--", linewidth=1, label=f"limit {limit:g} V")
-    axes.set_ylabel("VDD_H (V)")
+    axes.set_ylabel(f"{rail} (V)")
     other = axes.twinx()
     other.plot(time, current, color="C1", linewidth=1, label=label)
     other.set_ylim(0, 1.6 * max(float(numpy.max(current)), 1e-12))
@@ -622,38 +797,38 @@ def rail_and_current(axes, time, wave, limit, current, label):
     return other
 
 
-def draw_pulse(figure, wave, figures, limit):
+def draw_pulse(figure, plot, wave, figures, limit):
     """The spike comes within the first nanosecond, so the first 5 ns get a panel of their own."""
     start, whole = figure.subplots(2, 1)
     time_ns = wave["time"] * 1e9
     early = time_ns <= 5
-    rail_and_current(start, time_ns[early], {"v(vddh)": wave["v(vddh)"][early]}, limit,
-                     wave["i(Vsense)"][early], "current through VSS")
-    peak(start, time_ns[early], wave["v(vddh)"][early], "V")
+    voltage, current = wave[plot.signals[0]], wave[plot.current]
+    rail_and_current(start, time_ns[early], voltage[early], plot.rails[0], limit, current[early], "current through VSS")
+    peak(start, time_ns[early], voltage[early], "V")
     start.set_xlabel("time (ns), first 5 ns")
-    rail_and_current(whole, time_ns, wave, limit, wave["i(Vsense)"], "current through VSS")
+    rail_and_current(whole, time_ns, voltage, plot.rails[0], limit, current, "current through VSS")
     whole.set_xlabel("time (ns)")
 
 
-def draw_powerup(figure, wave, figures, limit):
+def draw_powerup(figure, plot, wave, figures, limit):
     rails, current = figure.subplots(2, 1, sharex=True)
     time_ms = wave["time"] * 1e3
-    rails.plot(time_ms, wave["v(vddh)"], label="VDD_H")
-    rails.plot(time_ms, wave["v(vdd)"], label="VDD")
+    for signal, rail in zip(plot.signals, plot.rails):
+        rails.plot(time_ms, wave[signal], label=rail)
     rails.set_ylabel("V")
     rails.legend(loc="upper left", fontsize=8)
-    drawn = -wave["i(Vvddh)"] * 1e6
-    current.plot(time_ms, drawn, color="C1", label="current drawn from VDD_H")
+    drawn = -wave[plot.current] * 1e6
+    current.plot(time_ms, drawn, color="C1", label=f"current drawn from {plot.rails[0]}")
     peak(current, time_ms, drawn, "uA")
     current.set_ylabel("uA")
     current.set_xlabel("time (ms)")
     current.legend(loc="upper left", fontsize=8)
 
 
-def draw_esd_ramp(figure, wave, figures, limit):
+def draw_esd_ramp(figure, plot, wave, figures, limit):
     rail, current = figure.subplots(2, 1, sharex=True)
     time_ns = wave["time"] * 1e9
-    rail.plot(time_ns, wave["v(vddh)"], label="VDD_H")
+    rail.plot(time_ns, wave[plot.signals[0]], label=plot.rails[0])
     if limit is not None:
         rail.axhline(limit, color="C3", linestyle="--", linewidth=1, label=f"limit {limit:g} V")
     if "t_trigger_ns" in figures and "v_trigger_v" in figures:
@@ -661,7 +836,7 @@ def draw_esd_ramp(figure, wave, figures, limit):
                   label=f"trigger, {figures['v_trigger_v']:.4g} V")
     rail.set_ylabel("V")
     rail.legend(loc="lower right", fontsize=8)
-    current.plot(time_ns, wave["i(Vsense)"], color="C1", label="current through VSS")
+    current.plot(time_ns, wave[plot.current], color="C1", label="current through VSS")
     current.axhline(10e-3, color="0.5", linestyle=":", linewidth=1, label="10 mA")
     current.set_ylabel("A")
     current.set_xlabel("time (ns)")
@@ -754,18 +929,17 @@ def mismatch_table(run):
     return simple_table(("Row", "Samples", "Corner", "Min", "Mean", "Sigma", "Max", "Unit", "Limit", "Margin", "Status"), body)
 
 
-def predictions_table(predictions, run, simulations):
+def predictions_table(predictions, run, simulations, figures):
     body = []
     for name, kind, corner, value, unit in predictions:
-        measured, source = measurement(kind, corner, unit, run, simulations)
+        measured, source = measurement(figures.get(kind), corner, unit, run, simulations)
         ratio = number(measured / value, 3) if measured is not None and value else ""
         body.append((name, f"{number(value, 4)} {unit}", f"{number(measured, 4)} {unit}" if measured is not None else "",
                      ratio, source))
     return simple_table(("Prediction", "Predicted", "Measured", "Ratio", "Measured by"), body)
 
 
-def measurement(kind, corner, unit, run, simulations):
-    figure = MEASURED_BY.get(kind)
+def measurement(figure, corner, unit, run, simulations):
     if figure is None:
         return None, "no bench measures it"
     for row in run.rows:
@@ -784,28 +958,37 @@ def faults_table(faults):
                         [(fault.name, fault.target, fault.outcome) for fault in faults])
 
 
-def corners_table(config):
+def corners_table(config, rails):
+    others = [(port, net) for port, net in rails.ports.items() if net not in ("vdd", "vss")]
     body = []
     for entry in config.get("corner", []):
         passives = f"{entry.get('res', 'typ')}, {entry.get('cap', 'typ')}"
-        vddh = entry.get("params", {}).get("vddh", "")
-        body.append((entry["name"], entry["process"], passives, f"{entry['temp']:g}", f"{entry['vdd']:g}", f"{vddh:g}"))
-    return simple_table(("Corner", "Process", "R, C", "Temperature (C)", "VDD (V)", "VDD_H (V)"), body)
+        levels = [f"{level(entry, port, net):g}" for port, net in [("VDD", "vdd"), *others]]
+        body.append((entry["name"], entry["process"], passives, f"{entry['temp']:g}", *levels))
+    header = ("Corner", "Process", "R, C", "Temperature (C)", "VDD (V)", *(f"{port} (V)" for port, _ in others))
+    return simple_table(header, body)
 
 
-def ports_table(ports, config, described):
-    nominal = {"VDD": "vdd", "VDD_H": "vddh"}
+def ports_table(ports, config, described, rails):
     typical = next((entry for entry in config.get("corner", []) if entry["name"] == TYPICAL), None)
     if typical is None:
         raise DatasheetError(f"the limits have no corner {TYPICAL}")
     body = []
     for name, direction in ports:
-        key = nominal.get(name)
-        level = 0.0 if key is None else typical["vdd"] if key == "vdd" else typical.get("params", {}).get(key)
-        if level is None or name not in described:
+        if name not in rails.ports or name not in described:
             raise DatasheetError(f"port {name} has no nominal level or no description")
-        body.append((name, direction, f"{level:g} V", described[name]))
+        body.append((name, direction, f"{level(typical, name, rails.ports[name]):g} V", described[name]))
     return simple_table(("Port", "Direction", "Nominal", "Description"), body)
+
+
+def level(corner, port, net):
+    """A rail at a corner. Ground is 0 V, and rails other than VDD are corner parameters."""
+    if net == "vss":
+        return 0.0
+    value = corner.get("vdd") if net == "vdd" else corner.get("params", {}).get(net)
+    if not isinstance(value, (int, float)):
+        raise DatasheetError(f"corner {corner.get('name')} gives {port} no level")
+    return value
 
 
 def figure_block(simulation, link, index, run):
@@ -840,16 +1023,33 @@ def wrap(text, width):
     return lines + [line] if line else lines
 
 
-def render_page(block, run, config, simulations, links, command):
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    environment.filters["number"] = number
-    environment.filters["wrap"] = lambda text, width=80: "\n".join(wrap(text, width)) + "\n"
+def environment():
+    made = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    made.filters["number"] = number
+    made.filters["wrap"] = lambda text, width=80: "\n".join(wrap(text, width)) + "\n"
+    return made
+
+
+def template_of(block, made):
     try:
-        template = environment.get_template(f"{block}.rst.j2")
+        return made.get_template(f"{block}.rst.j2")
     except jinja2.TemplateNotFound:
         raise DatasheetError(f"templates/doc/{block}.rst.j2 does not exist") from None
 
+
+def quotes_layout(block):
+    """Whether the block's page quotes the layout checks, which then run before the simulations."""
+    made = environment()
+    source = made.loader.get_source(made, template_of(block, made).name)[0]
+    return "layout" in jinja2.meta.find_undeclared_variables(made.parse(source))
+
+
+def render_page(block, run, config, simulations, links, command, layout=None):
+    made = environment()
+    template = template_of(block, made)
+
+    rails = rails_of(block)
     rows = {row.name: row for row in run.rows}
     report = run.report or {}
     faults = read_faults(config, run.report)
@@ -862,6 +1062,7 @@ def render_page(block, run, config, simulations, links, command):
         "rows": rows,
         "corner_count": len(config.get("corner", [])),
         "missed": [row for row in run.rows if row.status.startswith("missed")],
+        "unmeasured": [row for row in run.rows if row.status.startswith("not measured")],
         "mismatch": mismatch_rows(run),
         "faults": faults,
         "netlists": sorted({value.netlist for row in run.rows for value in row.values}),
@@ -870,16 +1071,18 @@ def render_page(block, run, config, simulations, links, command):
         "figures": [figure_block(simulation, link, n, run)
                     for n, (simulation, link) in enumerate(zip(simulations, links), start=1)],
         "tables": {
-            "ports": lambda described: ports_table(read_ports(ROOT / "cells" / f"{block}.sym"), config, described),
-            "corners": corners_table(config),
+            "ports": lambda described: ports_table(read_ports(ROOT / "cells" / f"{block}.sym"), config, described, rails),
+            "corners": corners_table(config, rails),
             "conditions": conditions_table(run),
             "results": results_table(run),
             "mismatch": mismatch_table(run),
             "predictions": predictions_table(read_predictions(ROOT / "targets" / f"{block}.sizes.toml", config),
-                                             run, simulations),
+                                             run, simulations, measured_by(block)),
             "faults": faults_table(faults),
         },
     }
+    if layout is not None:
+        context["layout"] = layout
     try:
         return template.render(context)
     except jinja2.UndefinedError as error:
@@ -908,12 +1111,16 @@ def publish(files):
     return [target for _, target in staged]
 
 
-def build(block, run_folder, out, figures, netlist, work, workers, command):
+def build(block, run_folder, out, figures, netlist, work, workers, command, gds=None, check_python=sys.executable):
+    rails_of(block)
     config = read_config(ROOT / "signoff" / f"{block}.toml")
     run = load_run(run_folder, config)
     read_faults(config, run.report)
     read_predictions(ROOT / "targets" / f"{block}.sizes.toml", config)
     read_ports(ROOT / "cells" / f"{block}.sym")
+    layout = None
+    if quotes_layout(block):
+        layout = check_layout(block, config, run.report, gds or ROOT / layout_path(config, block), check_python)
 
     simulations = simulate_all(run, block, netlist, work, workers)
 
@@ -928,7 +1135,7 @@ def build(block, run_folder, out, figures, netlist, work, workers, command):
             files.append((figures / name, staging / name))
             links.append(os.path.relpath(figures / name, out.parent))
         page = staging / out.name
-        page.write_text(render_page(block, run, config, simulations, links, command))
+        page.write_text(render_page(block, run, config, simulations, links, command, layout))
         return run, publish(files + [(out, page)])
 
 
@@ -939,16 +1146,19 @@ def main(argv=None):
     parser.add_argument("--block", default="rail_clamp_2x")
     parser.add_argument("--figures", help="folder for the PNG plots (default: figures/ beside the page)")
     parser.add_argument("--netlist", help="extracted netlist (default: build/extracted/BLOCK.spice)")
-    parser.add_argument("--work", default="build/datasheet", help="folder for the ngspice runs")
+    parser.add_argument("--work", help="folder for the ngspice runs (default: build/datasheet/BLOCK)")
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--gds", help="GDS for the layout checks (default: the one the signoff run read)")
+    parser.add_argument("--check-python", default=sys.executable, help="Python that imports klayout.db")
     arguments = parser.parse_args(argv)
 
     figures = arguments.figures or str(Path(arguments.out).parent / "figures")
     netlist = arguments.netlist or f"build/extracted/{arguments.block}.spice"
+    work = arguments.work or f"build/datasheet/{arguments.block}"
     command = "python3 -m hutch_rail.datasheet " + shlex.join(argv if argv is not None else sys.argv[1:])
     try:
-        run, written = build(arguments.block, arguments.run, arguments.out, figures, netlist, arguments.work,
-                             arguments.workers, command)
+        run, written = build(arguments.block, arguments.run, arguments.out, figures, netlist, work,
+                             arguments.workers, command, arguments.gds, arguments.check_python)
     except DatasheetError as error:
         print(f"hutch_rail.datasheet: {error}; no page or figure written", file=sys.stderr)
         return 1

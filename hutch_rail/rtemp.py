@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import sim, stress, study
+from . import clamp_current, sim, stress, study
 from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,10 +18,11 @@ BODY = re.compile(r"(?i)^sky130_fd_pr__res_xhigh_po(?:_\d+p\d+)?$")
 LENGTH = re.compile(r"(?i)^l=((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")
 CELL_INCLUDE = re.compile(r"(?im)^\.include\s+\S*cells/\S+\.spice\s*$")
 
-# corner, bench, bench figure, printed figure
+# corner, bench and bench figure; {rail} is the bench node of the block's
+# pulsed rail (vddh of the 2xVDD clamp, vdd of the 1.8 V clamp)
 FIGURES = {
-    "ss_125": ("pulse",   "vddh_peak_v",     "vddh_peak_v_rtemp"),
-    "ff_m40": ("powerup", "i_clamp_peak_ua", "i_clamp_peak_ua_rtemp"),
+    "ss_125": ("pulse",   "{rail}_peak_v"),
+    "ff_m40": ("powerup", "i_clamp_peak_ua"),
 }
 
 
@@ -66,13 +67,21 @@ def scaled_netlist(text, factor):
     return "\n".join(lines), count
 
 
+def figures(cell):
+    """Corner to bench, bench figure and printed figure, for the cell's rail."""
+    node = clamp_current.rails_of(cell).node
+    return {corner: (bench, figure.format(rail=node), figure.format(rail=node) + "_rtemp")
+            for corner, (bench, figure) in FIGURES.items()}
+
+
 def scale(corner, netlist, cell, folder):
     """Writes the scaled copy of the netlist into folder, and gives its path,
     the body factor and the number of bodies scaled."""
     text = Path(netlist).read_text()
     ports, _ = stress.devices(text, cell)
-    if [port.upper() for port in ports] != list(stress.PORTS):
-        raise RtempError(f"{cell} has ports {' '.join(ports)}, and the benches wire {' '.join(stress.PORTS)}")
+    wired = [port.upper() for port in clamp_current.rails_of(cell).ports]
+    if [port.upper() for port in ports] != wired:
+        raise RtempError(f"{cell} has ports {' '.join(ports)}, and the benches wire {' '.join(wired)}")
 
     factor = study.body_factor(corner)
     scaled, count = scaled_netlist(text, factor)
@@ -137,14 +146,16 @@ def main(argv=None):
         name = arguments.corner or os.environ.get("SIGNOFF_CORNER")
         if not name:
             raise RtempError("no corner given (--corner, SIGNOFF_CORNER)")
-        point = sim.corner(name)
+        cell = targets.load(arguments.target).name
+        table = figures(cell)
+        point = sim.corner(name, ROOT / "signoff" / f"{cell}.limits.toml")
         temp = os.environ.get("SIGNOFF_TEMP")
         if not arguments.corner and temp is not None and float(temp) != point.temp:
             raise RtempError(f"SIGNOFF_TEMP is {temp}, and the corner table puts {name} at {point.temp:g} C")
 
         # figures of other corners
-        if name not in FIGURES:
-            owners = ", ".join(f"{printed} belongs to {corner}" for corner, (*_, printed) in FIGURES.items())
+        if name not in table:
+            owners = ", ".join(f"{printed} belongs to {corner}" for corner, (*_, printed) in table.items())
             print(f"rtemp: nothing runs at {name}; {owners}")
             return 0
 
@@ -152,8 +163,7 @@ def main(argv=None):
             arguments.header = str(sim.header(point, arguments.folder))
         if not arguments.header or not arguments.netlist:
             raise RtempError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        cell = targets.load(arguments.target).name
-        bench, figure, printed = FIGURES[name]
+        bench, figure, printed = table[name]
 
         netlist, factor, count = scale(name, arguments.netlist, cell, arguments.folder)
         sheet = study.passive_cards(point)["sw_sky130_fd_pr__res_xhigh_po_rs"]
@@ -163,7 +173,8 @@ def main(argv=None):
         started = time.monotonic()
         value = run_bench(bench, figure, cell, arguments.header, netlist, arguments.folder)
         seconds = time.monotonic() - started
-    except (RtempError, sim.SimulationError, stress.StressError, targets.TargetError, OSError, ValueError) as error:
+    except (RtempError, clamp_current.ClampError, sim.SimulationError, stress.StressError, targets.TargetError,
+            OSError, ValueError) as error:
         print(f"rtemp: {error}", file=sys.stderr)
         return 1
 

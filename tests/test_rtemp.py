@@ -119,13 +119,34 @@ def test_temperature_apart_from_the_table_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and "puts ss_125 at 125 C" in capsys.readouterr().err
 
 
-def test_other_corners_run_nothing(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("block, peak", [("rail_clamp_2x", "vddh_peak_v_rtemp"),
+                                         ("rail_clamp_1x", "vdd_peak_v_rtemp")])
+def test_other_corners_run_nothing(tmp_path, monkeypatch, capsys, block, peak):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_27")
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    assert rtemp.main(["--header", "header.spice", "--netlist", "missing.spice", "--folder", str(tmp_path)]) == 0
+    assert rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--header", "header.spice",
+                       "--netlist", "missing.spice", "--folder", str(tmp_path)]) == 0
     text = capsys.readouterr().out
     assert not sim.FIGURE.findall(text)
-    assert "vddh_peak_v_rtemp belongs to ss_125" in text and "i_clamp_peak_ua_rtemp belongs to ff_m40" in text
+    assert f"{peak} belongs to ss_125" in text and "i_clamp_peak_ua_rtemp belongs to ff_m40" in text
+
+
+def test_unknown_block_fails(tmp_path, capsys):
+    target = tmp_path / "rail_clamp_3x.toml"
+    text = (ROOT / "targets" / "rail_clamp_1x.toml").read_text()
+    target.write_text(text.replace('name = "rail_clamp_1x"', 'name = "rail_clamp_3x"'))
+    sizes = (ROOT / "targets" / "rail_clamp_1x.sizes.toml").read_text()
+    (tmp_path / "rail_clamp_3x.sizes.toml").write_text(sizes)
+    code = rtemp.main(["--target", str(target), "--corner", "ss_125", "--netlist", str(RTEMP / "shunt_1x.spice"),
+                       "--folder", str(tmp_path)])
+    assert code == 1 and "'rail_clamp_3x' is not a block of the project" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("block, netlist", [("rail_clamp_1x", "shunt.spice"), ("rail_clamp_2x", "shunt_1x.spice")])
+def test_netlist_of_the_other_block_fails(tmp_path, capsys, block, netlist):
+    code = rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--corner", "ss_125",
+                       "--netlist", str(RTEMP / netlist), "--folder", str(tmp_path)])
+    assert code == 1 and "rtemp:" in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------
@@ -141,12 +162,16 @@ def test_pulse_deck_takes_header_and_netlist(tmp_path):
     assert ".tran 10p 1.14e-07 0 5e-10" in lines
 
 
-def test_pulse_peak_on_a_shunt(tmp_path, capsys):
-    code = rtemp.main(["--corner", "ss_125", "--netlist", str(RTEMP / "shunt.spice"), "--folder", str(tmp_path)])
+@pytest.mark.parametrize("block, netlist, peak", [("rail_clamp_2x", "shunt.spice", "vddh_peak_v_rtemp"),
+                                                   ("rail_clamp_1x", "shunt_1x.spice", "vdd_peak_v_rtemp")])
+def test_pulse_peak_on_a_shunt(tmp_path, capsys, block, netlist, peak):
+    # 1 A into 4 Ohm; the kit resistor beside the shunt takes microamps
+    code = rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--corner", "ss_125",
+                       "--netlist", str(RTEMP / netlist), "--folder", str(tmp_path)])
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in sim.FIGURE.findall(text)}
-    assert code == 0 and list(figures) == ["vddh_peak_v_rtemp"]
-    assert figures["vddh_peak_v_rtemp"] == pytest.approx(4.0, rel=1e-3)
+    assert code == 0 and list(figures) == [peak]
+    assert figures[peak] == pytest.approx(4.0, rel=1e-3)
     assert "on 1 res_xhigh_po bodies" in text
 
 

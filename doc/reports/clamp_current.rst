@@ -60,3 +60,12 @@ In the full signoff run of the block the pulse peaked at 4.854 V at ss_125 with 
 scaled bodies (pulse_peak_vddh_rtemp, at most 5.0 V), against 4.847 V unscaled, and
 the power-up current was 0.0101 uA at ff_m40 (powerup_clamp_current_rtemp, at most
 10 uA), the same as unscaled, because off-state current sets it and not the RC lag.
+
+The same bench runs on rail_clamp_1x, whose one R1 body is scaled. In the whole
+signoff run of rail_clamp_1x on the working copy of the commit that adds its two rows,
+the pulse peaked at 2.830 V at ss_125 with the scaled body (pulse_peak_vdd_rtemp, at
+most 3.6 V), against 2.738 V unscaled. The shorter RC constant lets the clamp gate
+fall earlier in the 100 ns pulse, and the rise of 92 mV shows that the row reads the
+circuit. The power-up current was 0.0476 uA at ff_m40 (powerup_clamp_current_rtemp, at
+most 10 uA), against 0.0475 uA unscaled, because the charging of C1 over the 1 ms
+ramp sets it and not the RC lag.

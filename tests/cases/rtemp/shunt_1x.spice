@@ -1,0 +1,5 @@
+* shunt_1x.spice : 4 Ohm from VDD to VSS, and a res_xhigh_po beside it
+.subckt rail_clamp_1x VDD VSS
+R1 VDD VSS 4
+X1 VDD VSS VSS sky130_fd_pr__res_xhigh_po w=0.35 l=20
+.ends rail_clamp_1x

@@ -15,11 +15,11 @@ On a fresh machine, from the repository's root:
 | `make`      | Builds every netlist, bench, layout and view of every block |
 | `make check-layout` | Runs the KLayout guard-ring and tap checks on every block's GDS |
 | `make test` | Runs the layout checks and the unit tests, then `signoff run` on every block |
-| `make datasheet` | Writes doc/rail_clamp_2x.rst and its plots from the last signoff run in build/ |
+| `make datasheet` | Writes the page of every block (doc/BLOCK.rst) and its plots from the last signoff run of the block in build/ |
 
 `make check-layout` reads each block's GDS and the [layout] limits of its target file. The clamp devices are those that the table's clamp key names for each kind of well, and an nfet group drawn at another gate length, such as an inverter of rail_clamp_1x, is left out. The guard-ring check wants a closed p+ tap ring in the substrate around every finger group of the clamp devices, with contacts, li1 and metal1 on it and a path through metal to the VSS label. The tap check measures, for every clamp finger, the farthest point of its gate from a contacted p+ tap of its own well, and the finger's drawn width. Each check prints what it measured and exits with 1 on a violation and 2 on input that it cannot read.
 
-`make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make datasheet` needs a finished `make signoff` in build/, and reruns the pulse, power-up and ESD-ramp benches on the extracted netlist for its plots. `make views` refreshes the committed netlists in cells/ and benches/ and the LEF abstract in views/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
+`make size` runs the sizing tool on the target file and rewrites the sizes file beside it (targets/NAME.sizes.toml), from which the netlist, the benches and the layout take every device size. Two more targets run outside CI. `make crossings` runs the benches on the extracted netlist at the corner pairings that the locked table leaves out and rewrites the crossings report in doc/reports/. `make extended` adds 200 mismatch samples of the stress and pulse benches. `make datasheet` needs a finished `make signoff` in build/, and reruns the pulse, power-up and ESD-ramp benches on the extracted netlist for its plots. The page of rail_clamp_1x also quotes the guard-ring and tap checks, which it runs on the GDS that the signoff run read. `make views` refreshes the committed netlists in cells/ and benches/ and the LEF abstract in views/ from the target file, and signoff's rebuilt check fails until it has been run after a change.
 
 `python3 -m hutch_rail.schematic targets/NAME.toml` renders a block into build/schematic/, runs each of its benches and the stress measure at every corner of its locked limits, and prints the figures and a verdict for each row that the schematic can answer.
 
@@ -59,8 +59,7 @@ The folders are listed in the following table.
 | templates/ | Jinja2 cell, bench and datasheet templates |
 | checks/ | KLayout guard-ring and tap checks |
 | cells/, benches/ | Generated netlists and decks, each naming its generator |
-| views/ | LEF abstract, Verilog-A model, its fit file and its ngspice wrapper |
-| views/ | Generated LEF abstract, naming its generator |
+| views/ | Generated LEF abstract, naming its generator, and the Verilog-A model with its fit file and ngspice wrapper |
 | signoff/ | Signoff configuration, locked limits, pending list |
 | tests/ | pytest, with tests/cases/ and tests/fixtures/ |
 | doc/ | Datasheet with its figures, design review table, reports |
