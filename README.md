@@ -25,6 +25,8 @@ On a fresh machine, from the repository's root:
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
+The whole job with both blocks, on a clean clone of commit 29223bf with an empty HOME, took 1904 s on all eight cores of the build machine and 5565 s when held to two cores with `taskset -c 0,1`, against the CI limit of 120 minutes. In the two-core run the spec benches of the two blocks took 2335 s and 1938 s and their planted faults 672 s and 524 s, so those dominate. The two-core run shared the machine with another job on the remaining six cores.
+
 ## Verilog-A model
 
 views/rail_clamp_2x.va is a behavioural model of rail_clamp_2x at tt, 27 C, for chip-level runs. It keeps the block's gate nodes and drivers with one smooth channel law per device, so a powered hit shows MR fighting MP1 and the keeper as the transistors do. The source is written by `python3 -m hutch_rail.va_model` from the sizing tool's predictions (tau and standby current) and views/rail_clamp_2x.fit.toml, which `make model-fit` rewrites from single-device runs of the kit and the schematic benches. `make model` compiles it with OpenVAF to build/views/rail_clamp_2x.osdi.
