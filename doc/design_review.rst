@@ -333,7 +333,8 @@ that adds it) unless another run is named.
      - The tenfold RC cut is caught by a thin margin
      - Medium
      - Report the margin
-     - Not caught: 2.87 V at ss_m40 against 3.6 V. Listed in the pending list as
+     - Not caught: 2.87 V at ss_m40 against 3.6 V (2.81 V at ss_m40 in the
+       clean-clone CI run of commit 8834d18). Listed in the pending list as
        rail_clamp_1x:faults:rc_cut_tenfold, and the design is not weakened.
    * - 9
      - One inverter stage removed

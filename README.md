@@ -25,7 +25,7 @@ On a fresh machine, from the repository's root:
 
 The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
 
-The whole job with both blocks, on a clean clone of commit 29223bf with an empty HOME, took 1904 s on all eight cores of the build machine and 5565 s when held to two cores with `taskset -c 0,1`, against the CI limit of 120 minutes. In the two-core run the spec benches of the two blocks took 2335 s and 1938 s and their planted faults 672 s and 524 s, so those dominate. The two-core run shared the machine with another job on the remaining six cores.
+The whole job with both blocks, on a clean clone of commit 8834d18 with an empty HOME on an otherwise idle machine, took 2217 s on all eight cores of the build machine and 6050 s (101 minutes) when held to two cores with `taskset -c 0,1`, against the CI limit of 120 minutes. In the two-core run the spec benches of the two blocks took 2635 s and 2009 s and their planted faults 758 s and 536 s, so those dominate. An earlier clean-clone run of commit 29223bf took 1904 s on eight cores and 5565 s on two, with another job on the remaining six.
 
 ## Verilog-A model
 
