@@ -234,12 +234,17 @@ named by their row in the signoff pending list.
        apart from the pulse deck. Its figure at 90 ns and its turn-on were
        compared once with MT's own current in the schematic pulse bench at
        tt_27 (test test_schematic_matches_the_pulse_bench): 0.99998 A and
-       1.8065 ns in both. The stretch row turn_on_clamp reads it. With R2 raised
-       a hundredfold the turn-on moved by 35 ps and the ramp trigger by 3.2 V on
-       the schematic (test test_slow_gate_moves_turn_on_and_ramp_trigger), so
-       the ramp rows ramp_trigger_vddh and ramp_clamp_current are the ones that
-       see a slow gate. Pending: hutch_rail:stretch:pulse_turn_on, with that
-       limit of a forced pulse.
+       1.8065 ns in both. The stretch row turn_on_clamp reads it, and it and
+       the stretch row pulse_turn_on are met at every corner, so neither is in
+       the pending list. The forced 1 A holds both turn-on figures near its own
+       edge: on the first-cut block, R2 raised a hundredfold moved the turn-on
+       by 35 ps and the ramp trigger by 3.2 V on the schematic; on the re-sized
+       block the same patch moves the turn-on by 1 ps (test
+       test_slow_gate_moves_turn_on_and_ramp_trigger, a listed miss), and MP2
+       cut to one 0.42/2 um finger moves it by 7 ps and the ramp trigger by
+       1.6 V (test test_weak_lower_driver_moves_turn_on_and_ramp_trigger). The
+       ramp rows ramp_trigger_vddh and ramp_clamp_current are the ones that see
+       a slow gate.
    * - 3.5
      - The Verilog-A model is checked only with VDD floating
      - Medium
@@ -291,7 +296,8 @@ that adds it) unless another run is named.
      - Skewed first stage sized by the tool (condition trip) and fast stages
        (conditions mp1_pullup, mn2_pulldown, mp3_pullup), judged at all nine
        corners on the extracted netlist
-     - Met on the schematic (3.30 V at ss_m40), missed on the extracted netlist,
+     - Met on the schematic (3.30 V at ss_m40 before MG, 3.31 V with it in
+       the schematic run of commit 75210d6), missed on the extracted netlist,
        3.86 V to 4.23 V. Pending: rail_clamp_1x:spec:pulse_peak_vdd_powered, with
        three attempts in the report "Powered pulse of rail_clamp_1x".
    * - 3

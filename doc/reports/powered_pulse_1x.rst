@@ -7,7 +7,8 @@ Powered pulse of rail_clamp_1x
 
 A 1 A, 100 ns pulse into VDD while VDD is held at 1.8 V through 100 Ohm must not
 lift VDD past 3.6 V (row pulse_peak_vdd_powered). On the schematic the block built
-from the sizing tool's sizes met it at every corner, 3.30 V at worst (ss_m40). On the
+from the sizing tool's sizes met it at every corner, 3.30 V at worst (ss_m40), and
+3.31 V at ss_m40 with MG in the schematic run of commit 75210d6. On the
 extracted netlist it does not: VDD peaks at 3.86 V to 4.23 V over the nine corners.
 The unpowered pulse stays between 2.2 V and 2.7 V on the same netlist.
 

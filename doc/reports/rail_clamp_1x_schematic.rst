@@ -144,5 +144,9 @@ whose supply current 20 us after the pulse was millions of times its standby val
 the release must be watched whenever tau is shortened.
 
 These runs predate MG, the rc-gated release nfet on the clamp gate, and C1 at 93.44 um.
-The block as built is judged by its signoff run on the extracted netlist, and the
+The same command on commit 75210d6, with MG and C1 at 93.44 um, on four workers, gave
+a powered peak of 3.31 V at ss_m40, an unpowered peak of 2.53 V at ss_125, a power-up
+peak of 1.88 uA at ff_125 and a standby current of 1.59 nA at tt_27; the tables above
+were not rewritten from it. The block as built is judged by its signoff run on the
+extracted netlist, and the
 report "Powered pulse of rail_clamp_1x" gives its powered figures with MG.
