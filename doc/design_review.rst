@@ -238,10 +238,10 @@ named by their row in the signoff pending list.
        the stretch row pulse_turn_on are met at every corner, so neither is in
        the pending list. The forced 1 A holds both turn-on figures near its own
        edge: on the first-cut block, R2 raised a hundredfold moved the turn-on
-       by 35 ps and the ramp trigger by 3.2 V on the schematic; on the re-sized
-       block the same patch moves the turn-on by 1 ps (test
+       from 1.81 to 1.84 ns and the ramp's 10 mA from 3.5 to 12.3 ns; on the
+       re-sized block the same patch moved the turn-on by 1 ps (test
        test_slow_gate_moves_turn_on_and_ramp_trigger, a listed miss), and MP2
-       cut to one 0.42/2 um finger moves it by 7 ps and the ramp trigger by
+       cut to one 0.42/2 um finger moved it by 7 ps and the ramp trigger by
        1.6 V (test test_weak_lower_driver_moves_turn_on_and_ramp_trigger). The
        ramp rows ramp_trigger_vddh and ramp_clamp_current are the ones that see
        a slow gate.
