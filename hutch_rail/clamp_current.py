@@ -205,6 +205,7 @@ def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=
         " ".join([f"save v({rails.node})", *also]),
         *(f"save {' '.join(vectors(device))}" for device in devices),
         analysis,
+        render.RUSAGE,
         f"write {raw.name}",
         ".endc",
         ".end",

@@ -14,6 +14,11 @@ BENCHES = ("standby", "powerup", "pulse", "pulse_powered", "esd_ramp")
 
 TICK = 10e-12
 TICK_SPAN = 5e-9
+# ngspice's own account of each analysis: its time, Newton iterations and
+# time points, printed into the log after every run so that the cost of a
+# bench can be read off a CI run.
+RUSAGE = "rusage time traniter tranpoints accept rejected trantime"
+
 PULSE_STEP = 0.5e-9
 
 # powered pulse: the supply's resistance, and the current read 20 us after

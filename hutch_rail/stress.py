@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import sim
+from . import render, sim
 from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -122,6 +122,7 @@ def deck(header, netlist, cell, ports, stimulus, analysis, raw):
         ".control",
         "set filetype=binary",
         analysis,
+        render.RUSAGE,
         f"write {raw.name}",
         ".endc",
         ".end",

@@ -20,6 +20,7 @@ Cvdd vdd 0 100p
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran ttrigger when i(Vsense)=10m rise=1
 meas tran ipeak max i(Vsense) from=0 to=20n
 meas tran vtrigger find v(vddh) when i(Vsense)=10m rise=1

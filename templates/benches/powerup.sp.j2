@@ -18,6 +18,7 @@ Vvdd  vdd  0 PWL(0 0 {tramp} {vdd})
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran iclamp_min min i(Vvddh) from=0 to={{ "%g" % (1.2 * op.powerup_time) }}
 let i_clamp_peak_ua = -iclamp_min * 1e6
 let i_vddh_end_na = -i(Vvddh)[length(time) - 1] * 1e9

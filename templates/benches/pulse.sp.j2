@@ -25,6 +25,7 @@ Rtick tick 0 1k
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran vpeak max v(vddh) from=0 to={{ "%g" % tstop }}
 meas tran vplateau find v(vddh) at={{ "%g" % (op.pulse_width * 0.9) }}
 meas tran tclamp90 when i(Vsense)={{ "%g" % (0.9 * op.pulse_current) }} rise=1

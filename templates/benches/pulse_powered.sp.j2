@@ -27,6 +27,7 @@ Rtick tick 0 1k
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran vpeak max v(vddh) from=0 to={{ "%g" % tstop }}
 meas tran ibefore find i(Vsupply) at=0
 meas tran iafter avg i(Vsupply) from={{ "%g" % release_from }} to={{ "%g" % release_stop }}

@@ -16,6 +16,7 @@ Vsense vss 0 0
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran ttrigger when i(Vsense)=10m rise=1
 meas tran ipeak max i(Vsense) from=0 to=20n
 meas tran vtrigger find v(vdd) when i(Vsense)=10m rise=1

@@ -19,6 +19,7 @@ Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
 * capacitances counts against the clamp. At this ramp it is a few nA.
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran iclamp_min min i(Vvdd) from=0 to={{ "%g" % (1.2 * op.powerup_time) }}
 let i_clamp_peak_ua = -iclamp_min * 1e6
 let i_vdd_end_na = -i(Vvdd)[length(time) - 1] * 1e9

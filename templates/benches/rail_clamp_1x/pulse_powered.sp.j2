@@ -26,6 +26,7 @@ Rtick tick 0 1k
 
 .control
 run
+rusage time traniter tranpoints accept rejected trantime
 meas tran vpeak max v(vdd) from=0 to={{ "%g" % tstop }}
 meas tran vplateau find v(vdd) at={{ "%g" % (op.pulse_width * 0.9) }}
 meas tran vdip min v(vdd) from={{ "%g" % (op.pulse_width + op.pulse_edge) }} to={{ "%g" % release_from }}
