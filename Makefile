@@ -15,13 +15,25 @@ PACKAGE      := $(wildcard hutch_rail/*.py hutch_rail/layout/*.py hutch_rail/lay
 
 export PDK_ROOT
 
+# The Python packages that the project imports (pyproject.toml), installed
+# once by pip with the package itself, before the first recipe that runs
+# Python. The stamp is rewritten when pyproject.toml changes.
+DEPS         := build/deps.stamp
+
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all netlists views layout lef model check-layout test pytest signoff crossings extended datasheet clean
+.PHONY: all deps netlists views layout lef model check-layout test pytest signoff crossings extended datasheet clean
 
 all: netlists layout lef model
+
+$(DEPS): pyproject.toml
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -e ".[test]"
+	@touch $@
+
+deps: $(DEPS)
 
 # Netlists are built into build/rendered, which signoff reads. The copies
 # in cells/ and benches/, and the LEF in views/, are committed views,
@@ -32,10 +44,10 @@ RENDERED := build/rendered
 netlists: $(foreach b,$(NETLISTS),$(RENDERED)/cells/$(b).spice)
 
 $(RENDERED)/cells/%.spice: targets/%.toml targets/%.sizes.toml $(wildcard templates/cells/*.j2) \
-		$(wildcard templates/benches/*.j2) $(wildcard templates/benches/*/*.j2) $(PACKAGE)
+		$(wildcard templates/benches/*.j2) $(wildcard templates/benches/*/*.j2) $(PACKAGE) | $(DEPS)
 	$(PYTHON) -m hutch_rail render $< --root $(RENDERED)
 
-views: netlists lef
+views: netlists lef | $(DEPS)
 	$(foreach b,$(NETLISTS),$(PYTHON) -m hutch_rail render targets/$(b).toml;)
 	@mkdir -p views
 	$(foreach b,$(BLOCKS),cp build/lef/$(b).lef views/$(b).lef;)
@@ -43,7 +55,7 @@ views: netlists lef
 
 layout: $(foreach b,$(BLOCKS),build/gds/$(b).gds)
 
-build/gds/%.gds: targets/%.toml targets/%.sizes.toml $(PACKAGE) $(wildcard templates/layout/*)
+build/gds/%.gds: targets/%.toml targets/%.sizes.toml $(PACKAGE) $(wildcard templates/layout/*) | $(DEPS)
 	@mkdir -p build/layout build/gds
 	$(PYTHON) -m hutch_rail layout $< --out build/layout/$*.tcl --gds $@
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) build/layout/$*.tcl > build/layout/$*.magic.log 2>&1 \
@@ -55,7 +67,7 @@ build/gds/%.gds: targets/%.toml targets/%.sizes.toml $(PACKAGE) $(wildcard templ
 # its sizes from the one beside its target.
 lef: $(foreach b,$(BLOCKS),build/lef/$(b).lef)
 
-build/lef/%.lef: targets/%.toml $(wildcard targets/*.sizes.toml) $(PACKAGE)
+build/lef/%.lef: targets/%.toml $(wildcard targets/*.sizes.toml) $(PACKAGE) | $(DEPS)
 	$(PYTHON) -m hutch_rail lef $< --out $@
 
 # ----------------------------------------------------------------------------
@@ -86,14 +98,14 @@ build/views/%.osdi: views/%.va
 
 .PHONY: model-fit
 
-model-fit:
+model-fit: | $(DEPS)
 	$(PYTHON) -m hutch_rail.va_fit
 	$(PYTHON) -m hutch_rail.va_model
 
 # Device sizes from each target's requirements, written beside the target.
 .PHONY: size
 
-size:
+size: | $(DEPS)
 	@for block in $(BLOCKS); do \
 		$(PYTHON) -m hutch_rail size targets/$$block.toml --report || exit $$?; \
 	done
@@ -104,7 +116,7 @@ size:
 
 test: all check-layout pytest signoff
 
-pytest:
+pytest: | $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # Every block is run whole, even after one has failed, and the target fails

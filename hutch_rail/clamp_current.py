@@ -17,7 +17,13 @@ ROOT = Path(__file__).resolve().parent.parent
 NFET        = "sky130_fd_pr__nfet_01v8"
 
 PULSE_LEVEL = 0.9
-PULSE_READ  = 0.9
+# The pulse run ends at 20 ns, past the 15 ns that the turn-on row allows,
+# so a clamp that never reaches the level still fails on the stop time. Its
+# step is bounded as in the pulse bench, and the ramp's at 50 ps, because the
+# trigger is read between two time points of a current that rises steeply.
+PULSE_STOP  = 20e-9
+PULSE_STEP  = 0.5e-9
+RAMP_STEP   = 50e-12
 RAMP_TOP    = 5.0
 RAMP_TIME   = 10e-9
 RAMP_HOLD   = 10e-9
@@ -148,7 +154,7 @@ def pulse_figures(run, operating, stop):
     reached = crossing(times, run.clamp, level)
     figures = {
         "t90_ns":        (stop if reached is None else reached) * 1e9,
-        "i_clamp_end_a": value_at(times, run.clamp, PULSE_READ * operating["pulse_width"]),
+        "i_clamp_end_a": value_at(times, run.clamp, stop),
     }
     return figures, reached
 
@@ -171,15 +177,12 @@ def ramp_figures(run, node="vddh"):
 def pulse_stimulus(operating, rails=BLOCKS["rail_clamp_2x"]):
     current, width, edge = (operating[key] for key in ("pulse_current", "pulse_width", "pulse_edge"))
 
-    # the pulse bench's stop time
-    stop = width + 2 * edge + 10e-9
+    stop = PULSE_STOP
     stimulus = [
         f"Ipulse 0 {rails.node} PULSE(0 {current:.10g} 0 {edge:.10g} {edge:.10g} {width - edge:.10g} 1)",
         *rails.floating,
-        f"Vtick tick 0 PWL({render.ticks()})",
-        "Rtick tick 0 1k",
     ]
-    return stimulus, f"tran 10p {stop:.6g} 0 {render.PULSE_STEP:g}", stop
+    return stimulus, f"tran 10p {stop:.6g} 0 {PULSE_STEP:g}", stop
 
 
 def ramp_stimulus(rails=BLOCKS["rail_clamp_2x"]):
@@ -187,26 +190,54 @@ def ramp_stimulus(rails=BLOCKS["rail_clamp_2x"]):
     node = rails.node
     floating = [line for line in rails.floating if not line.split()[1] == node]
     stimulus = [f"V{node} {node} 0 PWL(0 0 {RAMP_TIME:g} {RAMP_TOP:g} {end:g} {RAMP_TOP:g})", *floating]
-    return stimulus, f"tran 10p {end:g} 0 20p"
+    return stimulus, f"tran 10p {end:g} 0 {RAMP_STEP:g}"
 
 
-def deck(header, netlist, cell, ports, terminals, stimulus, analysis, raw, also=(), rails=BLOCKS["rail_clamp_2x"]):
+# Both runs share one deck, because loading the extracted netlist costs
+# about as much as either transient. The ramp's source reaches the rail
+# through a link that the pulse run holds open and the ramp run shorts, and
+# the ramp run sets the pulse source to zero.
+LINK_OPEN  = 1e15
+LINK_SHORT = 1e-6
+
+
+def joined(pulse, ramp, rails=BLOCKS["rail_clamp_2x"]):
+    """Element lines of the one deck, and the lines that turn the pulse run
+    into the ramp run."""
+    node = rails.node
+    source, *_ = ramp
+    words = source.split()
+    if words[1] != node or not words[3].startswith("PWL("):
+        raise ClampError(f"the ramp does not drive {node} with a PWL source: {source}")
+    current = next((line for line in pulse if line.split()[0].lower() == "ipulse"), None)
+    if current is None:
+        raise ClampError("the pulse has no Ipulse source")
+    levels = current[current.index("PULSE(") + 6:current.rindex(")")].split()
+    lines = [*pulse, f"{words[0]} {node}_ramp 0 {' '.join(words[3:])}", f"Rlink {node}_ramp {node} {LINK_OPEN:g}"]
+    switch = [f"alter @ipulse[pulse] = [ 0 0 {' '.join(levels[2:])} ]", f"alter rlink = {LINK_SHORT:g}"]
+    return lines, switch
+
+
+def deck(header, netlist, cell, ports, terminals, elements, runs, also=(), rails=BLOCKS["rail_clamp_2x"]):
+    """runs: (name, lines before the analysis, analysis) in order."""
     pins = " ".join(rails.ports[port.upper()] for port in ports)
     devices = sorted({terminal.device for terminal in terminals})
+    control = []
+    for name, before, analysis in runs:
+        control += [*before, analysis, render.RUSAGE, f"write {name}.raw"]
     return "\n".join([
-        f"* clamp_current : {cell} clamp nfets' own current, {raw.stem}",
+        f"* clamp_current : {cell} clamp nfets' own current, {', '.join(name for name, _, _ in runs)}",
         f".include {header}",
         f".include {netlist}",
+        ".option noinit",
         ".option seed=1",
         f"Xdut {pins} {cell}",
-        *stimulus,
+        *elements,
         ".control",
         "set filetype=binary",
         " ".join([f"save v({rails.node})", *also]),
         *(f"save {' '.join(vectors(device))}" for device in devices),
-        analysis,
-        render.RUSAGE,
-        f"write {raw.name}",
+        *control,
         ".endc",
         ".end",
         "",
@@ -229,24 +260,32 @@ def read_saved(path):
     return [names[index] for index in kept], values[:, kept]
 
 
-def simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, name, also=(),
+def simulate(header, netlist, cell, ports, terminals, elements, runs, folder, also=(),
              rails=BLOCKS["rail_clamp_2x"]):
-    raw = folder / f"{name}.raw"
-    path = folder / f"{name}.sp"
+    """One ngspice run of every (name, lines before, analysis) in runs, a Run for each."""
+    names = [name for name, _, _ in runs]
+    raws = [folder / f"{name}.raw" for name in names]
+    path = folder / "clamp_current.sp"
     path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, terminals,
-                         stimulus, analysis, raw, also, rails))
-    raw.unlink(missing_ok=True)
+                         elements, runs, also, rails))
+    for raw in raws:
+        raw.unlink(missing_ok=True)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
-    (folder / f"{name}.out").write_text(output)
+    (folder / "clamp_current.out").write_text(output)
     errors = sim.failures(output)
-    if done.returncode != 0 or errors or not raw.exists():
-        raise ClampError(f"ngspice failed in the {name} run: {errors[0] if errors else f'exit {done.returncode}'}")
-    names, values = read_saved(raw)
-    raw.unlink()
-    if not names or names[0] != "time":
-        raise ClampError(f"the {name} run wrote no time axis")
-    return Run(names, values, clamp_sum(terminals, names, values))
+    lost = [name for name, raw in zip(names, raws) if not raw.exists()]
+    if done.returncode != 0 or errors or lost:
+        shown = errors[0] if errors else f"exit {done.returncode}" if done.returncode else f"no raw file of the {lost[0]} run"
+        raise ClampError(f"ngspice failed in the {' and '.join(names)} runs: {shown}")
+    results = []
+    for name, raw in zip(names, raws):
+        columns, values = read_saved(raw)
+        raw.unlink()
+        if not columns or columns[0] != "time":
+            raise ClampError(f"the {name} run wrote no time axis")
+        results.append(Run(columns, values, clamp_sum(terminals, columns, values)))
+    return results
 
 
 def measure(header, netlist, cell, operating, folder, also=(), block="rail_clamp_2x"):
@@ -259,10 +298,11 @@ def measure(header, netlist, cell, operating, folder, also=(), block="rail_clamp
     if sorted(port.upper() for port in ports) != sorted(rails.ports):
         raise ClampError(f"{cell} has ports {' '.join(ports)}, not {' '.join(rails.ports)}")
 
-    stimulus, analysis, stop = pulse_stimulus(operating, rails)
-    pulse = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "pulse", also, rails)
-    stimulus, analysis = ramp_stimulus(rails)
-    ramp = simulate(header, netlist, cell, ports, terminals, stimulus, analysis, folder, "ramp", also, rails)
+    pulse, pulse_analysis, stop = pulse_stimulus(operating, rails)
+    ramp, ramp_analysis = ramp_stimulus(rails)
+    elements, switch = joined(pulse, ramp, rails)
+    runs = [("pulse", [], pulse_analysis), ("ramp", switch, ramp_analysis)]
+    pulse, ramp = simulate(header, netlist, cell, ports, terminals, elements, runs, folder, also, rails)
     return pulse, ramp, stop, terminals
 
 

@@ -12,8 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
 BENCHES = ("standby", "powerup", "pulse", "pulse_powered", "esd_ramp")
 
-TICK = 10e-12
-TICK_SPAN = 5e-9
+# The pulse benches run the first 5 ns again on their own with a step of
+# 10 ps at most, for the turn-on spike near 0.1 ns.
+FINE_STEP = 10e-12
+FINE_SPAN = 5e-9
 # ngspice's own account of each analysis: its time, Newton iterations and
 # time points, printed into the log after every run so that the cost of a
 # bench can be read off a CI run.
@@ -26,7 +28,7 @@ PULSE_STEP = 0.5e-9
 SOURCE_RESISTANCE = 100.0
 RELEASE_AFTER = 20e-6
 RELEASE_WINDOW = 1e-6
-RELEASE_STEP = 20e-9
+RELEASE_STEP = 100e-9
 
 
 def environment():
@@ -69,15 +71,6 @@ def helpers(target):
     return {"fet": fet, "mim": mim, "resistor": resistor}
 
 
-def ticks(until=None):
-    """PWL corners every 10 ps over the first 5 ns, then every 0.5 ns up to
-    'until', alternating 0 and 1 mV."""
-    times = [n * TICK for n in range(round(TICK_SPAN / TICK) + 1)]
-    if until is not None:
-        times += [TICK_SPAN + n * PULSE_STEP for n in range(1, round((until - TICK_SPAN) / PULSE_STEP) + 1)]
-    return " ".join(f"{time:.6g} {0.001 * (n % 2):g}" for n, time in enumerate(times))
-
-
 # ----------------------------------------------------------------------------
 # Rendering
 # ----------------------------------------------------------------------------
@@ -115,7 +108,9 @@ def bench_text(target, bench, target_path):
         "generated": banner(f"templates/{template}", target_path),
         "name": target.name,
         "op": type("Operating", (), op),
-        "ticks": ticks(tstop if bench == "pulse_powered" else None),
+        "fine_step": FINE_STEP,
+        "fine_stop": FINE_SPAN,
+        "rusage": RUSAGE,
         "tstop": tstop,
         "tmax": PULSE_STEP,
         "source_resistance": SOURCE_RESISTANCE,

@@ -17,6 +17,12 @@ ERROR = re.compile(r"(?mi)^(error\b.*|.*\bfatal\b.*|.*timestep too small.*|.*sin
 RECOVERED = re.compile(r"(?mi)^note: (?:true |dynamic )?gmin stepping completed|^note: source stepping completed")
 
 
+# ngspice's start-up lines of every run: one thread, and the kit's own
+# settings, of which hsa also cuts the loading of an extracted netlist from
+# about 18 s to 4 s
+STARTUP = ("set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa", "set numdgt=10")
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -119,7 +125,7 @@ def prepare(deck, point, folder, cell=None, seed=None, params=None, osdi=None):
     # signoff's runs use. ngspice 45 has no pre_osdi, and an osdi line in
     # .spiceinit is read before the netlist, so compiled models load there.
     loads = "".join(f"osdi {Path(library).resolve()}\n" for library in libraries)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n" + loads)
+    (folder / ".spiceinit").write_text("".join(f"{line}\n" for line in STARTUP) + loads)
     return folder / "deck.sp"
 
 

@@ -111,23 +111,104 @@ def devices(text, cell):
 # Decks
 # ----------------------------------------------------------------------------
 
-def deck(header, netlist, cell, ports, stimulus, analysis, raw):
+SOURCE   = re.compile(r"(?i)^(V\w+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+(?:PWL\(([^)]*)\)|([-+.\w]+))[ \t]*$")
+RESISTOR = re.compile(r"(?i)^(R\w+)[ \t]+(\S+)[ \t]+(\S+)[ \t]+([-+.\w]+)[ \t]*$")
+
+# VDD's source reaches the rail through a link, shorted while VDD is driven
+# and open while it floats, so that every sequence edge shares one deck
+LINK_SHORT = 1e-6
+LINK_OPEN  = 1e15
+
+
+def setting(line):
+    """(name, nodes, values) of a line that a deck can alter: a voltage
+    source as PWL values, a DC level as one PWL point, or a resistor given
+    as a plain number. None for any other line."""
+    line = line.strip()
+    resistor = RESISTOR.match(line)
+    if resistor:
+        try:
+            return resistor[1], (resistor[2], resistor[3]), [float(resistor[4])]
+        except ValueError:
+            return None
+    source = SOURCE.match(line)
+    if not source:
+        return None
+    try:
+        values = [float(word) for word in (source[4].split() if source[4] is not None else ["0", source[5]])]
+    except ValueError:
+        raise StressError(f"source line not understood: {line}") from None
+    if not values or len(values) % 2:
+        raise StressError(f"source line not understood: {line}")
+    return source[1], (source[2], source[3]), values
+
+
+def shared_decks(runs):
+    """Phases in order, grouped so that each group runs in one ngspice deck.
+    A phase joins the group before it when only its sources' waveforms and
+    its resistors' values differ; the deck then alters them, because loading
+    the extracted netlist costs more than a slow ramp's whole transient."""
+    groups = []
+    for phase, (stimulus, analysis) in runs.items():
+        settings, others = {}, []
+        for line in stimulus:
+            found = setting(line)
+            if found is None:
+                others.append(line)
+            elif found[0].lower() in settings:
+                raise StressError(f"the {phase} run sets {found[0]} twice")
+            else:
+                settings[found[0].lower()] = found
+        shape = (sorted((name, found[1]) for name, found in settings.items()), others)
+        if groups and groups[-1][0] == shape:
+            groups[-1][1].append((phase, settings, analysis))
+        else:
+            groups.append((shape, [(phase, settings, analysis)]))
+    return [(shape[1], phases) for shape, phases in groups]
+
+
+def element(name, nodes, values):
+    if name[0].upper() == "R":
+        return f"{name} {nodes[0]} {nodes[1]} {values[0]:.10g}"
+    return f"{name} {nodes[0]} {nodes[1]} {pwl(zip(values[0::2], values[1::2]))}"
+
+
+def alter(name, values):
+    if name[0].upper() == "R":
+        return f"alter {name} = {values[0]:.10g}"
+    return f"alter @{name}[pwl] = [ {' '.join(f'{value:.10g}' for value in values)} ]"
+
+
+def deck(header, netlist, cell, ports, others, phases):
     pins = " ".join(PORTS[port.upper()] for port in ports)
-    return "\n".join([
-        f"* stress : {cell} device terminals, {raw.stem}",
+    _, first, _ = phases[0]
+    lines = [
+        f"* stress : {cell} device terminals, {', '.join(phase for phase, _, _ in phases)}",
         f".include {header}",
         f".include {netlist}",
+        ".option noinit",
         f"Xdut {pins} {cell}",
-        *stimulus,
+        *(element(*found) for found in first.values()),
+        *others,
         ".control",
         "set filetype=binary",
-        analysis,
-        render.RUSAGE,
-        f"write {raw.name}",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    for index, (phase, sources, analysis) in enumerate(phases):
+        if index:
+            lines += [alter(name, values) for name, _, values in sources.values()]
+        lines += [analysis, render.RUSAGE, f"write stress_{phase}.raw"]
+    return "\n".join(lines + [".endc", ".end", ""])
+
+
+# The standby and power-up runs read voltages only, so their step is bounded
+# by a hundredth of the run. The sequence runs read the current drawn from
+# VDD_H, which the trapezoidal rule makes ring from step to step after a
+# rail's corner at that step, so theirs keeps a five-hundredth.
+RAMP_STEPS     = 100
+SEQUENCE_STEPS = 500
+
+# an undriven VDD: leakage to VSS and the rail's capacitance
+FLOATING = ("Rvdd vdd 0 1G", "Cvdd vdd 0 100p")
 
 
 def phases(vddh, vdd, ramp):
@@ -136,7 +217,7 @@ def phases(vddh, vdd, ramp):
     ramped = [] if vddh is None else [f"Vvddh vddh 0 PWL(0 0 {ramp:g} {vddh})"]
     standby = ([*high, f"Vvdd vdd 0 {vdd}"], "op")
     powerup = ([*ramped, f"Vvdd vdd 0 PWL(0 0 {ramp:g} {vdd})"],
-               f"tran {ramp / 1000:g} {1.2 * ramp:g} 0 {ramp / 500:g}")
+               f"tran {ramp / 1000:g} {1.2 * ramp:g} 0 {ramp / RAMP_STEPS:g}")
     return {"standby": standby, "powerup": powerup}
 
 
@@ -169,8 +250,9 @@ def sequence_phases(vddh, vdd, ramp, apart=1.8):
     result = {}
     for name, (high, low) in edges.items():
         end = 1.2 * max(time for time, _ in high + low)
-        result[name] = ([f"Vvddh vddh 0 {pwl(high)}", f"Vvdd vdd 0 {pwl(low)}"],
-                        f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}")
+        result[name] = ([f"Vvddh vddh 0 {pwl(high)}", f"Vvdd vdd_drive 0 {pwl(low)}",
+                         f"Rlink vdd_drive vdd {LINK_SHORT:g}", *FLOATING],
+                        f"tran {end / 1000:.6g} {end:.6g} 0 {end / SEQUENCE_STEPS:.6g}")
     return result
 
 
@@ -189,9 +271,10 @@ def undriven_phases(vddh, vdd, ramp, apart=1.8):
     hold = 0.2 * edge
     points = [(0, 0), (edge, top), (edge + hold, top), (2 * edge + hold, 0)]
     end = 1.1 * points[-1][0]
-    floating = ["Rvdd vdd 0 1G", "Cvdd vdd 0 100p"]
-    analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / 500:.6g}"
-    return {"vddh_up_down_vdd_undriven": ([f"Vvddh vddh 0 {pwl(points)}", *floating], analysis)}
+    analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / SEQUENCE_STEPS:.6g}"
+    stimulus = [f"Vvddh vddh 0 {pwl(points)}", "Vvdd vdd_drive 0 PWL(0 0)", f"Rlink vdd_drive vdd {LINK_OPEN:g}",
+                *FLOATING]
+    return {"vddh_up_down_vdd_undriven": (stimulus, analysis)}
 
 
 # ----------------------------------------------------------------------------
@@ -285,11 +368,14 @@ def peak_clamp_current(phase_results):
 # ----------------------------------------------------------------------------
 
 def single_thread(folder):
-    """One ngspice thread a run, kept beside whatever .spiceinit the folder has."""
+    """One ngspice thread a run and the kit's start-up settings, each added
+    to whatever .spiceinit the folder has unless it sets that variable."""
     init = folder / ".spiceinit"
     text = init.read_text() if init.exists() else ""
-    if "num_threads" not in text:
-        init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "set num_threads=1\n")
+    settings = re.findall(r"(?m)^\s*set\s+(\w+)", text)
+    missing = [line for line in sim.STARTUP if line.split()[1].split("=")[0] not in settings]
+    if missing:
+        init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "".join(f"{line}\n" for line in missing))
 
 
 def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None, currents=None):
@@ -312,18 +398,24 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
         runs = sequence_phases(vddh, vdd, ramp, sequence) | undriven_phases(vddh, vdd, ramp, sequence)
     else:
         runs = phases(vddh, vdd, ramp)
-    for phase, (stimulus, analysis) in runs.items():
-        raw = folder / f"stress_{phase}.raw"
-        path = folder / f"stress_{phase}.sp"
-        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, stimulus, analysis, raw))
-        raw.unlink(missing_ok=True)
+    for others, members in shared_decks(runs):
+        names = [phase for phase, _, _ in members]
+        stem = f"stress_{names[0]}" if len(names) == 1 else f"stress_{names[0]}_to_{names[-1]}"
+        raws = [folder / f"stress_{phase}.raw" for phase in names]
+        for raw in raws:
+            raw.unlink(missing_ok=True)
+        path = folder / f"{stem}.sp"
+        path.write_text(deck(Path(header).resolve(), Path(netlist).resolve(), cell, ports, others, members))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-        (folder / f"stress_{phase}.out").write_text(done.stdout + done.stderr)
+        (folder / f"{stem}.out").write_text(done.stdout + done.stderr)
         errors = sim.failures(done.stdout + done.stderr)
-        if done.returncode != 0 or errors or not raw.exists():
-            raise StressError(f"ngspice failed in the {phase} run: {errors[0] if errors else f'exit {done.returncode}'}")
-        results[phase] = read_raw(raw)
-        raw.unlink()
+        lost = [phase for phase, raw in zip(names, raws) if not raw.exists()]
+        if done.returncode != 0 or errors or lost:
+            shown = errors[0] if errors else f"exit {done.returncode}" if done.returncode else f"no raw file of {lost[0]}"
+            raise StressError(f"ngspice failed in the {', '.join(names)} run: {shown}")
+        for phase, raw in zip(names, raws):
+            results[phase] = read_raw(raw)
+            raw.unlink()
     mims = {device.name for device in found if "cap_mim" in device.model}
     draws = [] if vddh is None else clamp_draws(results)
     if currents is not None and "standby" in results:

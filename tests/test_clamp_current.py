@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import numpy
 import pytest
@@ -142,19 +143,19 @@ def flat_run(times, clamp, vddh):
 
 
 def test_clamp_that_never_reaches_gives_the_stop_time(monkeypatch, capsys):
-    times = numpy.linspace(0, 114e-9, 115)
-    pulse = flat_run(times, numpy.full(115, 0.5), numpy.full(115, 6.0))
+    times = numpy.linspace(0, 20e-9, 21)
+    pulse = flat_run(times, numpy.full(21, 0.5), numpy.full(21, 6.0))
     ramp_times = numpy.linspace(0, 20e-9, 21)
     ramp = flat_run(ramp_times, numpy.zeros(21), numpy.minimum(ramp_times / 2e-9, 5.0))
     terminals = [clamp_current.Terminal("X5", "s"), clamp_current.Terminal("X11", "d")]
-    monkeypatch.setattr(clamp_current, "measure", lambda *arguments, **keywords: (pulse, ramp, 114e-9, terminals))
+    monkeypatch.setattr(clamp_current, "measure", lambda *arguments, **keywords: (pulse, ramp, 20e-9, terminals))
 
     assert clamp_current.main(["--header", "header.spice", "--netlist", "cell.spice"]) == 0
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in sim.FIGURE.findall(text)}
-    assert figures == pytest.approx({"t90_ns": 114, "i_clamp_end_a": 0.5, "ramp_trigger_vddh_v": 5.0,
+    assert figures == pytest.approx({"t90_ns": 20, "i_clamp_end_a": 0.5, "ramp_trigger_vddh_v": 5.0,
                                      "ramp_clamp_current_a": 0.0})
-    assert "never reached 0.9 A by 114 ns" in text and "never reached 10 mA" in text
+    assert "never reached 0.9 A by 20 ns" in text and "never reached 10 mA" in text
     assert "Summed 2 nfet terminals on VDD_H: 1 drains and 1 sources of 2 devices" in text
 
 
@@ -168,15 +169,16 @@ def test_no_inputs_fail(monkeypatch, capsys):
 def test_pulse_stimulus_follows_the_target():
     stimulus, analysis, stop = clamp_current.pulse_stimulus(OPERATING)
     assert "Ipulse 0 vddh PULSE(0 1 0 2e-09 2e-09 9.8e-08 1)" in stimulus
-    assert {"Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p", "Rtick tick 0 1k"} <= set(stimulus)
-    assert analysis == "tran 10p 1.14e-07 0 5e-10" and stop == pytest.approx(114e-9)
+    assert {"Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p"} <= set(stimulus)
+    assert not [line for line in stimulus if "PWL" in line]
+    assert analysis == "tran 10p 2e-08 0 5e-10" and stop == pytest.approx(20e-9)
     assert not [line for line in stimulus if re.match(r"(?i)[VI]\w* vdd ", line)]
 
 
 def test_ngspice_error_fails(tmp_path):
     header = tmp_path / "no_models.spice"
     header.write_text(".temp 27\n")
-    with pytest.raises(clamp_current.ClampError, match="ngspice failed in the pulse run"):
+    with pytest.raises(clamp_current.ClampError, match="ngspice failed in the pulse and ramp runs"):
         clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, tmp_path / "run")
 
 
@@ -201,7 +203,7 @@ def test_pulse_sum_matches_the_vss_return(tiny):
     (pulse, _, _, terminals), _ = tiny
     assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("X1", "d"), ("X2", "s")]
     times = pulse.column("time")
-    read = 0.9 * OPERATING["pulse_width"]
+    read = clamp_current.PULSE_STOP
     clamp = clamp_current.value_at(times, pulse.clamp, read)
     assert clamp == pytest.approx(clamp_current.value_at(times, pulse.column("i(vsense)"), read), rel=0.02)
     assert clamp == pytest.approx(OPERATING["pulse_current"], rel=0.02)
@@ -228,24 +230,25 @@ def schematic(tmp_path_factory):
 
 
 # Only XMT's drain is on VDD_H in the schematic, so the sum is its drain
-# current, [id] and [isub], which the pulse bench reads here with its own
-# meas. Both run the same stimulus, so the current must agree within 2 %
-# and t90 within 0.1 ns, ten of the forced 10 ps steps.
+# current, [id] and [isub], which the pulse bench's whole-pulse run reads
+# here with its own meas at the end of the command's pulse run. Both run the
+# same stimulus, so the current must agree within 2 % and t90 within 0.1 ns.
 def test_schematic_matches_the_pulse_bench(schematic, tmp_path):
     figures, terminals = schematic
     assert [(terminal.device, terminal.terminal) for terminal in terminals] == [("XMT", "d")]
 
-    read = 0.9 * OPERATING["pulse_width"]
+    read = clamp_current.PULSE_STOP
     text = PULSE_BENCH.read_text()
     text = text.replace("\n.control\n", f"\n.control\nsave all {MT}[id] {MT}[isub]\n", 1)
-    text = text.replace("\n.endc", "\n".join(["",
+    text = text.replace("\nrun\n", "\n".join(["",
+        "run",
         f"let imt = {MT}[id] + {MT}[isub]",
         f"meas tran imtend find imt at={read:g}",
         f"meas tran tmt90 when imt={0.9 * OPERATING['pulse_current']:g} rise=1",
         "let i_mt_end_a = imtend",
         "let t_mt90_ns = tmt90 * 1e9",
         "print i_mt_end_a t_mt90_ns",
-        ".endc"]), 1)
+        ""]), 1)
     deck = tmp_path / "rail_clamp_2x_pulse.sp"
     deck.write_text(text)
     bench = sim.run(deck, sim.corner("tt_27"), tmp_path / "run", cell=SCHEMATIC)
@@ -321,3 +324,36 @@ def test_two_rail_cell_under_the_one_rail_block_fails(tmp_path):
     header = sim.header(sim.corner("tt_27"), tmp_path)
     with pytest.raises(clamp_current.ClampError, match="tiny has no sky130_fd_pr__nfet_01v8 with its drain or source on VDD$"):
         clamp_current.measure(header, CLAMP / "tiny.spice", "tiny", OPERATING, tmp_path / "run", block="rail_clamp_1x")
+
+
+# A clamp that never reaches 0.9 A is given the stop time as t90_ns, so the
+# stop must lie past the turn-on row's limit for the row to fail it.
+@pytest.mark.parametrize("block", ["rail_clamp_2x", "rail_clamp_1x"])
+def test_pulse_run_ends_past_the_turn_on_limit(block):
+    config = tomllib.loads((ROOT / "signoff" / f"{block}.toml").read_text())
+    limits = [spec["max"] for spec in config["spec"] if spec["figure"] == "clamp_current.t90_ns"]
+    assert len(limits) == 1
+    assert clamp_current.PULSE_STOP * 1e9 > limits[0]
+
+
+# ----------------------------------------------------------------------------
+# One deck for both runs
+# ----------------------------------------------------------------------------
+
+def test_ramp_source_joins_through_the_link():
+    rails = clamp_current.rails_of("rail_clamp_2x")
+    pulse, _, _ = clamp_current.pulse_stimulus(OPERATING, rails)
+    ramp, _ = clamp_current.ramp_stimulus(rails)
+    lines, switch = clamp_current.joined(pulse, ramp, rails)
+    assert lines[:len(pulse)] == pulse
+    assert lines[len(pulse):] == ["Vvddh vddh_ramp 0 PWL(0 0 1e-08 5 2e-08 5)", "Rlink vddh_ramp vddh 1e+15"]
+    assert switch == ["alter @ipulse[pulse] = [ 0 0 0 2e-09 2e-09 9.8e-08 1 ]", "alter rlink = 1e-06"]
+
+
+def test_ramp_on_another_node_fails():
+    rails = clamp_current.rails_of("rail_clamp_2x")
+    pulse, _, _ = clamp_current.pulse_stimulus(OPERATING, rails)
+    with pytest.raises(clamp_current.ClampError, match="does not drive vddh"):
+        clamp_current.joined(pulse, ["Vvdd vdd 0 PWL(0 0 1e-08 5)"], rails)
+    with pytest.raises(clamp_current.ClampError, match="no Ipulse"):
+        clamp_current.joined(pulse[1:], clamp_current.ramp_stimulus(rails)[0], rails)

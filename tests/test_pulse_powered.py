@@ -62,13 +62,11 @@ def test_release_read_twenty_microseconds_after(deck):
     assert re.search(r"(?m)^meas tran ibefore find i\(Vsupply\) at=0$", deck)
 
 
-def test_steps_fine_through_the_pulse(deck):
-    corners = [float(value) for value in re.search(r"PWL\(([^)]*)\)", deck)[1].split()[0::2]]
-    steps = [b - a for a, b in zip(corners, corners[1:])]
-    early = [step for time, step in zip(corners, steps) if time < 5e-9 - 1e-15]
-    assert max(early) <= 10e-12 * 1.0001
-    assert max(steps) <= 0.5e-9 * 1.0001
-    assert corners[-1] >= 114e-9 - 1e-15
+def test_steps_fine_over_the_first_five_nanoseconds(deck):
+    assert not re.search(r"PWL\(", deck)
+    fine = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", deck)
+    assert float(fine[3]) <= 10e-12 * 1.0001 and float(fine[2]) >= 5e-9 * (1 - 1e-9)
+    assert float(re.search(r"(?m)^\.tran 10p \S+ 0 (\S+)$", deck)[1]) <= render.RELEASE_STEP * 1.0001
 
 
 # ----------------------------------------------------------------------------

@@ -115,9 +115,9 @@ def test_benches_print_locked_figures(rendered):
 
 def test_pulse_steps_fine_at_start(rendered):
     text = (rendered / "benches" / "rail_clamp_2x_pulse.sp").read_text()
-    corners = [float(value) for value in re.search(r"PWL\(([^)]*)\)", text)[1].split()[0::2]]
-    assert corners[0] == 0 and corners[-1] == pytest.approx(5e-9)
-    assert max(b - a for a, b in zip(corners, corners[1:])) <= 10e-12 * 1.0001
+    fine = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", text)
+    assert float(fine[2]) == pytest.approx(5e-9)
+    assert float(fine[3]) <= 10e-12 * 1.0001
 
 
 def test_committed_netlists_are_current():

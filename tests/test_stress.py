@@ -189,7 +189,8 @@ def test_sequence_edges_keep_to_the_rule(apart):
     assert set(runs) == {"vddh_first_up", "vdd_first_up", "vddh_first_down", "vdd_first_down"}
     reached = {}
     for name, (stimulus, analysis) in runs.items():
-        high, low = (waveform(line) for line in stimulus)
+        high, low = (waveform(line) for line in stimulus if line.startswith("V"))
+        assert f"Rlink vdd_drive vdd {stress.LINK_SHORT:g}" in stimulus, name
         times = numpy.linspace(0, max(high[0][-1], low[0][-1]), 20001)
         vddh, vdd = numpy.interp(times, *high), numpy.interp(times, *low)
         assert (vddh - vdd).max() <= apart + 1e-9, name
@@ -209,12 +210,49 @@ def test_undriven_edges_float_vdd_at_the_slew_limit(apart, top):
     stimulus, analysis = runs["vddh_up_down_vdd_undriven"]
     sources = [line for line in stimulus if line[0] in "VIEFGHB" and "vdd" in line.split()[1:3]]
     assert sources == [] and {"Rvdd vdd 0 1G", "Cvdd vdd 0 100p"} <= set(stimulus)
+    assert f"Rlink vdd_drive vdd {stress.LINK_OPEN:g}" in stimulus
     times, volts = waveform(next(line for line in stimulus if line.startswith("Vvddh")))
     slews = numpy.abs(numpy.diff(volts) / numpy.diff(times))
     assert slews.max() == pytest.approx(3.3 / 1e-3)
     assert volts.max() == pytest.approx(top) and volts.max() <= 1.8 + 1e-12
     assert volts[0] == 0.0 and volts[-1] == 0.0
     assert float(analysis.split()[2]) == pytest.approx(1.1 * times[-1])
+
+
+# Every edge of the sequence, driven or not, runs in one deck, and each run
+# after the first alters the sources and the link to its own.
+def test_sequence_edges_share_one_deck():
+    runs = stress.sequence_phases(3.3, 1.8, 1e-3, 1.8) | stress.undriven_phases(3.3, 1.8, 1e-3, 1.8)
+    (others, members), = stress.shared_decks(runs)
+    assert others == list(stress.FLOATING)
+    assert [phase for phase, _, _ in members] == list(runs)
+    text = stress.deck("header.spice", "cell.spice", "rail_clamp_2x", ["VDD_H", "VDD", "VSS"], others, members)
+    assert text.count("\ntran ") == 5 and text.count("\nwrite stress_") == 5
+    assert text.count("alter Rlink = 1e+15") == 1 and text.count("alter Rlink = 1e-06") == 3
+    assert "Rlink vdd_drive vdd 1e-06" in text.splitlines()
+
+
+def test_standby_and_power_up_share_one_deck():
+    (others, members), = stress.shared_decks(stress.phases(3.3, 1.8, 1e-3))
+    assert others == [] and [phase for phase, _, _ in members] == ["standby", "powerup"]
+    text = stress.deck("header.spice", "cell.spice", "rail_clamp_2x", ["VDD_H", "VDD", "VSS"], others, members)
+    lines = text.splitlines()
+    assert "Vvddh vddh 0 PWL(0 3.3)" in lines and "alter @Vvddh[pwl] = [ 0 0 0.001 3.3 ]" in lines
+    assert lines.index("op") < lines.index("alter @Vvddh[pwl] = [ 0 0 0.001 3.3 ]") < lines.index("tran 1e-06 0.0012 0 1e-05")
+
+
+@pytest.mark.parametrize("stimulus", [["Vvddh vddh 0 PWL(0 0 1e-3)"], ["Vvddh vddh 0 PWL(0 x)"],
+                                      ["Vvddh vddh 0 3.3", "Vvddh vddh 0 1.8"]])
+def test_garbled_sources_fail(stimulus):
+    with pytest.raises(stress.StressError):
+        stress.shared_decks({"standby": (stimulus, "op")})
+
+
+# Runs whose fixed lines differ need decks of their own.
+def test_other_circuits_get_decks_of_their_own():
+    runs = {"first": (["Vvddh vddh 0 3.3", "Cvdd vdd 0 100p"], "op"), "second": (["Vvddh vddh 0 3.3"], "op"),
+            "third": (["Vvddh vddh 0 1.8"], "op")}
+    assert [[phase for phase, _, _ in members] for _, members in stress.shared_decks(runs)] == [["first"], ["second", "third"]]
 
 
 def test_unknown_corner_fails(tmp_path, capsys):

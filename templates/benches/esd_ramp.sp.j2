@@ -17,10 +17,12 @@ Rvdd vdd 0 1G
 Cvdd vdd 0 100p
 
 .tran 10p 20n 0 20p
+* no printing of the whole initial solution into the log
+.option noinit
 
 .control
 run
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 meas tran ttrigger when i(Vsense)=10m rise=1
 meas tran ipeak max i(Vsense) from=0 to=20n
 meas tran vtrigger find v(vddh) when i(Vsense)=10m rise=1

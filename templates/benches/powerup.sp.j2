@@ -15,10 +15,12 @@ Vvdd  vdd  0 PWL(0 0 {tramp} {vdd})
 
 * both rails start at 0 V
 .tran {tramp/1000} {1.2*tramp} 0 {tramp/500}
+* no printing of the whole initial solution into the log
+.option noinit
 
 .control
 run
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 meas tran iclamp_min min i(Vvddh) from=0 to={{ "%g" % (1.2 * op.powerup_time) }}
 let i_clamp_peak_ua = -iclamp_min * 1e6
 let i_vddh_end_na = -i(Vvddh)[length(time) - 1] * 1e9

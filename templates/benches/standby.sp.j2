@@ -14,7 +14,7 @@ Vvdd  vdd  0 {vdd}
 
 .control
 op
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 let i_vddh_na = -i(Vvddh) * 1e9
 let i_vdd_na = -i(Vvdd) * 1e9
 print i_vddh_na i_vdd_na

@@ -13,10 +13,12 @@ Vvdd vdd 0 PWL(0 0 {tramp} {vramp} {tramp + thold} {vramp})
 Vsense vss 0 0
 
 .tran 10p 20n 0 20p
+* no printing of the whole initial solution into the log
+.option noinit
 
 .control
 run
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 meas tran ttrigger when i(Vsense)=10m rise=1
 meas tran ipeak max i(Vsense) from=0 to=20n
 meas tran vtrigger find v(vdd) when i(Vsense)=10m rise=1

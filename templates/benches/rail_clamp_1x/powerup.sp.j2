@@ -14,12 +14,14 @@ Vvdd vdd 0 PWL(0 0 {tramp} {vdd})
 
 * VDD starts at 0 V
 .tran {tramp/1000} {1.2*tramp} 0 {tramp/500}
+* no printing of the whole initial solution into the log
+.option noinit
 
 * The whole supply current is read, so the charging of C1 and of the device
 * capacitances counts against the clamp. At this ramp it is a few nA.
 .control
 run
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 meas tran iclamp_min min i(Vvdd) from=0 to={{ "%g" % (1.2 * op.powerup_time) }}
 let i_clamp_peak_ua = -iclamp_min * 1e6
 let i_vdd_end_na = -i(Vvdd)[length(time) - 1] * 1e9

@@ -16,19 +16,31 @@ Vsense vss 0 0
 Rvdd vdd 0 1G
 Cvdd vdd 0 100p
 
-* The first peak is a spike near 0.1 ns, so this source's corners force a
-* time point every 10 ps over the first 5 ns.
-Vtick tick 0 PWL({{ ticks }})
-Rtick tick 0 1k
-
+* The highest point is a spike near 0.1 ns. The whole pulse runs under
+* ngspice's own step control with a 0.5 ns bound, and the first 5 ns then run
+* again on their own with a step of 10 ps at most, for the spike; the peak is
+* the higher of the two runs' maxima. No source forces time points.
 .tran 10p {{ "%g" % tstop }} 0 {{ "%g" % tmax }}
+* no printing of the whole initial solution into the log
+.option noinit
 
 .control
 run
-rusage time traniter tranpoints accept rejected trantime
-meas tran vpeak max v(vdd) from=0 to={{ "%g" % tstop }}
+{{ rusage }}
+meas tran vpulse max v(vdd) from=0 to={{ "%g" % tstop }}
 meas tran vplateau find v(vdd) at={{ "%g" % (op.pulse_width * 0.9) }}
 meas tran tclamp90 when i(Vsense)={{ "%g" % (0.9 * op.pulse_current) }} rise=1
+set long = $curplot
+tran {{ "%g" % fine_step }} {{ "%g" % fine_stop }} 0 {{ "%g" % fine_step }}
+{{ rusage }}
+meas tran vspike max v(vdd) from=0 to={{ "%g" % fine_stop }}
+let vpulse = {$long}.vpulse
+let vpeak = vspike
+if vpulse > vspike
+  let vpeak = vpulse
+end
+let vplateau = {$long}.vplateau
+let tclamp90 = {$long}.tclamp90
 let vdd_peak_v = vpeak
 let vdd_plateau_v = vplateau
 let t90_ns = tclamp90 * 1e9

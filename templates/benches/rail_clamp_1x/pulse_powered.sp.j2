@@ -17,21 +17,40 @@ Vsupply supply 0 {vdd}
 Rsupply supply vdd {{ "%g" % source_resistance }}
 Ipulse 0 vdd PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 
-* A step of 10 ps over the first 5 ns catches the spike, and one of 0.5 ns
-* the rest of the pulse. The long tail after it then takes larger steps.
-Vtick tick 0 PWL({{ ticks }})
-Rtick tick 0 1k
-
+* The pulse and the tail after it run under ngspice's own step control,
+* bounded by a step of {{ "%g" % (release_step * 1e9) }} ns, with Gear's method: the trapezoidal rule rings
+* from step to step on the held rail's fast time constants at such steps and
+* biases the supply current that the release reads. The first 5 ns then run
+* again on their own with the trapezoidal rule and a step of 10 ps at most,
+* for the turn-on spike; the peak is the higher of the two runs' maxima.
+* No source forces time points.
 .tran 10p {{ "%g" % release_stop }} 0 {{ "%g" % release_step }}
+* no printing of the whole initial solution into the log
+.option noinit
 
 .control
+option method=gear
 run
-rusage time traniter tranpoints accept rejected trantime
-meas tran vpeak max v(vdd) from=0 to={{ "%g" % tstop }}
+{{ rusage }}
+meas tran vpulse max v(vdd) from=0 to={{ "%g" % tstop }}
 meas tran vplateau find v(vdd) at={{ "%g" % (op.pulse_width * 0.9) }}
 meas tran vdip min v(vdd) from={{ "%g" % (op.pulse_width + op.pulse_edge) }} to={{ "%g" % release_from }}
 meas tran ibefore find i(Vsupply) at=0
 meas tran iafter avg i(Vsupply) from={{ "%g" % release_from }} to={{ "%g" % release_stop }}
+set long = $curplot
+option method=trap
+tran {{ "%g" % fine_step }} {{ "%g" % fine_stop }} 0 {{ "%g" % fine_step }}
+{{ rusage }}
+meas tran vspike max v(vdd) from=0 to={{ "%g" % fine_stop }}
+let vpulse = {$long}.vpulse
+let vplateau = {$long}.vplateau
+let vdip = {$long}.vdip
+let ibefore = {$long}.ibefore
+let iafter = {$long}.iafter
+let vpeak = vspike
+if vpulse > vspike
+  let vpeak = vpulse
+end
 let vdd_peak_v = vpeak
 let vdd_plateau_v = vplateau
 let vdd_dip_v = vdip

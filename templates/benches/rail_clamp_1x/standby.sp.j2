@@ -13,7 +13,7 @@ Vvdd vdd 0 {vdd}
 
 .control
 op
-rusage time traniter tranpoints accept rejected trantime
+{{ rusage }}
 let i_vdd_na = -i(Vvdd) * 1e9
 print i_vdd_na
 .endc

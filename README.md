@@ -8,11 +8,11 @@ The second block, `rail_clamp_1x`, is an RC-triggered clamp between VDD (1.8 V) 
 
 ## Commands
 
-On a fresh machine, from the repository's root:
+On a fresh machine, from the repository's root, `make` builds every block and `make test` tests and signs them off. Both install the Python packages that the project imports (pyproject.toml) with pip the first time, before any Python step, and record that in build/deps.stamp.
 
 | Command     | What it does |
 |-------------|--------------|
-| `make`      | Builds every netlist, bench, layout and view of every block |
+| `make`      | Installs the Python packages, then builds every netlist, bench, layout and view of every block |
 | `make check-layout` | Runs the KLayout guard-ring and tap checks on every block's GDS |
 | `make test` | Runs the layout checks and the unit tests, then `signoff run` on every block |
 | `make datasheet` | Writes the page of every block (doc/BLOCK.rst) and its plots from the last signoff run of the block in build/ |
@@ -23,7 +23,7 @@ On a fresh machine, from the repository's root:
 
 `python3 -m hutch_rail.schematic targets/NAME.toml` renders a block into build/schematic/, runs each of its benches and the stress measure at every corner of its locked limits, and prints the figures and a verdict for each row that the schematic can answer.
 
-The CI job, `.ci/run`, installs the Python packages, builds from a clean `build/`, runs `make test`, and prints the open items and the verdict.
+The CI job, `.ci/run`, checks that the tools are on PATH, builds from a clean `build/` with `make test`, the test command above, and prints the open items and the verdict.
 
 The whole job with both blocks, on a clean clone of commit 8834d18 with an empty HOME on an otherwise idle machine, took 2217 s on all eight cores of the build machine and 6050 s (101 minutes) when held to two cores with `taskset -c 0,1`, against the CI limit of 120 minutes. In the two-core run the spec benches of the two blocks took 2635 s and 2009 s and their planted faults 758 s and 536 s, so those dominate. An earlier clean-clone run of commit 29223bf took 1904 s on eight cores and 5565 s on two, with another job on the remaining six.
 
