@@ -18,22 +18,22 @@ LOGS = CASES / "ci_time"
 # ----------------------------------------------------------------------------
 
 def test_one_analysis():
-    assert ci_time.read_log(LOGS / "one_analysis.log") == (pytest.approx(152.072), 2474)
+    assert ci_time.read_log(LOGS / "one_analysis.txt") == (pytest.approx(152.072), 2474)
 
 
 # ngspice's account counts from the start of the run, so the last one is
 # the whole run and the two are not added
 def test_two_analyses_take_the_last_account():
-    assert ci_time.read_log(LOGS / "two_analyses.log") == (pytest.approx(42.2907), 782)
+    assert ci_time.read_log(LOGS / "two_analyses.txt") == (pytest.approx(42.2907), 782)
 
 
 def test_a_log_without_analysis_is_no_run():
-    assert ci_time.read_log(LOGS / "no_analysis.log") is None
+    assert ci_time.read_log(LOGS / "no_analysis.txt") is None
 
 
-@pytest.mark.parametrize("name, says", [("missing_account.log", "2 analyses, but 1"),
-                                        ("garbled_count.log", "not a number"),
-                                        ("falling_count.log", "fall from one analysis")])
+@pytest.mark.parametrize("name, says", [("missing_account.txt", "2 analyses, but 1"),
+                                        ("garbled_count.txt", "not a number"),
+                                        ("falling_count.txt", "fall from one analysis")])
 def test_bad_logs_fail(name, says):
     with pytest.raises(ci_time.CiTimeError, match=says):
         ci_time.read_log(LOGS / name)
@@ -58,10 +58,10 @@ def signoff_folder(root, logs):
 
 def test_block_runs_read_spec_and_faults(tmp_path):
     folder = signoff_folder(tmp_path, {
-        "spec/pulse/tt_27/run.log": "one_analysis.log",
-        "spec/pulse/ss_m40/run.log": "two_analyses.log",
-        "spec/clamp_current/tt_27/run.log": "no_analysis.log",
-        "faults/mim_cut_tenfold/run/spec/pulse/ss_m40/run.log": "two_analyses.log",
+        "spec/pulse/tt_27/run.log": "one_analysis.txt",
+        "spec/pulse/ss_m40/run.log": "two_analyses.txt",
+        "spec/clamp_current/tt_27/run.log": "no_analysis.txt",
+        "faults/mim_cut_tenfold/run/spec/pulse/ss_m40/run.log": "two_analyses.txt",
     })
     runs = ci_time.block_runs(folder, "rail_clamp_2x")
     assert sorted((run.part, run.bench, run.point, run.points) for run in runs) == [
@@ -79,8 +79,8 @@ def test_block_without_spec_fails(tmp_path):
 
 
 def test_bad_log_in_a_folder_fails(tmp_path):
-    folder = signoff_folder(tmp_path, {"spec/pulse/tt_27/run.log": "one_analysis.log",
-                                       "spec/stress/tt_27/stress_standby_to_powerup.out": "missing_account.log"})
+    folder = signoff_folder(tmp_path, {"spec/pulse/tt_27/run.log": "one_analysis.txt",
+                                       "spec/stress/tt_27/stress_standby_to_powerup.out": "missing_account.txt"})
     with pytest.raises(ci_time.CiTimeError):
         ci_time.block_runs(folder, "rail_clamp_2x")
 
