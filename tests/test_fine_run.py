@@ -110,3 +110,14 @@ def test_powered_tail_uses_gear_and_the_fine_run_trap(rendered, block, bench, no
     lines = deck_of(rendered, block, bench).splitlines()
     gear, trap = lines.index("option method=gear"), lines.index("option method=trap")
     assert gear < lines.index("run") < trap < next(n for n, line in enumerate(lines) if line.startswith("tran "))
+
+
+# The whole run's larger steps overshoot the spike, so its maximum is taken
+# only after the span that the fine run covers.
+@pytest.mark.parametrize("block, bench, node", BENCHES)
+def test_whole_window_starts_where_the_fine_run_ends(rendered, block, bench, node):
+    deck = deck_of(rendered, block, bench)
+    stop = float(re.search(r"(?m)^tran \S+ (\S+) 0 \S+$", deck)[1])
+    window = re.search(rf"(?m)^meas tran vpulse max v\({node}\) from=(\S+) to=(\S+)$", deck)
+    assert float(window[1]) == pytest.approx(stop, rel=1e-9)
+    assert float(window[2]) > 100e-9

@@ -18,8 +18,10 @@ Cvdd vdd 0 100p
 
 * The highest point is a spike near 0.1 ns. The whole pulse runs under
 * ngspice's own step control with a 0.5 ns bound, and the first 5 ns then run
-* again on their own with a step of 10 ps at most, for the spike; the peak is
-* the higher of the two runs' maxima. No source forces time points.
+* again on their own with a step of 10 ps at most, for the spike. The peak is
+* the higher of the fine run's maximum and the whole run's maximum after
+* those 5 ns, where the whole run's larger steps overshoot the spike. No
+* source forces time points.
 .tran 10p {{ "%g" % tstop }} 0 {{ "%g" % tmax }}
 * no printing of the whole initial solution into the log
 .option noinit
@@ -27,7 +29,7 @@ Cvdd vdd 0 100p
 .control
 run
 {{ rusage }}
-meas tran vpulse max v(vddh) from=0 to={{ "%g" % tstop }}
+meas tran vpulse max v(vddh) from={{ "%g" % fine_stop }} to={{ "%g" % tstop }}
 meas tran vplateau find v(vddh) at={{ "%g" % (op.pulse_width * 0.9) }}
 meas tran tclamp90 when i(Vsense)={{ "%g" % (0.9 * op.pulse_current) }} rise=1
 set long = $curplot

@@ -23,8 +23,8 @@ Ipulse 0 vddh PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 * from step to step on the held rail's fast time constants at such steps and
 * biases the supply current that the release reads. The first 5 ns then run
 * again on their own with the trapezoidal rule and a step of 10 ps at most,
-* for the turn-on spike; the peak is the higher of the two runs' maxima.
-* No source forces time points.
+* for the turn-on spike. The peak is the higher of the fine run's maximum
+* and the whole run's maximum after those 5 ns. No source forces time points.
 .tran 10p {{ "%g" % release_stop }} 0 {{ "%g" % release_step }}
 * no printing of the whole initial solution into the log
 .option noinit
@@ -33,7 +33,7 @@ Ipulse 0 vddh PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 option method=gear
 run
 {{ rusage }}
-meas tran vpulse max v(vddh) from=0 to={{ "%g" % tstop }}
+meas tran vpulse max v(vddh) from={{ "%g" % fine_stop }} to={{ "%g" % tstop }}
 meas tran ibefore find i(Vsupply) at=0
 meas tran iafter avg i(Vsupply) from={{ "%g" % release_from }} to={{ "%g" % release_stop }}
 set long = $curplot
