@@ -383,3 +383,63 @@ that adds it) unless another run is named.
      - The clamp_current bench takes every nfet terminal on VDD or on a piece
        named VDD__, tested on a netlist with a piece of the rail (test
        test_one_rail_sum_matches_the_vss_return).
+
+7. Review of a shorter fine run
+===============================
+
+To cut the cost of the pulse benches, the span over which each pulse bench runs
+with a step of 10 ps or less was proposed to fall from the first 5 ns to the first
+1 ns, with the whole pulse read after that span. A reviewer who saw only the
+requirements, the plan and the proposal (with the runs of the extracted
+rail_clamp_2x that it quoted) worked failing cases through it, by reasoning and with
+no simulation. The findings and their outcome are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Outcome
+   * - 1
+     - A fixed powered block (a MiM from VDD_H to VDD, a later keeper release, a
+       first stage that trips near twice rc) may peak near the end of the 2 ns
+       edge, just under its limit, where the whole run reads up to 1 % low
+     - High
+     - Keep 5 ns on the powered bench
+     - Kept. Every pulse bench keeps the fine run over the first 5 ns.
+   * - 2
+     - rail_clamp_1x's chain may take past 1 ns to turn the clamp on at ss -40 C,
+       with less margin to 3.6 V than the 2xVDD clamp has to 5.0 V, and no run
+       measured its spike against a finer reference
+     - High
+     - Keep 5 ns until every corner is measured against a 2 ps reference
+     - Kept, as finding 1.
+   * - 3
+     - In the pad ring a zap reaches the clamp through Dp and the bus, and the
+       peak may lie near or after the edge, with little margin on ps_pad_peak
+     - High
+     - Take the span from each bench, at least the edge plus 3 ns
+     - Open for the ring's benches. The clamps' benches keep 5 ns.
+   * - 4
+     - The re-sized clamp of the ring, halved, may peak near 5.0 V at the end of
+       the edge while its gate still rises
+     - Medium
+     - As finding 1
+     - Kept, as finding 1.
+   * - 5
+     - The whole run overshoots the spike (4.171 V against 4.145 V at tt_27), and
+       a maximum that it reads after the fine span counts
+     - Low
+     - Print when the whole run's maximum occurs
+     - With a 5 ns span the whole run's overshoot lies inside the span and is
+       not read. The bench reads the whole run only after 5 ns.
+   * - 6
+     - A 10 ps bound reads the spike low: 4.386 V at ss_m40 against 4.397 V with
+       a 2 ps bound and 4.394 V on the forced grid
+     - Low
+     - A 2 ps bound over the first 0.5 ns, or a stated tolerance
+     - Stated. The plan's bound is 10 ps, and the reading lies 0.3 % under the
+       2 ps run, far from the 5.0 V limit (report "CI time").

@@ -200,12 +200,12 @@ def deck(header, netlist, cell, ports, others, phases):
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-# The standby and power-up runs read voltages only, so their step is bounded
-# by a hundredth of the run. The sequence runs read the current drawn from
-# VDD_H, which the trapezoidal rule makes ring from step to step after a
-# rail's corner at that step, so theirs keeps a five-hundredth.
-RAMP_STEPS     = 100
-SEQUENCE_STEPS = 500
+# A run that reads only voltages bounds its step by a hundredth of the run.
+# The current drawn from VDD_H rings from step to step under the trapezoidal
+# rule at that step, and overshoots after a rail's corner, so the sequence
+# runs that read it keep a five-hundredth.
+RAMP_STEPS = 100
+DRAW_STEPS = 500
 
 # an undriven VDD: leakage to VSS and the rail's capacitance
 FLOATING = ("Rvdd vdd 0 1G", "Cvdd vdd 0 100p")
@@ -233,7 +233,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{time:.10g} {volts:.10g}" for time, volts in points) + ")"
 
 
-def sequence_phases(vddh, vdd, ramp, apart=1.8):
+def sequence_phases(vddh, vdd, ramp, apart=1.8, steps=DRAW_STEPS):
     """Rails at the edges of the power sequence rule: VDD_H at most 'apart'
     above VDD, and VDD never above VDD_H, up and down at VDD_H's ramp rate."""
     rate = vddh / ramp
@@ -252,11 +252,11 @@ def sequence_phases(vddh, vdd, ramp, apart=1.8):
         end = 1.2 * max(time for time, _ in high + low)
         result[name] = ([f"Vvddh vddh 0 {pwl(high)}", f"Vvdd vdd_drive 0 {pwl(low)}",
                          f"Rlink vdd_drive vdd {LINK_SHORT:g}", *FLOATING],
-                        f"tran {end / 1000:.6g} {end:.6g} 0 {end / SEQUENCE_STEPS:.6g}")
+                        f"tran {end / 1000:.6g} {end:.6g} 0 {end / steps:.6g}")
     return result
 
 
-def undriven_phases(vddh, vdd, ramp, apart=1.8):
+def undriven_phases(vddh, vdd, ramp, apart=1.8, steps=DRAW_STEPS):
     """VDD_H up to the highest level allowed with VDD undriven, held, and down
     again, at VDD_H's ramp rate, with VDD floating as in the pulse bench. That
     level is VDD's own, or the gap if lower, as an undriven VDD may sit at 0 V.
@@ -271,7 +271,7 @@ def undriven_phases(vddh, vdd, ramp, apart=1.8):
     hold = 0.2 * edge
     points = [(0, 0), (edge, top), (edge + hold, top), (2 * edge + hold, 0)]
     end = 1.1 * points[-1][0]
-    analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / SEQUENCE_STEPS:.6g}"
+    analysis = f"tran {end / 1000:.6g} {end:.6g} 0 {end / steps:.6g}"
     stimulus = [f"Vvddh vddh 0 {pwl(points)}", "Vvdd vdd_drive 0 PWL(0 0)", f"Rlink vdd_drive vdd {LINK_OPEN:g}",
                 *FLOATING]
     return {"vddh_up_down_vdd_undriven": (stimulus, analysis)}
@@ -378,7 +378,7 @@ def single_thread(folder):
         init.write_text(text + ("" if not text or text.endswith("\n") else "\n") + "".join(f"{line}\n" for line in missing))
 
 
-def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None, currents=None):
+def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=None, currents=None, draws=False):
     """Worst pairs, device count, MiM names and sequence draws. A currents
     dict, if given, receives the standby current drawn from the top rail."""
     folder = Path(folder)
@@ -395,7 +395,8 @@ def measure(header, netlist, cell, vddh, vdd, ramp, folder, sequence=None, step=
     if step:
         runs = step_phase(vddh, vdd, step)
     elif sequence:
-        runs = sequence_phases(vddh, vdd, ramp, sequence) | undriven_phases(vddh, vdd, ramp, sequence)
+        steps = DRAW_STEPS if draws else RAMP_STEPS
+        runs = sequence_phases(vddh, vdd, ramp, sequence, steps) | undriven_phases(vddh, vdd, ramp, sequence, steps)
     else:
         runs = phases(vddh, vdd, ramp)
     for others, members in shared_decks(runs):
@@ -432,6 +433,8 @@ def main(argv=None):
     parser.add_argument("--show", type=int, default=5, help="how many of the worst pairs to list")
     parser.add_argument("--sequence", type=float, metavar="VOLTS",
                         help="rails at the edges of the power sequence rule, VDD_H at most VOLTS above VDD")
+    parser.add_argument("--draws", action="store_true",
+                        help="with --sequence, the current drawn from VDD_H instead of the terminal pairs")
     parser.add_argument("--step", type=float, metavar="V_PER_US",
                         help="only VDD_H stepped from VDD to its level at this slew, VDD held")
     arguments = parser.parse_args(argv)
@@ -446,6 +449,8 @@ def main(argv=None):
                 os.environ["SIGNOFF_VDDH"] = str(point.params["vddh"])
         if not arguments.header or not arguments.netlist:
             raise StressError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
+        if arguments.draws and not arguments.sequence:
+            raise StressError("--draws reads the power sequence's edges, so it needs --sequence")
         vddh = None
         if "vddh" in goal.operating:
             vddh = float(os.environ.get("SIGNOFF_VDDH", goal.operating["vddh"]))
@@ -453,10 +458,16 @@ def main(argv=None):
         currents = {}
         ranked, count, capacitors, draws = measure(arguments.header, arguments.netlist, goal.name, vddh, vdd,
                                goal.operating["powerup_time"], arguments.folder, arguments.sequence,
-                               arguments.step * 1e6 if arguments.step else None, currents)
+                               arguments.step * 1e6 if arguments.step else None, currents, arguments.draws)
     except (StressError, targets.TargetError, OSError, ValueError, RuntimeError) as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
+    if arguments.draws:
+        print(f"i_sequence_clamp_peak_ua = {draws[0].amps * 1e6:.6g}")
+        print(f"Peak draw from VDD_H in {draws[0].phase} at {draws[0].time * 1e6:.4g} us, by edge:")
+        for draw in draws:
+            print(f"  {draw.amps * 1e6:10.4f} uA  in {draw.phase} at {draw.time * 1e6:.4g} us")
+        return 0
     name = "v_pair_step_v" if arguments.step else "v_pair_sequence_v" if arguments.sequence else "v_pair_max_v"
     print(f"{name} = {ranked[0].volts:.6g}")
     # The worst pair is often pinned by a rail, so the MiMs, which the bias
@@ -468,17 +479,9 @@ def main(argv=None):
     # the standby current, which mismatch moves, is printed beside them.
     if "standby" in currents:
         print(f"i_standby_na = {currents['standby'] * 1e9:.6g}")
-    if arguments.sequence:
-        print(f"i_sequence_clamp_peak_ua = {draws[0].amps * 1e6:.6g}")
     print(f"Worst pairs of {count} devices:")
     for worst in ranked[:arguments.show]:
         print(f"  {worst.volts:8.4f} V  {worst.device} {worst.pair} in {worst.phase} at {worst.time * 1e6:.4g} us")
-
-    # clamp draw of each edge
-    if arguments.sequence:
-        print(f"Peak draw from VDD_H in {draws[0].phase} at {draws[0].time * 1e6:.4g} us, by edge:")
-        for draw in draws:
-            print(f"  {draw.amps * 1e6:10.4f} uA  in {draw.phase} at {draw.time * 1e6:.4g} us")
     return 0
 
 

@@ -128,13 +128,31 @@ def test_sequence_prints_the_draw_as_a_figure(monkeypatch, capsys):
     monkeypatch.setattr(stress, "measure", lambda *arguments: (ranked, 1, set(), draws))
     flags = ["--header", "header.spice", "--netlist", "cell.spice"]
 
-    assert stress.main(flags + ["--sequence", "1.8"]) == 0
+    assert stress.main(flags + ["--sequence", "1.8", "--draws"]) == 0
     text = capsys.readouterr().out
-    assert dict(sim.FIGURE.findall(text)) == {"v_pair_sequence_v": "1.7", "i_sequence_clamp_peak_ua": "2.5"}
+    assert dict(sim.FIGURE.findall(text)) == {"i_sequence_clamp_peak_ua": "2.5"}
     assert "in vddh_up_vdd_undriven at 500 us" in text
+
+    assert stress.main(flags + ["--sequence", "1.8"]) == 0
+    assert dict(sim.FIGURE.findall(capsys.readouterr().out)) == {"v_pair_sequence_v": "1.7"}
 
     assert stress.main(flags) == 0
     assert "i_sequence_clamp_peak_ua" not in capsys.readouterr().out
+
+
+def test_draws_without_the_sequence_fail(capsys):
+    assert stress.main(["--header", "header.spice", "--netlist", "cell.spice", "--draws"]) == 1
+    assert "needs --sequence" in capsys.readouterr().err
+
+
+# The terminal pairs of the sequence run at the coarser step, its draws at
+# the finer one.
+@pytest.mark.parametrize("steps", [stress.RAMP_STEPS, stress.DRAW_STEPS])
+def test_sequence_step_bound(steps):
+    runs = stress.sequence_phases(3.3, 1.8, 1e-3, 1.8, steps) | stress.undriven_phases(3.3, 1.8, 1e-3, 1.8, steps)
+    for stimulus, analysis in runs.values():
+        _, step, stop, _, bound = analysis.split()
+        assert float(bound) == pytest.approx(float(stop) / steps)
 
 
 def test_no_inputs_fail(monkeypatch, capsys):
@@ -284,7 +302,8 @@ def bleed(tmp_path_factory):
     for name in ("bleed", "bleed_halved"):
         (folder / name).mkdir()
         (folder / name / ".spiceinit").write_text("set num_threads=1\n")
-        *_, draws[name] = stress.measure(header, STRESS / f"{name}.spice", "bleed", 3.3, 1.8, 1e-3, folder / name, 1.8)
+        *_, draws[name] = stress.measure(header, STRESS / f"{name}.spice", "bleed", 3.3, 1.8, 1e-3, folder / name, 1.8,
+                                         draws=True)
 
     deck = folder / "op.sp"
     deck.write_text(f"* op\n.include {header}\nX1 vddh 0 0 sky130_fd_pr__res_xhigh_po w=0.35 l=20\n"
