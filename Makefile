@@ -11,6 +11,7 @@ MAGICRC      := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS       := rail_clamp_2x rail_clamp_1x
 NETLISTS     := $(BLOCKS)
 BENCHES      := standby powerup pulse
+SIGNOFFS     := $(foreach b,$(BLOCKS),signoff-$(b))
 PACKAGE      := $(wildcard hutch_rail/*.py hutch_rail/layout/*.py hutch_rail/layout/floorplans/*.py)
 
 export PDK_ROOT
@@ -24,7 +25,7 @@ DEPS         := build/deps.stamp
 # Build
 # ----------------------------------------------------------------------------
 
-.PHONY: all deps netlists views layout lef model check-layout test pytest signoff crossings extended datasheet clean
+.PHONY: all deps netlists views layout lef model check-layout test pytest signoff $(SIGNOFFS) crossings extended datasheet clean
 
 all: netlists layout lef model
 
@@ -114,20 +115,22 @@ size: | $(DEPS)
 # Tests and signoff
 # ----------------------------------------------------------------------------
 
-test: all check-layout pytest signoff
+# The unit tests and every block's signoff run side by side, because each
+# of them leaves a core idle in its single-threaded steps (pytest, DRC, LVS,
+# extraction). Each one's output is printed whole when it ends, and every one
+# runs to its end even after another has failed.
+test: all check-layout
+	@$(MAKE) --no-print-directory -k -j $(words pytest $(BLOCKS)) --output-sync=target pytest signoff
 
 pytest: | $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-# Every block is run whole, even after one has failed, and the target fails
-# afterwards if any did.
-signoff: all
-	@status=0; \
-	for block in $(BLOCKS); do \
-		start=$$(date +%s); \
-		signoff run signoff/$$block.toml || status=1; \
-		echo "signoff run of $$block took $$(( $$(date +%s) - start )) s"; \
-	done; \
+signoff: $(SIGNOFFS)
+
+$(SIGNOFFS): signoff-%: all
+	@start=$$(date +%s); status=0; \
+	signoff run signoff/$*.toml || status=1; \
+	echo "signoff run of $* took $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
 # Outside CI: the corner crossings that the locked table leaves out, on the

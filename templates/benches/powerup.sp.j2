@@ -13,8 +13,9 @@ Xdut vddh vdd 0 {{ name }}
 Vvddh vddh 0 PWL(0 0 {tramp} {vddh})
 Vvdd  vdd  0 PWL(0 0 {tramp} {vdd})
 
-* both rails start at 0 V
-.tran {tramp/1000} {1.2*tramp} 0 {tramp/500}
+* Both rails start at 0 V. The step is bounded by a hundredth of the ramp,
+* and ngspice's own step control takes smaller ones where the current moves.
+.tran {tramp/1000} {1.2*tramp} 0 {tramp/100}
 * no printing of the whole initial solution into the log
 .option noinit
 
