@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import json
+import os
 import shutil
 
 import pytest
@@ -83,6 +84,34 @@ def test_bad_log_in_a_folder_fails(tmp_path):
                                        "spec/stress/tt_27/stress_standby_to_powerup.out": "missing_account.txt"})
     with pytest.raises(ci_time.CiTimeError):
         ci_time.block_runs(folder, "rail_clamp_2x")
+
+
+def timed(path, seconds):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.touch()
+    os.utime(path, (seconds, seconds))
+
+
+def test_bench_walls_from_command_to_last_log(tmp_path):
+    timed(tmp_path / "spec/stress/tt_27/command.log.cmd", 1000)
+    timed(tmp_path / "spec/stress/tt_27/stress_standby_to_powerup.out", 1009)
+    timed(tmp_path / "spec/stress/tt_27/command.log", 1011)
+    timed(tmp_path / "spec/stress/ff_125/command.log.cmd", 2000)
+    timed(tmp_path / "spec/stress/ff_125/command.log", 2030)
+    timed(tmp_path / "faults/keeper_removed/run/spec/powerup/ff_125/run.log.cmd", 3000)
+    timed(tmp_path / "faults/keeper_removed/run/spec/powerup/ff_125/run.log", 3005)
+    walls = ci_time.bench_walls(tmp_path, "rail_clamp_2x")
+    assert {key: sorted(values) for key, values in walls.items()} == {
+        ("rail_clamp_2x", "spec", "stress"): [11.0, 30.0], ("rail_clamp_2x", "keeper_removed", "powerup"): [5.0]}
+    rows = ci_time.wall_rows(walls)
+    assert [row["bench"] for row in rows] == ["stress", "powerup"]
+    assert rows[0]["total"] == pytest.approx(41.0) and rows[0]["share"] == pytest.approx(41 / 46)
+
+
+def test_command_without_log_fails(tmp_path):
+    timed(tmp_path / "spec/pulse/tt_27/run.log.cmd", 1000)
+    with pytest.raises(ci_time.CiTimeError, match="no log"):
+        ci_time.bench_walls(tmp_path, "rail_clamp_2x")
 
 
 def test_check_seconds(tmp_path):
