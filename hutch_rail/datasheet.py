@@ -681,18 +681,26 @@ class Simulation:
 
 
 def with_wrdata(text, signals):
+    """The deck writing its whole run to wave.txt, and a pulse bench's fine
+    run of the first nanoseconds, where it has one, to fine.txt."""
     lines = text.split("\n")
-    inside = False
+    inside, whole, fine = False, None, None
     for n, line in enumerate(lines):
         word = line.strip().lower()
         if word == ".control":
             inside = True
         elif word == ".endc":
             inside = False
-        elif inside and word == "run":
-            lines[n + 1:n + 1] = ["set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(signals)}"]
-            return "\n".join(lines)
-    raise DatasheetError("the deck has no 'run' line in a .control block")
+        elif inside and word == "run" and whole is None:
+            whole = n
+        elif inside and word.startswith("tran ") and whole is not None and fine is None:
+            fine = n
+    if whole is None:
+        raise DatasheetError("the deck has no 'run' line in a .control block")
+    if fine is not None:
+        lines[fine + 1:fine + 1] = [f"wrdata fine.txt {' '.join(signals)}"]
+    lines[whole + 1:whole + 1] = ["set wr_singlescale", "set wr_vecnames", f"wrdata wave.txt {' '.join(signals)}"]
+    return "\n".join(lines)
 
 
 def read_wave(path, signals):
@@ -738,8 +746,11 @@ def simulate(plot, corner, block, netlist, folder, version):
         figures = sim.run(copy, sim.corner(corner, block_file("signoff", f"{block}.limits.toml")), folder, cell=netlist)
     except sim.SimulationError as error:
         raise DatasheetError(str(error)) from None
+    wave = read_wave(folder / "wave.txt", plot.signals)
+    if (folder / "fine.txt").exists():
+        wave["fine"] = read_wave(folder / "fine.txt", plot.signals)
     return Simulation(plot, corner, deck, folder / "deck.sp", Path(netlist), started.strftime("%Y-%m-%d %H:%M UTC"),
-                      version, figures, read_wave(folder / "wave.txt", plot.signals))
+                      version, figures, wave)
 
 
 def simulate_all(run, block, netlist, folder, workers):
@@ -798,13 +809,17 @@ def rail_and_current(axes, time, voltage, rail, limit, current, label):
 
 
 def draw_pulse(figure, plot, wave, figures, limit):
-    """The spike comes within the first nanosecond, so the first 5 ns get a panel of their own."""
+    """The spike comes within the first nanosecond, so the first 5 ns get a
+    panel of their own, from the bench's fine run where it has one."""
     start, whole = figure.subplots(2, 1)
+    first = wave.get("fine", wave)
+    first_ns = first["time"] * 1e9
+    early = first_ns <= 5
+    rail_and_current(start, first_ns[early], first[plot.signals[0]][early], plot.rails[0], limit,
+                     first[plot.current][early], "current through VSS")
+    peak(start, first_ns[early], first[plot.signals[0]][early], "V")
     time_ns = wave["time"] * 1e9
-    early = time_ns <= 5
     voltage, current = wave[plot.signals[0]], wave[plot.current]
-    rail_and_current(start, time_ns[early], voltage[early], plot.rails[0], limit, current[early], "current through VSS")
-    peak(start, time_ns[early], voltage[early], "V")
     start.set_xlabel("time (ns), first 5 ns")
     rail_and_current(whole, time_ns, voltage, plot.rails[0], limit, current, "current through VSS")
     whole.set_xlabel("time (ns)")

@@ -557,6 +557,33 @@ def test_wrdata_goes_after_run(block):
     assert lines[at + 3] == f"wrdata wave.txt {' '.join(plot.signals)}"
 
 
+@pytest.mark.parametrize("block", BLOCKS)
+def test_fine_run_written_apart(block):
+    plot = datasheet.plots(block)[0]
+    deck = (ROOT / "benches" / f"{block}_pulse.sp").read_text()
+    lines = datasheet.with_wrdata(deck, plot.signals).split("\n")
+    fine = next(n for n, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[fine + 1] == f"wrdata fine.txt {' '.join(plot.signals)}"
+    assert lines.count(f"wrdata wave.txt {' '.join(plot.signals)}") == 1
+
+
+# The spike panel reads the fine run: a fine wave that peaks higher than the
+# whole run's shows its own peak.
+def test_spike_panel_reads_the_fine_run(tmp_path, monkeypatch):
+    config = datasheet.read_config(ROOT / "signoff" / "rail_clamp_2x.toml")
+    run = datasheet.load_run(FIXTURES["rail_clamp_2x"], config)
+    simulation = next(one for one in fake_simulations(run, "rail_clamp_2x") if one.plot.bench == "pulse")
+    wave = simulation.wave
+    fine = {key: value.copy() for key, value in wave.items()}
+    fine[simulation.plot.signals[0]] = fine[simulation.plot.signals[0]] + 0.123
+    simulation.wave = {**wave, "fine": fine}
+    notes = []
+    monkeypatch.setattr(datasheet, "peak", lambda axes, x, y, unit: notes.append(f"{float(max(y)):.4g} {unit}"))
+    datasheet.draw(simulation, 5.0, tmp_path / "plot.png")
+    early = wave["time"] <= 5e-9
+    assert notes == [f"{float(wave[simulation.plot.signals[0]][early].max()) + 0.123:.4g} V"]
+
+
 def test_deck_without_run_fails():
     with pytest.raises(datasheet.DatasheetError, match="no 'run' line"):
         datasheet.with_wrdata("* title\n.control\nprint x\n.endc\n.end\n", ("v(a)",))

@@ -1,0 +1,152 @@
+=======
+CI time
+=======
+
+1. Where the time goes
+======================
+
+The CI job builds both clamps from source, runs the layout checks and the unit
+tests, and runs signoff on each block. Nearly all of its time is ngspice on the
+RC-extracted netlists (716 devices, 3062 nodes and 13200 resistors for
+rail_clamp_2x, 652 devices and 10820 resistors for rail_clamp_1x). Every bench runs
+at the nine corners of the locked table, the stress bench adds 30 mismatch samples
+at tt_27, and each planted fault rebuilds the block in a copy, extracts it again and
+reruns the bench of its row at every corner of that row, one core a fault.
+
+Every bench prints ngspice's own account of each run (its analysis time, Newton
+iterations and accepted time points), and ``python3 -m hutch_rail.ci_time cost``
+reads those lines and the run folders of a CI run into the tables of sections 2
+and 4. The analysis time leaves out the loading of the netlist, which the wall time
+of each run holds.
+
+2. Before the cut
+=================
+
+The tables below were read off the clean-clone CI run of commit bf50aaa, the lock
+copy of issue 17 with the account printed, held to two cores with
+``taskset -c 0,1``. The machine was not idle during that run: runs by hand of the
+studies in section 3 shared its other six cores for most of it, so its times are
+longer than an idle machine gives. On an idle machine the same job took 6050 s on
+two cores at commit 8834d18 (README).
+
+.. include:: ci_time_before.rst
+
+3. The cuts
+===========
+
+No row, corner, sample count, stimulus or planted fault was dropped, and no limit
+moved. The runs by hand quoted in this section used the extracted netlists that
+``signoff extract`` wrote for commit bf50aaa, outside CI, with the project's own
+runner (``hutch_rail.sim``).
+
+3.1 Time points where the waveform moves
+----------------------------------------
+
+The pulse benches forced a time point every 10 ps over the first 5 ns with a
+1000-corner PWL source. ngspice cuts its step after each corner, so every pulse run
+took about 2470 accepted points. Each pulse bench now runs the whole pulse under
+ngspice's own step control with a 0.5 ns bound, then the first 5 ns again on their
+own with a step of 10 ps at most, and the peak is the higher of the fine run's
+maximum and the whole run's maximum after 5 ns. The whole run alone overshoots or
+misses the spike, so it is not read inside the fine run's span. The spike of the
+extracted rail_clamp_2x read as follows.
+
+=======  ==============  =============  =============  =============  =============
+Corner   Whole run only  Fine, 10 ps    Fine, 5 ps     Fine, 2 ps     Forced grid
+=======  ==============  =============  =============  =============  =============
+tt_27    4.171 V         4.145 V        4.145 V        4.145 V        4.144 V
+ss_m40   4.351 V         4.386 V        4.394 V        4.397 V        4.394 V
+=======  ==============  =============  =============  =============  =============
+
+The 10 ps bound of the plan reads the spike up to 11 mV (0.3 %) under a 2 ps bound.
+A shorter fine run, over the first 1 ns, was reviewed and not taken (design review,
+section 7). The clamp_current bench's pulse run now ends at 20 ns, past the 15 ns of
+its turn-on row, with a 0.5 ns bound; t90 read 1.808 ns at ss_m40 with both a 50 ps
+and a 0.5 ns bound. Its ramp keeps a 50 ps bound, because the trigger is read
+between two points of a current that rises steeply; it read 0.75 mV lower than with
+the former 20 ps bound.
+
+3.2 The powered tail
+--------------------
+
+The powered pulse runs 20 us past the pulse, because its release row reads the
+supply current then. Under the trapezoidal rule a long step rings on the held rail's
+fast time constants and biases the average that the row reads. Gear's method damps
+them, so the whole run of the powered bench uses it with a 100 ns bound, and the fine
+run goes back to the trapezoidal rule. The release ratio of rail_clamp_2x at tt_m40
+read as follows.
+
+=====================================  ===============  ===========
+Run                                    Accepted points  Ratio
+=====================================  ===============  ===========
+Forced grid, then trapezoidal, 20 ns   4265             1.00793
+Trapezoidal, 20 ns, no grid            1128             1.00002
+Trapezoidal, 100 ns                    289              -3.24
+Trapezoidal, 5 ns (reference)          4289             1.00733
+Gear, 20 ns                            1152             1.00758
+Gear, 100 ns                           312              1.00702
+=====================================  ===============  ===========
+
+3.3 Slow ramps
+--------------
+
+The power-up and sequence runs are 1 ms ramps, whose step was bounded by a
+five-hundredth of the run. A run that reads only voltages now takes a hundredth: the
+stress bench's power-up, and the sequence bench's terminal pairs, whose worst pair
+at ff_125 read 1.80775 V, 1.80782 V and 1.8078 V with a hundredth, a two-hundredth
+and a five-hundredth. The current drawn from VDD_H over the sequence's edges does
+not allow it. At ff_m40 in the VDD-first edge the trapezoidal rule at a hundredth
+alternated between 6.56 nA and 8.27 nA where a run at a five-thousandth read
+7.41 nA, and overshot to 13.62 nA just after VDD's corner, against a peak of
+13.185 nA at 1 ms. A five-hundredth read 13.186 nA, a two-hundred-and-fiftieth
+13.308 nA, and Gear's method 13.39 nA even at a five-hundredth. The draw therefore
+runs apart, in the bench sequence_draw, at the two corners of its row
+(sequence_clamp_current), with a five-hundredth.
+
+The power-up bench of rail_clamp_2x reads the same kind of current, and a hundredth
+moved its figure by 0.23 % at most over the nine corners, so it takes a hundredth.
+On rail_clamp_1x a hundredth moved the figure by up to 10 % (1.063 uA to 0.950 uA
+at ss_125), so that bench keeps a five-hundredth.
+
+3.4 One ngspice run for each command bench
+------------------------------------------
+
+The command benches loaded the extracted netlist once for every stimulus. The stress
+bench's standby and power-up, the five edges of the sequence, and the clamp_current
+bench's pulse and ramp now each run in one deck. Between runs the deck alters the
+sources' waveforms, and where a rail is driven in one run and floats in the next,
+its source reaches the rail through a link of 1 uOhm that the floating run opens to
+1e15 Ohm.
+
+3.5 The kit's start-up settings in the command benches
+------------------------------------------------------
+
+signoff's own runs, and the project's runner, read the kit's start-up settings,
+among them ``ngbehavior=hsa``, but the command benches ran with one thread set and
+nothing else. Without hsa ngspice took 17.9 s to load the extracted rail_clamp_2x
+for an operating point, with it 3.6 s. hsa also picks the model bins of a device on a
+bin edge as signoff's own runs do, which moves some figures of the command benches
+(section 5).
+
+3.6 Other cuts
+--------------
+
+No run prints its initial solution into its log (``.option noinit``). ``make test``
+runs the unit tests and each block's signoff side by side, because each of them
+leaves a core idle in its single-threaded steps.
+
+4. After the cut
+================
+
+.. include:: ci_time_after.rst
+
+5. Figures before and after
+===========================
+
+.. include:: ci_time_figures.rst
+
+6. Whole runs
+=============
+
+7. The pad ring
+===============

@@ -14,7 +14,7 @@ On a fresh machine, from the repository's root, `make` builds every block and `m
 |-------------|--------------|
 | `make`      | Installs the Python packages, then builds every netlist, bench, layout and view of every block |
 | `make check-layout` | Runs the KLayout guard-ring and tap checks on every block's GDS |
-| `make test` | Runs the layout checks and the unit tests, then `signoff run` on every block |
+| `make test` | Runs the layout checks, then the unit tests and `signoff run` of every block side by side, each printed whole when it ends |
 | `make datasheet` | Writes the page of every block (doc/BLOCK.rst) and its plots from the last signoff run of the block in build/ |
 
 `make check-layout` reads each block's GDS and the [layout] limits of its target file. The clamp devices are those that the table's clamp key names for each kind of well, and an nfet group drawn at another gate length, such as an inverter of rail_clamp_1x, is left out. The guard-ring check wants a closed p+ tap ring in the substrate around every finger group of the clamp devices, with contacts, li1 and metal1 on it and a path through metal to the VSS label. The tap check measures, for every clamp finger, the farthest point of its gate from a contacted p+ tap of its own well, and the finger's drawn width. Each check prints what it measured and exits with 1 on a violation and 2 on input that it cannot read.
