@@ -29,6 +29,10 @@ studies in section 3 shared its other six cores for most of it, so its times are
 longer than an idle machine gives. On an idle machine the same job took 6050 s on
 two cores at commit 8834d18 (README).
 
+That run was stopped during the signoff of rail_clamp_1x to free the machine for
+the run of section 4, so the table below holds rail_clamp_2x only. The cost of
+rail_clamp_1x before the cut is not tabulated.
+
 .. include:: ci_time_before.rst
 
 3. The cuts
@@ -140,13 +144,54 @@ leaves a core idle in its single-threaded steps.
 
 .. include:: ci_time_after.rst
 
+The run above is the clean-clone CI run of commit f675ef4 with an empty HOME, held
+to two cores with ``taskset -c 0,1`` on an otherwise idle machine. Python's SciPy,
+Matplotlib and pytest and the package itself had been uninstalled before it, and
+``make`` installed them.
+
 5. Figures before and after
 ===========================
+
+The figures of rail_clamp_2x are compared below. The moves of a few millivolts on
+the pulse peaks come from the 10 ps fine run (section 3.1). The moves of the
+clamp_current bench's ramp trigger (up to 8.7 mV, 0.5 %) come from the kit's
+start-up settings (section 3.5): the same merged deck without them read the ramp
+trigger at ss_m40 within 0.2 mV of the run before. sequence_clamp_current at ff_125
+moved from 0.989 uA to 0.719 uA (27 %), far under its 10 uA limit. A run by hand of
+the merged sequence deck at ff_125 with a five-hundredth step and without the kit's
+start-up settings read 0.989305 uA, as before the cut, so the move is taken to come
+from the start-up settings, whose bin choice signoff's own runs share. No run yet
+shows which device's bin moves it; that stays open.
 
 .. include:: ci_time_figures.rst
 
 6. Whole runs
 =============
 
+The whole CI job is listed in the following table.
+
+=======  =====  ==================================  =========
+Commit   Cores  Machine                             Time
+=======  =====  ==================================  =========
+8834d18  2      idle                                6050 s
+8834d18  8      idle                                2217 s
+f675ef4  2      idle                                3930 s
+=======  =====  ==================================  =========
+
+The job now takes 3930 s on two cores, against the 1800 s that issue 17 asked for, so
+the target is missed. No eight-core run of the cut was made. In that run the
+signoff of rail_clamp_2x took 3646 s and that of rail_clamp_1x 3884 s, side by side
+with the unit tests. What remains is mostly the fine run that the plan asks of every
+pulse run (about 511 points), the planted faults that rerun a pulse bench at nine
+corners on one core each, the sequence's draws at a five-hundredth step, and the
+power-up of rail_clamp_1x at a five-hundredth.
+
 7. The pad ring
 ===============
+
+The ring's extracted netlist holds both clamps, so a time point costs about the sum
+of the two blocks'. Its eight ESD modes at three corners are 24 pulse runs of the
+fine and whole run each, about as many points as the nine pulse corners of both
+clamps together, so by the same measure the ring would add several hundred seconds
+on two cores before its stress runs, its extraction and its planted faults, over the
+15 minutes that the plan gives it.

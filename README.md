@@ -25,7 +25,7 @@ On a fresh machine, from the repository's root, `make` builds every block and `m
 
 The CI job, `.ci/run`, checks that the tools are on PATH, builds from a clean `build/` with `make test`, the test command above, and prints the open items and the verdict.
 
-The whole job with both blocks, on a clean clone of commit 8834d18 with an empty HOME on an otherwise idle machine, took 2217 s on all eight cores of the build machine and 6050 s (101 minutes) when held to two cores with `taskset -c 0,1`, against the CI limit of 120 minutes. In the two-core run the spec benches of the two blocks took 2635 s and 2009 s and their planted faults 758 s and 536 s, so those dominate. An earlier clean-clone run of commit 29223bf took 1904 s on eight cores and 5565 s on two, with another job on the remaining six.
+The specification's limit for the whole CI job is 60 minutes on two cores. On a clean clone of commit f675ef4 with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise idle machine, the job took 3930 s, so the 1800 s that leaves room for the pad ring is not met yet (doc/reports/ci_time.rst). Commit 8834d18 took 6050 s on two cores and 2217 s on eight.
 
 ## Verilog-A model
 
