@@ -22,7 +22,7 @@ PULSE_LEVEL = 0.9
 # step is bounded as in the pulse bench, and the ramp's at 50 ps, because the
 # trigger is read between two time points of a current that rises steeply.
 PULSE_STOP  = 20e-9
-PULSE_STEP  = 0.5e-9
+PULSE_STEP  = render.PULSE_STEP
 RAMP_STEP   = 50e-12
 RAMP_TOP    = 5.0
 RAMP_TIME   = 10e-9
@@ -197,8 +197,8 @@ def ramp_stimulus(rails=BLOCKS["rail_clamp_2x"]):
 # about as much as either transient. The ramp's source reaches the rail
 # through a link that the pulse run holds open and the ramp run shorts, and
 # the ramp run sets the pulse source to zero.
-LINK_OPEN  = 1e15
-LINK_SHORT = 1e-6
+LINK_OPEN  = stress.LINK_OPEN
+LINK_SHORT = stress.LINK_SHORT
 
 
 def joined(pulse, ramp, rails=BLOCKS["rail_clamp_2x"]):
