@@ -195,3 +195,68 @@ fine and whole run each, about as many points as the nine pulse corners of both
 clamps together, so by the same measure the ring would add several hundred seconds
 on two cores before its stress runs, its extraction and its planted faults, over the
 15 minutes that the plan gives it.
+
+8. What the remaining time is made of
+=====================================
+
+The runs by hand in this section used the extracted netlists and the decks that
+signoff wrote in the clean-clone CI run of commit f675ef4, with the kit's start-up
+settings, one run a core, outside CI.
+
+8.1 The linear solve
+--------------------
+
+``perf record`` over the fine run of rail_clamp_1x's powered bench at tt_27 (511
+points, 1251 Newton iterations, 42 s) put 60 % of the samples in one inner loop, a
+sparse column update of the form x[i] -= L[p] * x[j] over KLU's packed factor. The
+ngspice binary has no symbols, so the loop was named from its machine code, not from a
+symbol. Each Newton iteration therefore costs mostly the numeric LU factorisation of
+the extracted network, about 34 ms a iteration on one idle core, rather than the
+evaluation of the 652 devices. ngspice's other solver (Sparse 1.3) took 689 s for the
+same run.
+
+The extracted resistor networks are dense: rail_clamp_1x has 10820 resistors on 2829
+nodes, and 1638 of them are over 1 MOhm; rail_clamp_2x has 13200, of which 2359 are over
+1 MOhm. A copy of the 1x netlist without those 1638 resistors ran the same fine run in
+20.7 s and read the spike 12 uV higher. The time does not follow that cut in any
+steady way, though: copies without the resistors over 10 kOhm, 100 kOhm and 10 MOhm
+took 21.5 s, 32.2 s and 39.2 s, copies of the whole netlist with only the order of its
+resistor lines shuffled took 28.6 s, 34.6 s and 47.8 s, and two runs of one unchanged
+deck, side by side on two cores, took 27.6 s and 42.0 s. A single timing on this
+machine therefore carries up to about a third of noise, and the fill of the
+factorisation depends on the ordering that KLU finds for each network. No layout was
+changed for it, and signoff's netlists are simulated as they are extracted.
+
+Four runs of that deck held to two cores took 93 s, twice the 46 s of two runs, so
+running more ngspice processes than cores costs no throughput here, and running the
+two blocks' signoffs side by side neither gains nor loses against running them one
+after the other, apart from the idle core of the single-threaded steps.
+
+8.2 The powered pulse of rail_clamp_1x
+--------------------------------------
+
+The powered bench of rail_clamp_1x took 3480 s of the 12554 s of ngspice analysis in
+the CI run (27.7 %), and its runs at 27 C and -40 C took 300 s to 640 s each against
+30 s to 52 s at 125 C. In those runs the chain does not hold VDD steady under the
+pulse: it regulates VDD (report "Powered pulse of rail_clamp_1x") and the loop
+oscillates. At tt_27, between 20 ns and 100 ns, VDD swings between 2.40 V and 3.27 V,
+with 87 turning points under a 10 ps step bound and 137 with Gear's method at the same
+bound, and the whole run puts about 1050 of its 1553 points into those 100 ns.
+The oscillation stays at every step bound that was tried (10 ps and 0.5 ns, trapezoidal
+and Gear), so it is the circuit's, not the integrator's. It does not set the row,
+whose peak is the 4.07 V spike of the first nanosecond, but the whole run at the
+bench's 100 ns bound reads the highest point after the fine span 54 mV (1.7 %) lower
+than a 10 ps run does, and the printed plateau depends on where in a swing 90 ns
+falls (2.45 V in the CI run, 3.14 V under a 10 ps bound with the trapezoidal rule).
+The trigger that issue 20 asks for holds the clamp on once fired; until it lands, this
+bench costs what its oscillation costs.
+
+8.3 Where it stands
+-------------------
+
+The job takes 3930 s on two cores, over the specification's 60 minutes as well as the
+1800 s asked for. The cuts of section 3 are those that the plan allows without moving a
+row, a corner or a stimulus. The rest of the time is the fine run that the plan asks
+of every pulse run (3292 s of the 12554 s of analysis, 26 %), the powered oscillation of
+rail_clamp_1x (section 8.2), the planted faults, each a pulse or stress bench at nine
+corners, and under all of them the factorisation of section 8.1.
