@@ -63,7 +63,8 @@ def rails_of(block):
 def measured_by(block):
     """Sizing predictions, by quantity, against the bench figure that measures it."""
     node = rails_of(block).node
-    return {"standby": f"standby.i_{node}_na", "plateau": f"pulse.{node}_plateau_v", "tau": None}
+    return {"standby": f"standby.i_{node}_na", "plateau": f"pulse.{node}_plateau_v", "tau": None,
+            "hold": "hold.on_time_ns"}
 
 
 def block_file(folder, name):
@@ -530,6 +531,10 @@ def read_faults(config, report=None):
         else:
             target = f"{entry.get('command', '').split()[-1]}, printing '{entry.get('says', '')}'"
         outcome = outcomes.get(name, {})
+        if "fails" in entry and outcome and entry["fails"] not in outcome.get("text", ""):
+            # the run judged the fault against another item than the
+            # configuration names now, so its outcome does not apply
+            outcome = {}
         faults.append(Fault(name, planted[:1].upper() + planted[1:], target, outcome.get("status", ""),
                             outcome.get("text", ""), outcome.get("pending", "")))
     return faults
@@ -937,6 +942,27 @@ def mismatch_rows(run):
     return found
 
 
+def every_corner_table(run, config, name, stand_in=None):
+    """One row's value at every corner of the table, with its margin, and the
+    stand-in row's value at the corners where it runs. A corner without a
+    value says so."""
+    row = run.row(name)
+    other = run.row(stand_in) if stand_in else None
+    body = []
+    for entry in config.get("corner", []):
+        corner = entry["name"]
+        value = row.at(corner)
+        line = [corner, number(value, 4) if value is not None else "not measured",
+                number(row.margin(value), 4) if value is not None else ""]
+        if other is not None:
+            line.append(number(other.at(corner), 4) if other.at(corner) is not None else "")
+        body.append(line)
+    header = ["Corner", f"{name} ({row.unit})", f"Margin ({row.unit})"]
+    if other is not None:
+        header.append(f"{stand_in} ({other.unit})")
+    return simple_table(header, body)
+
+
 def mismatch_table(run):
     body = [(row.name, count, ", ".join(row.corners) or "every corner", number(row.least), number(mean),
              number(sigma, 3), number(row.greatest), row.unit, row.limit, amount, row.status)
@@ -1091,6 +1117,7 @@ def render_page(block, run, config, simulations, links, command, layout=None):
             "conditions": conditions_table(run),
             "results": results_table(run),
             "mismatch": mismatch_table(run),
+            "hold": every_corner_table(run, config, "clamp_hold", "clamp_hold_rtemp"),
             "predictions": predictions_table(read_predictions(ROOT / "targets" / f"{block}.sizes.toml", config),
                                              run, simulations, measured_by(block)),
             "faults": faults_table(faults),

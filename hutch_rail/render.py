@@ -10,7 +10,7 @@ from . import target as targets
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "templates"
-BENCHES = ("standby", "powerup", "pulse", "pulse_powered", "esd_ramp")
+BENCHES = ("standby", "powerup", "pulse", "pulse_powered", "esd_ramp", "hold")
 
 # The pulse benches run the first 5 ns again on their own with a step of
 # 10 ps at most, for the turn-on spike near 0.1 ns.
@@ -29,6 +29,26 @@ SOURCE_RESISTANCE = 100.0
 RELEASE_AFTER = 20e-6
 RELEASE_WINDOW = 1e-6
 RELEASE_STEP = 100e-9
+
+# hold: the protected rail stepped from 0 V to its nominal voltage with a
+# 2 ns edge through 10 Ohm, and the time until the current drawn from the
+# step falls below 10 mA (row clamp_hold). The run ends at HOLD_STOP, nearly
+# twice the longest hold of either schematic at any corner (3.14 us,
+# rail_clamp_1x at ff_125). Its step is bounded by HOLD_STEP, with the
+# trapezoidal rule: on a 10 nF capacitor charged through the 10 Ohm it read
+# the hold within 0.1 % of the hand figure at 20 ns, where Gear's method read
+# it 1.2 % short (7 % at 50 ns), and on the extracted rail_clamp_1x at tt_27
+# it took 132 s against Gear's 322 s.
+HOLD_EDGE = 2e-9
+HOLD_RESISTANCE = 10.0
+HOLD_CURRENT = 10e-3
+HOLD_STOP = 6e-6
+HOLD_STEP = 20e-9
+# The run stops at the first point after HOLD_ARMED where the current drawn
+# is below HOLD_CURRENT. A clamp that fires draws far more by then (about
+# 200 mA at 3 ns for rail_clamp_2x and 85 mA for rail_clamp_1x on the
+# schematics), and one that does not has fallen below it already.
+HOLD_ARMED = 5e-9
 
 
 def environment():
@@ -117,6 +137,12 @@ def bench_text(target, bench, target_path):
         "release_from": release_from,
         "release_stop": release_from + RELEASE_WINDOW,
         "release_step": RELEASE_STEP,
+        "hold_edge": HOLD_EDGE,
+        "hold_resistance": HOLD_RESISTANCE,
+        "hold_current": HOLD_CURRENT,
+        "hold_stop": HOLD_STOP,
+        "hold_step": HOLD_STEP,
+        "hold_armed": HOLD_ARMED,
     }
     return environment().get_template(template).render(**context)
 

@@ -18,11 +18,13 @@ BODY = re.compile(r"(?i)^sky130_fd_pr__res_xhigh_po(?:_\d+p\d+)?$")
 LENGTH = re.compile(r"(?i)^l=((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)$")
 CELL_INCLUDE = re.compile(r"(?im)^\.include\s+\S*cells/\S+\.spice\s*$")
 
-# corner, bench and bench figure; {rail} is the bench node of the block's
-# pulsed rail (vddh of the 2xVDD clamp, vdd of the 1.8 V clamp)
+# corner, and the benches that run there with the figure of each; {rail} is
+# the bench node of the block's pulsed rail (vddh of the 2xVDD clamp, vdd of
+# the 1.8 V clamp). The short-RC corner runs the pulse and the hold, the
+# long-RC corner the power-up.
 FIGURES = {
-    "ss_125": ("pulse",   "{rail}_peak_v"),
-    "ff_m40": ("powerup", "i_clamp_peak_ua"),
+    "ss_125": (("pulse", "{rail}_peak_v"), ("hold", "on_time_ns")),
+    "ff_m40": (("powerup", "i_clamp_peak_ua"),),
 }
 
 
@@ -68,10 +70,12 @@ def scaled_netlist(text, factor):
 
 
 def figures(cell):
-    """Corner to bench, bench figure and printed figure, for the cell's rail."""
+    """Corner to a list of bench, bench figure and printed figure, for the
+    cell's rail."""
     node = clamp_current.rails_of(cell).node
-    return {corner: (bench, figure.format(rail=node), figure.format(rail=node) + "_rtemp")
-            for corner, (bench, figure) in FIGURES.items()}
+    return {corner: [(bench, figure.format(rail=node), figure.format(rail=node) + "_rtemp")
+                     for bench, figure in runs]
+            for corner, runs in FIGURES.items()}
 
 
 def scale(corner, netlist, cell, folder):
@@ -155,7 +159,8 @@ def main(argv=None):
 
         # figures of other corners
         if name not in table:
-            owners = ", ".join(f"{printed} belongs to {corner}" for corner, (*_, printed) in table.items())
+            owners = ", ".join(f"{printed} belongs to {corner}"
+                               for corner, runs in table.items() for *_, printed in runs)
             print(f"rtemp: nothing runs at {name}; {owners}")
             return 0
 
@@ -163,23 +168,26 @@ def main(argv=None):
             arguments.header = str(sim.header(point, arguments.folder))
         if not arguments.header or not arguments.netlist:
             raise RtempError("no header or netlist given (SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-        bench, figure, printed = table[name]
-
         netlist, factor, count = scale(name, arguments.netlist, cell, arguments.folder)
         sheet = study.passive_cards(point)["sw_sky130_fd_pr__res_xhigh_po_rs"]
         print(f"rtemp: body factor {factor:.4f} at {name}, {point.temp:g} C and {sheet:g} Ohm/sq, "
               f"on {count} res_xhigh_po bodies", flush=True)
 
-        started = time.monotonic()
-        value = run_bench(bench, figure, cell, arguments.header, netlist, arguments.folder)
-        seconds = time.monotonic() - started
+        # Every bench of the corner runs before any figure is printed, so a
+        # failed run leaves no figure of the corner behind.
+        results = []
+        for bench, figure, printed in table[name]:
+            started = time.monotonic()
+            value = run_bench(bench, figure, cell, arguments.header, netlist, arguments.folder)
+            results.append((bench, printed, value, time.monotonic() - started))
     except (RtempError, clamp_current.ClampError, sim.SimulationError, stress.StressError, targets.TargetError,
             OSError, ValueError) as error:
         print(f"rtemp: {error}", file=sys.stderr)
         return 1
 
-    print(f"{printed} = {value:.6g}")
-    print(f"rtemp: {bench} bench on the scaled netlist in {seconds:.0f} s")
+    for bench, printed, value, seconds in results:
+        print(f"{printed} = {value:.6g}")
+        print(f"rtemp: {bench} bench on the scaled netlist in {seconds:.0f} s")
     return 0
 
 

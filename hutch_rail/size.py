@@ -11,7 +11,7 @@ from pathlib import Path
 
 from scipy import optimize
 
-from . import sim, study, target
+from . import render, sim, study, target
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -137,6 +137,31 @@ def lag(tau, vddh, ramp):
 def on_time(tau, plateau, release):
     """Hold of the release model, in s."""
     return tau * math.log(plateau / release)
+
+
+def regulated_hold(switch, tau, held, end, steps=40):
+    """On-time of a clamp after a step through a resistance, in s, in two
+    phases. switch(v) is the rail's height above rc at which the detector's
+    first stage switches with the rail at v. First rc charges from 0 towards
+    the held rail with tau, until the rail is switch(held) above it. Then the
+    clamp lets go only as fast as rc follows: the rail stays switch(v) above
+    rc and climbs to end, where the current drawn falls below the bench's
+    threshold, with rc rising at switch(v) / tau."""
+    first = switch(held)
+    if not 0 < first < held:
+        return 0.0
+    time = tau * math.log(held / first)
+    if end <= held:
+        return time
+    below, lag = held, first
+    for step in range(1, steps + 1):
+        rail = held + (end - held) * step / steps
+        now = switch(rail)
+        if not 0 < now < rail:
+            return math.inf
+        time += tau * ((rail - now) - (below - lag)) / ((now + lag) / 2)
+        below, lag = rail, now
+    return time
 
 
 def gate_capacitance(w, l, cox):
@@ -852,6 +877,44 @@ class Sizing:
         return release, (f"Vt1 is the first stage's switch point at {SHORT_RC} with VDD at the plateau, "
                          f"{show(release, 'V')}.")
 
+    def hold_rail(self, corner):
+        """The protected rail in the hold bench: the nominal rail through the
+        bench's resistance into the clamp, whose channels at the corner carry
+        the current with the contacts and buses in series."""
+        final = self.result.sizes[self.shape.clamp[0]]
+        per_cut, cuts = self.given["contact_resistance"], self.given["cuts_per_strip"]
+        series = contact_resistance(final["fingers"], per_cut, cuts, self.shape.contact_sides) + self.need["bus_resistance"]
+
+        def channel(current):
+            if len(self.shape.clamp) == 2:
+                return clamp_channel(self.curves, corner, final["fingers"], current)[0]
+            return channel_voltage(self.curves, corner, final["w"] * final["fingers"], final["l"], current)
+
+        def excess(current):
+            return channel(current) + current * (series + render.HOLD_RESISTANCE) - self.rail
+
+        top = self.rail / render.HOLD_RESISTANCE
+        if excess(top * 1e-6) >= 0:
+            return self.rail
+        current = optimize.brentq(excess, top * 1e-6, top, xtol=top * 1e-9)
+        return self.rail - current * render.HOLD_RESISTANCE
+
+    def hold_bench(self, corner, tau, total, l):
+        """On-time in the hold bench, in s, by regulated_hold: the first
+        stage is MP1 against MR in the 2xVDD clamp, with VDD taken at 0 V,
+        and MP1 against MN1 in the 1.8 V clamp. The hold ends where the rail
+        has climbed to the nominal voltage less the threshold current's drop
+        in the bench's resistance. It leaves out the time that the chain
+        takes to turn the clamp off, and, in the 2xVDD clamp, MR charging
+        the floating VDD, which weakens MR as the hold goes on."""
+        pull = self.result.sizes["MR" if self.shape.release == "current_release" else "MN1"]
+
+        def switch(rail):
+            return release_point(self.curves, corner, (total, l), (pull["w"] * pull["fingers"], pull["l"]), rail)
+
+        end = self.rail - render.HOLD_CURRENT * render.HOLD_RESISTANCE
+        return regulated_hold(switch, tau, self.hold_rail(corner), end)
+
     def powered_bound(self, factor):
         """Least nominal tau that keeps the powered peak under its bound at
         every corner."""
@@ -929,6 +992,8 @@ class Sizing:
         self.result.predictions["tau_" + TYPICAL] = tau[TYPICAL]
         self.result.predictions["tau_" + SHORT_RC] = tau[SHORT_RC]
         self.result.predictions["tau_" + max(tau, key=tau.get)] = max(tau.values())
+        for corner in (TYPICAL, SHORT_RC):
+            self.result.predictions["hold_" + corner] = self.hold_bench(corner, tau[corner], total, mp1["l"])
         held = on_time(tau[SHORT_RC], self.plateau, release)
         self.add("hold", SHORT_RC,
                  f"on-time {ratio:.2f} x tau {show(tau[SHORT_RC], 's')} = {show(held, 's')} >= "
@@ -1345,7 +1410,7 @@ def sizes_text(result, out):
         "",
         "[predictions]",
     ]
-    units = {"tau": "s", "plateau": "V", "standby": "A"}
+    units = {"tau": "s", "plateau": "V", "standby": "A", "hold": "s"}
     width = max(len(key) for key in result.predictions)
     for key, value in result.predictions.items():
         lines.append(f"{key:<{width}} = \"{show(value, units[key.split('_')[0]], 4)}\"")

@@ -612,11 +612,75 @@ def powered(corners=POWERED_CORNERS, workers=8):
 
 
 # ----------------------------------------------------------------------------
+# Hold against a hand estimate
+# ----------------------------------------------------------------------------
+# The extracted netlist that signoff wrote in its last run of the block, its
+# tau read as in extracted_tau, and its hold from the committed hold bench,
+# against the two-phase estimate of the sizing tool's regulated_hold from
+# that tau, the rail that the tool finds held by the clamp, and the first
+# stage's switch points from the kit's device data.
+
+def hold_estimate(block, corner="tt_27"):
+    from . import devices, render, size
+
+    netlist = ROOT / "build" / "signoff" / block / "netlists" / f"{block}.spice"
+    if not netlist.is_file():
+        raise sim.SimulationError(f"{netlist} does not exist; run 'signoff run signoff/{block}.toml' first")
+    path = ROOT / "targets" / f"{block}.toml"
+    operating = target.load(path).operating
+    rail = "vddh" if block == "rail_clamp_2x" else "vdd"
+    point = sim.corner(corner, ROOT / "signoff" / f"{block}.limits.toml")
+
+    # tau: the lag of rc behind the rail over the power-up ramp, over its slope
+    probes = [f"v({rail})", "v(xdut.rc)"]
+    text = (ROOT / "benches" / f"{block}_powerup.sp").read_text()
+    BUILD.mkdir(parents=True, exist_ok=True)
+    deck = BUILD / f"hold_lag_{block}.sp"
+    deck.write_text(text.replace(".endc", f"wrdata waves.txt {' '.join(probes)}\n.endc", 1))
+    folder = BUILD / f"hold_lag_{block}_{corner}"
+    sim.run(deck, point, folder, cell=netlist)
+    time, values = waves(folder, probes)
+    ramp = (time > 0.2 * operating["powerup_time"]) & (time < operating["powerup_time"])
+    slope = operating[rail] / operating["powerup_time"]
+    tau_extracted = float(np.max(values[probes[0]][ramp] - values[probes[1]][ramp])) / slope
+
+    # the extracted hold
+    measured = sim.run(ROOT / "benches" / f"{block}_hold.sp", point, BUILD / f"hold_{block}_{corner}", cell=netlist)
+
+    # the estimate, with the tool's held rail and switch points
+    sizing = size.Sizing(path, devices.load(), None)
+    result = sizing.run()
+    mp1 = result.sizes["MP1"]
+    pull = result.sizes["MR" if block == "rail_clamp_2x" else "MN1"]
+    total, length = mp1["w"] * mp1["fingers"], mp1["l"]
+
+    def switch(level):
+        return size.release_point(sizing.curves, corner, (total, length), (pull["w"] * pull["fingers"], pull["l"]), level)
+
+    held = sizing.hold_rail(corner)
+    end = operating[rail] - render.HOLD_CURRENT * render.HOLD_RESISTANCE
+    first = switch(held)
+    estimate = size.regulated_hold(switch, tau_extracted, held, end)
+    summary = {"tau_ns": tau_extracted * 1e9, "held_v": held, "measured_held_v":
+               operating[rail] - measured["i_hold_peak_ma"] * 1e-3 * render.HOLD_RESISTANCE,
+               "switch_v": first, "end_v": end, "switch_end_v": switch(end),
+               "first_phase_ns": tau_extracted * math.log(held / first) * 1e9,
+               "estimate_ns": estimate * 1e9, "extracted_ns": measured["on_time_ns"]}
+    summary["ratio"] = summary["extracted_ns"] / summary["estimate_ns"]
+    print(f"{block} at {corner}, extracted netlist {netlist.relative_to(ROOT)}")
+    for name, value in summary.items():
+        print(f"  {name:<16} {value:.4g}")
+    return summary
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 STUDIES = {"mim_cut": mim_cut, "powered": powered, "rail_order": rail_order, "tau": tau,
-           "extracted_tau": extracted_tau}
+           "extracted_tau": extracted_tau,
+           "hold_estimate_2x": lambda: hold_estimate("rail_clamp_2x"),
+           "hold_estimate_1x": lambda: hold_estimate("rail_clamp_1x")}
 
 
 def main(argv=None):

@@ -248,6 +248,41 @@ def test_rows_added_after_the_run_are_not_measured():
     assert "pulse_peak_vdd_hot" in sentence and "powerup_clamp_current_cold" in sentence
 
 
+# ----------------------------------------------------------------------------
+# The hold at every corner
+# ----------------------------------------------------------------------------
+
+def hold_run(block, config, run, holds, stand_in):
+    """The fixture's run with the hold rows given values by corner."""
+    def values(name, found):
+        return [datasheet.Value(name, corner, value, "ns", "extracted") for corner, value in found.items()]
+    rows = [datasheet.Row(**{**vars(row), "values": values(row.name, holds)}) if row.name == "clamp_hold" else
+            datasheet.Row(**{**vars(row), "values": values(row.name, stand_in)}) if row.name == "clamp_hold_rtemp"
+            else row for row in run.rows]
+    return datasheet.Run(run.folder, rows, None, "", "")
+
+
+def test_hold_of_every_corner(block, config, run):
+    held = hold_run(block, config, run, {"tt_27": 641.5, "ss_125": 199.9}, {"ss_125": 250.0})
+    table = datasheet.every_corner_table(held, config, "clamp_hold", "clamp_hold_rtemp")
+    lines = {line.split()[0]: re.split(r"\s{2,}", line.strip()) for line in table.splitlines()[3:-1]}
+    assert list(lines) == [entry["name"] for entry in config["corner"]]
+    assert lines["tt_27"] == ["tt_27", "641.5", "441.5"]
+    # just under the 200 ns limit, the margin is negative
+    assert lines["ss_125"] == ["ss_125", "199.9", "-0.1", "250"]
+    assert lines["ff_m40"] == ["ff_m40", "not measured"]
+
+
+def test_hold_of_a_run_without_it_is_not_measured(block, config, run):
+    table = datasheet.every_corner_table(run, config, "clamp_hold", "clamp_hold_rtemp")
+    assert table.count("not measured") == len(config["corner"])
+
+
+def test_hold_table_of_a_missing_row_fails(block, config, run):
+    with pytest.raises(datasheet.DatasheetError, match="no row clamp_gone"):
+        datasheet.every_corner_table(run, config, "clamp_gone")
+
+
 def test_unmeasured_row_keeps_its_configured_limit():
     line = datasheet.unmeasured({"name": "a", "about": "A", "min": 1.0, "max": 2.5, "unit": "V", "stretch": True})
     assert (line.about, line.limit, line.unit, line.status) == ("A", "at least 1, at most 2.5", "V", "not measured (stretch)")
@@ -445,8 +480,20 @@ def test_page_fault_outcomes_come_from_the_report(block, page):
         assert table_line(page, "sizing_us_for_ms", FAULTS)[-1] == "error"
     else:
         assert table_line(page, "stage_removed", FAULTS)[1:] == ["row standby_current", "caught"]
-        assert table_line(page, "rc_cut_tenfold", FAULTS)[1:] == ["row pulse_peak_vdd", "not caught"]
-        assert 'The pending list gives "listed miss: with C1 cut tenfold' in " ".join(page.split())
+        # the fixture's run judged the fault against pulse_peak_vdd, which the
+        # configuration no longer names, so its outcome is not taken
+        assert table_line(page, "rc_cut_tenfold", FAULTS)[1:] == ["row clamp_hold", "not in this run"]
+        assert "listed miss: with C1 cut tenfold" not in " ".join(page.split())
+
+
+def test_fault_outcome_of_another_row_is_not_taken():
+    config = {"fault": [{"name": "cut", "patch": "tests/faults/rc_cut_tenfold.patch", "fails": "spec:clamp_hold"}]}
+    def outcome(text):
+        report = {"checks": {"faults": {"items": [{"name": "cut", "status": "pass", "text": text}]}}}
+        return datasheet.read_faults(config, report)[0].outcome
+    assert outcome("caught by spec:clamp_hold: 21.3 ns (at least 200) at ss_m40") == "caught"
+    assert outcome("caught by spec:pulse_peak_vdd: 4.5 V (at most 3.6) at ss_125") == "not in this run"
+    assert outcome("") == "not in this run"
 
 
 def test_1x_page_without_layout_figures_fails():

@@ -20,6 +20,13 @@ ONE_RAIL = ROOT / "targets" / "rail_clamp_1x.toml"
 LEAKAGE = 1.5
 VOLTAGE = 0.10
 TAU = 0.10
+# The tool's hold in the hold bench has two phases: rc charges until the
+# held rail is the first stage's switch point above it, then the rail climbs
+# with rc at that height above it. It leaves out the chain's own turn-off
+# and, in the 2xVDD clamp, MR charging the floating VDD. The predictions were
+# 0.64 to 0.96 of the schematic's hold in the runs of issue 18; the band is
+# tight enough to catch a prediction off by a factor of 2.
+HOLD = (0.55, 1.25)
 
 
 def size_and_render(path, folder):
@@ -82,6 +89,14 @@ def test_clamp_voltage_at_one_ampere(sized, tmp_path):
     assert predicted == pytest.approx(simulated, rel=VOLTAGE)
 
 
+@pytest.mark.parametrize("corner", ["tt_27", "ss_125"])
+def test_hold(sized, corner, tmp_path):
+    result, rendered = sized
+    predicted = result.predictions[f"hold_{corner}"] * 1e9
+    simulated = bench(rendered, "hold", corner, tmp_path)["on_time_ns"]
+    assert HOLD[0] < predicted / simulated < HOLD[1], (predicted, simulated)
+
+
 def test_rc_constant(sized, tmp_path):
     """R1 and the stacked MiMs of the sized schematic alone, stepped by 1 V,
     against the tool's tau at tt_27."""
@@ -111,6 +126,14 @@ def test_one_rail_clamp_voltage_at_one_ampere(one_rail, tmp_path):
     predicted = size.channel_voltage(devices.load(), "ss_125", mn["w"] * mn["fingers"], mn["l"], 1.0)
     simulated = bench(rendered, "pulse", "ss_125", tmp_path, "rail_clamp_1x")["vdd_plateau_v"]
     assert predicted == pytest.approx(simulated, rel=VOLTAGE)
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_125"])
+def test_one_rail_hold(one_rail, corner, tmp_path):
+    result, rendered = one_rail
+    predicted = result.predictions[f"hold_{corner}"] * 1e9
+    simulated = bench(rendered, "hold", corner, tmp_path, "rail_clamp_1x")["on_time_ns"]
+    assert HOLD[0] < predicted / simulated < HOLD[1], (predicted, simulated)
 
 
 def test_one_rail_rc_constant(one_rail, tmp_path):

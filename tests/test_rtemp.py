@@ -2,6 +2,7 @@
 # test_rtemp.py : res_xhigh_po drift restored in the netlist
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 
@@ -128,7 +129,8 @@ def test_other_corners_run_nothing(tmp_path, monkeypatch, capsys, block, peak):
                        "--netlist", "missing.spice", "--folder", str(tmp_path)]) == 0
     text = capsys.readouterr().out
     assert not sim.FIGURE.findall(text)
-    assert f"{peak} belongs to ss_125" in text and "i_clamp_peak_ua_rtemp belongs to ff_m40" in text
+    assert f"{peak} belongs to ss_125" in text and "on_time_ns_rtemp belongs to ss_125" in text
+    assert "i_clamp_peak_ua_rtemp belongs to ff_m40" in text
 
 
 def test_unknown_block_fails(tmp_path, capsys):
@@ -162,17 +164,47 @@ def test_pulse_deck_takes_header_and_netlist(tmp_path):
     assert ".tran 10p 1.14e-07 0 5e-10" in lines
 
 
-@pytest.mark.parametrize("block, netlist, peak", [("rail_clamp_2x", "shunt.spice", "vddh_peak_v_rtemp"),
-                                                   ("rail_clamp_1x", "shunt_1x.spice", "vdd_peak_v_rtemp")])
-def test_pulse_peak_on_a_shunt(tmp_path, capsys, block, netlist, peak):
-    # 1 A into 4 Ohm; the kit resistor beside the shunt takes microamps
+def hold_by_hand(volts, ohms=10.0, farads=10e-9, edge=2e-9, current=10e-3):
+    """On-time of a capacitor charged through ohms by a ramp of edge to
+    volts: after the ramp the current is volts / ohms x (tau / edge) x
+    (1 - exp(-edge / tau)) and decays with tau = ohms x farads, in ns."""
+    tau = ohms * farads
+    start = volts / ohms * tau / edge * (1 - math.exp(-edge / tau))
+    return (edge + tau * math.log(start / current)) * 1e9
+
+
+@pytest.mark.parametrize("block, netlist, peak, volts, rail_farads", [
+    ("rail_clamp_2x", "capacitor.spice", "vddh_peak_v_rtemp", 3.3, 0.0),
+    ("rail_clamp_1x", "capacitor_1x.spice", "vdd_peak_v_rtemp", 1.8, 100e-12)])
+def test_pulse_and_hold_on_a_capacitor(tmp_path, capsys, block, netlist, peak, volts, rail_farads):
+    # 100 nC of the 1 A pulse (2 ns edges, 100 ns wide) into 10 nF, with the
+    # rail capacitance that the block's pulse bench adds; the hold's current
+    # decays through 10 Ohm into the same 10 nF
     code = rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--corner", "ss_125",
                        "--netlist", str(RTEMP / netlist), "--folder", str(tmp_path)])
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in sim.FIGURE.findall(text)}
-    assert code == 0 and list(figures) == [peak]
-    assert figures[peak] == pytest.approx(4.0, rel=1e-3)
+    assert code == 0 and list(figures) == [peak, "on_time_ns_rtemp"]
+    assert figures[peak] == pytest.approx(100e-9 / (10e-9 + rail_farads), rel=2e-3)
+    assert figures["on_time_ns_rtemp"] == pytest.approx(hold_by_hand(volts), rel=0.01)
     assert "on 1 res_xhigh_po bodies" in text
+
+
+@pytest.mark.parametrize("block, netlist", [("rail_clamp_2x", "shunt.spice"), ("rail_clamp_1x", "shunt_1x.spice")])
+def test_hold_that_never_lets_go_fails(tmp_path, capsys, block, netlist):
+    # 4 Ohm across the rail draws the step's current to the end of the run
+    code = rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--corner", "ss_125",
+                       "--netlist", str(RTEMP / netlist), "--folder", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1 and not sim.FIGURE.findall(captured.out)
+    assert "hold" in captured.err
+
+
+def test_hold_by_hand_against_its_limits():
+    # a capacitor ten times smaller holds a tenth as long, less the edge
+    assert hold_by_hand(3.3, farads=1e-9) < 0.2 * hold_by_hand(3.3)
+    assert hold_by_hand(3.3) == pytest.approx(350.66, abs=0.01)
+    assert hold_by_hand(1.8) == pytest.approx(290.04, abs=0.01)
 
 
 def test_powerup_draw_follows_the_scaled_body(tmp_path, capsys):

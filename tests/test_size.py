@@ -560,3 +560,36 @@ def test_project_target_sizes_on_the_device_data():
     assert result.missed() == []
     committed = tomllib.loads((ROOT / "targets" / "rail_clamp_2x.sizes.toml").read_text())
     assert committed["sizes"] == size.sizes_table(result.sizes)
+
+
+# ----------------------------------------------------------------------------
+# Hold in the hold bench
+# ----------------------------------------------------------------------------
+
+def test_regulated_hold_with_a_fixed_switch_point():
+    # rc reaches 1.5 - 0.5 V after tau x ln(3), then climbs 1.7 V at 0.5 V / tau
+    tau = 100e-9
+    held = size.regulated_hold(lambda rail: 0.5, tau, 1.5, 3.2)
+    assert held == pytest.approx(tau * (math.log(3) + 1.7 / 0.5), rel=1e-9)
+
+
+def test_regulated_hold_without_a_climb_is_its_first_phase():
+    assert size.regulated_hold(lambda rail: 0.5, 100e-9, 1.5, 1.5) == pytest.approx(100e-9 * math.log(3))
+    assert size.regulated_hold(lambda rail: 0.5, 100e-9, 1.5, 1.0) == pytest.approx(100e-9 * math.log(3))
+
+
+@pytest.mark.parametrize("point", [0.0, 1.5, 2.0])
+def test_regulated_hold_with_no_switch_point_below_the_rail_is_none(point):
+    assert size.regulated_hold(lambda rail: point, 100e-9, 1.5, 3.2) == 0.0
+
+
+def test_regulated_hold_that_loses_its_switch_point_never_ends():
+    assert size.regulated_hold(lambda rail: 0.5 if rail < 2.0 else 0.0, 100e-9, 1.5, 3.2) == math.inf
+
+
+def test_regulated_hold_grows_with_a_lower_switch_point():
+    # a lower switch point holds longer in both phases, in either order
+    low, high = (size.regulated_hold(lambda rail, x=x: x, 100e-9, 1.5, 3.2) for x in (0.4, 0.8))
+    assert low > high
+    high, low = (size.regulated_hold(lambda rail, x=x: x, 100e-9, 1.5, 3.2) for x in (0.8, 0.4))
+    assert low > high
