@@ -364,7 +364,8 @@ def touching(group, w, l, scale):
 def pick(group, w, l, scale, rule="project"):
     """The card that ngspice 45 binds an instance of size w x l (um) to.
 
-    Without ngbehavior=hsa, as the project runs it, ngspice 45 counts both
+    Without ngbehavior=hsa (rule "project", as the project ran before
+    the CI time cut; it now sets hsa), ngspice 45 counts both
     limits as inside, within 1 nm, and the card read last wins on a shared
     edge. With hsa it first keeps the subcircuit's cards with
     lmin <= l < lmax and wmin <= w < wmax, compared in single precision.
@@ -598,19 +599,21 @@ def expressions(findings):
 def edge_section(findings):
     on_edge = [f for f in findings if len(f.touching) > 1]
     lines = prose("ngspice compares the instance's l and w, multiplied by the scale option, with lmin, "
-                  "lmax, wmin and wmax of each card in metres. The project runs ngspice 45 without "
-                  "ngbehavior, and then a size within 1 nm of either limit counts as inside, so a size "
-                  "on a shared edge is held by more than one card and the card read last wins; this "
-                  "page follows that rule. With ngbehavior=hsa, as the kit's own spinit sets, ngspice "
-                  f"keeps only the cards with {whole('lmin <= l < lmax')} and {whole('wmin <= w < wmax')}. The tests check "
-                  "both rules against ngspice 45 for the block's devices.")
+                  "lmax, wmin and wmax of each card in metres. Without ngbehavior, a size within 1 nm "
+                  "of either limit counts as inside, so a size on a shared edge is held by more than "
+                  "one card and the card read last wins; this page follows that rule, under which the "
+                  "project's own runs were made before the CI time cut. With ngbehavior=hsa, as the kit's own "
+                  f"spinit sets, ngspice keeps only the cards with {whole('lmin <= l < lmax')} and {whole('wmin <= w < wmax')}. "
+                  "signoff's runs and, since that cut (report CI time, section 3.5), the project's own runs "
+                  "set hsa, so they use the bins of the last column of the table below. The tests check both rules against "
+                  "ngspice 45 for the block's devices.")
     if not on_edge:
         return lines + prose("No device of the block sits on a bin edge, so both rules give the same bins.")
     lines += prose("The devices that sit on a bin edge are listed in the following table, with the "
                    "numbers of the bins that hold them.")
     rows = [(f.device, f"{f.w:g}", f"{f.l:g}", ", ".join(card.name.rsplit(".", 1)[-1] for card in f.touching),
              f.card.name, f.hsa.name if f.hsa else "none") for f in on_edge]
-    lines += grid(("Device", "w", "l", "Bins holding it", "Project's runs", "With hsa"), rows)
+    lines += grid(("Device", "w", "l", "Bins holding it", "Without ngbehavior", "With hsa"), rows)
     moved = [f for f in on_edge if f.hsa and f.hsa is not f.card]
     if not moved:
         return lines
@@ -619,7 +622,7 @@ def edge_section(findings):
                 "does not depend on the rule")
     else:
         said = ("The bins taken with hsa write other igcmod or igbmod values, so the finding below "
-                "holds for the project's runs only")
+                "holds for the rule without ngbehavior only")
     differing = [f.device for f in moved if terms(f.hsa).gidl != f.terms.gidl]
     if differing:
         said += f"; their GIDL parameters differ for {listing(differing)}"

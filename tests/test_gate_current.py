@@ -47,7 +47,7 @@ def ngspice_bins(folder, includes, instances, hsa):
 # ----------------------------------------------------------------------------
 # Bin edges
 # ----------------------------------------------------------------------------
-# The project runs ngspice 45 without ngbehavior: both limits count, within
+# Without ngbehavior (as the project ran before the CI time cut): both limits count, within
 # 1 nm, and the card read last wins. With hsa only lmin <= l < lmax counts.
 
 @pytest.mark.parametrize("length, project, hsa", [

@@ -24,7 +24,7 @@ TAU = 0.10
 # held rail is the first stage's switch point above it, then the rail climbs
 # with rc at that height above it. It leaves out the chain's own turn-off
 # and, in the 2xVDD clamp, MR charging the floating VDD. The predictions were
-# 0.64 to 0.96 of the schematic's hold in the runs of issue 18; the band is
+# 0.64 to 0.96 of the schematic's hold in the runs of the report "Hold after a fast edge"; the band is
 # tight enough to catch a prediction off by a factor of 2.
 HOLD = (0.55, 1.25)
 

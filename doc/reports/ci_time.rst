@@ -23,7 +23,7 @@ of each run holds.
 =================
 
 The tables below were read off the clean-clone CI run of commit bf50aaa, the lock
-copy of issue 17 with the account printed, held to two cores with
+copy made for this work, with the account printed, held to two cores with
 ``taskset -c 0,1``. The machine was not idle during that run: runs by hand of the
 studies in section 3 shared its other six cores for most of it, so its times are
 longer than an idle machine gives. On an idle machine the same job took 6050 s on
@@ -176,9 +176,10 @@ Commit   Cores  Machine                             Time
 8834d18  2      idle                                6050 s
 8834d18  8      idle                                2217 s
 f675ef4  2      idle                                3930 s
+0f3bd40  2      light editing on other cores        4655 s
 =======  =====  ==================================  =========
 
-The job now takes 3930 s on two cores, against the 1800 s that issue 17 asked for, so
+The job now takes 3930 s on two cores, against the 1800 s that was asked for, so
 the target is missed. No eight-core run of the cut was made. In that run the
 signoff of rail_clamp_2x took 3646 s and that of rail_clamp_1x 3884 s, side by side
 with the unit tests. What remains is mostly the fine run that the plan asks of every
@@ -248,7 +249,7 @@ whose peak is the 4.07 V spike of the first nanosecond, but the whole run at the
 bench's 100 ns bound reads the highest point after the fine span 54 mV (1.7 %) lower
 than a 10 ps run does, and the printed plateau depends on where in a swing 90 ns
 falls (2.45 V in the CI run, 3.14 V under a 10 ps bound with the trapezoidal rule).
-The trigger that issue 20 asks for holds the clamp on once fired; until it lands, this
+A trigger that holds the clamp on once fired is the block's next design step; until it lands, this
 bench costs what its oscillation costs.
 
 8.3 Where it stands
@@ -260,3 +261,8 @@ row, a corner or a stimulus. The rest of the time is the fine run that the plan 
 of every pulse run (3292 s of the 12554 s of analysis, 26 %), the powered oscillation of
 rail_clamp_1x (section 8.2), the planted faults, each a pulse or stress bench at nine
 corners, and under all of them the factorisation of section 8.1.
+
+The hold bench of both clamps (report "Hold after a fast edge") came after this
+section was written. In the clean-clone CI run of commit 0f3bd40 on two cores it took
+116 s of analysis on rail_clamp_2x and 2324 s on rail_clamp_1x, whose chain lets go in
+bursts, and the whole job took 4655 s.
