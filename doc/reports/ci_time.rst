@@ -176,7 +176,7 @@ Commit   Cores  Machine                             Time
 8834d18  2      idle                                6050 s
 8834d18  8      idle                                2217 s
 f675ef4  2      idle                                3930 s
-0f3bd40  2      light editing on other cores        4655 s
+0f3bd40  2      short runs by hand on other cores   4655 s
 =======  =====  ==================================  =========
 
 The job now takes 3930 s on two cores, against the 1800 s that was asked for, so
