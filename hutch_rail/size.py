@@ -449,6 +449,7 @@ class Topology:
     finish: tuple         # steps after the standby
     checks: str           # input checks of the topology
     release: str          # Vt1 of the release model
+    hold_pull: str        # the device that pulls MP1's drain down against it in the hold bench
     release_model: str
     leakage: str          # off-state currents in standby
     bound: str            # a further lower bound on tau
@@ -469,6 +470,7 @@ TOPOLOGIES = {
         finish        = ("keeper", "top_resistor", "gate_resistor", "mid_resistor"),
         checks        = "stacked_inputs",
         release       = "current_release",
+        hold_pull     = "MR",
         release_model = RELEASE_MODEL,
         leakage       = "stacked_leakage",
         bound         = "",
@@ -487,6 +489,7 @@ TOPOLOGIES = {
         finish        = ("powered_check",),
         checks        = "chain_inputs",
         release       = "switch_release",
+        hold_pull     = "MN1",
         release_model = CHAIN_RELEASE_MODEL,
         leakage       = "chain_leakage",
         bound         = "powered_bound",
@@ -630,11 +633,11 @@ class Sizing:
         self.check_bounds()
         return self.result
 
-    def channel(self, size, current):
+    def channel(self, size, current, corner=SHORT_RC):
         """The clamp's channel voltage and mid node at the current."""
         if len(self.shape.clamp) == 2:
-            return clamp_channel(self.curves, SHORT_RC, size["fingers"], current)
-        return channel_voltage(self.curves, SHORT_RC, size["w"] * size["fingers"], size["l"], current), math.nan
+            return clamp_channel(self.curves, corner, size["fingers"], current)
+        return channel_voltage(self.curves, corner, size["w"] * size["fingers"], size["l"], current), math.nan
 
     def clamp(self):
         shape = self.shape
@@ -885,13 +888,8 @@ class Sizing:
         per_cut, cuts = self.given["contact_resistance"], self.given["cuts_per_strip"]
         series = contact_resistance(final["fingers"], per_cut, cuts, self.shape.contact_sides) + self.need["bus_resistance"]
 
-        def channel(current):
-            if len(self.shape.clamp) == 2:
-                return clamp_channel(self.curves, corner, final["fingers"], current)[0]
-            return channel_voltage(self.curves, corner, final["w"] * final["fingers"], final["l"], current)
-
         def excess(current):
-            return channel(current) + current * (series + render.HOLD_RESISTANCE) - self.rail
+            return self.channel(final, current, corner)[0] + current * (series + render.HOLD_RESISTANCE) - self.rail
 
         top = self.rail / render.HOLD_RESISTANCE
         if excess(top * 1e-6) >= 0:
@@ -899,21 +897,28 @@ class Sizing:
         current = optimize.brentq(excess, top * 1e-6, top, xtol=top * 1e-9)
         return self.rail - current * render.HOLD_RESISTANCE
 
-    def hold_bench(self, corner, tau, total, l):
-        """On-time in the hold bench, in s, by regulated_hold: the first
-        stage is MP1 against MR in the 2xVDD clamp, with VDD taken at 0 V,
-        and MP1 against MN1 in the 1.8 V clamp. The hold ends where the rail
-        has climbed to the nominal voltage less the threshold current's drop
-        in the bench's resistance. It leaves out the time that the chain
-        takes to turn the clamp off, and, in the 2xVDD clamp, MR charging
-        the floating VDD, which weakens MR as the hold goes on."""
-        pull = self.result.sizes["MR" if self.shape.release == "current_release" else "MN1"]
+    def hold_switch(self, corner):
+        """The first stage's switch point in the hold bench as a function of
+        the rail: MP1 against MR in the 2xVDD clamp, with VDD taken at 0 V,
+        and MP1 against MN1 in the 1.8 V clamp."""
+        mp1, pull = self.result.sizes["MP1"], self.result.sizes[self.shape.hold_pull]
 
         def switch(rail):
-            return release_point(self.curves, corner, (total, l), (pull["w"] * pull["fingers"], pull["l"]), rail)
+            return release_point(self.curves, corner, (mp1["w"] * mp1["fingers"], mp1["l"]),
+                                 (pull["w"] * pull["fingers"], pull["l"]), rail)
+        return switch
 
-        end = self.rail - render.HOLD_CURRENT * render.HOLD_RESISTANCE
-        return regulated_hold(switch, tau, self.hold_rail(corner), end)
+    def hold_end(self):
+        """The rail at which the current drawn from the step falls below the
+        bench's threshold."""
+        return self.rail - render.HOLD_CURRENT * render.HOLD_RESISTANCE
+
+    def hold_bench(self, corner, tau):
+        """On-time in the hold bench, in s, by regulated_hold. It leaves out
+        the time that the chain takes to turn the clamp off, and, in the
+        2xVDD clamp, MR charging the floating VDD, which weakens MR as the
+        hold goes on."""
+        return regulated_hold(self.hold_switch(corner), tau, self.hold_rail(corner), self.hold_end())
 
     def powered_bound(self, factor):
         """Least nominal tau that keeps the powered peak under its bound at
@@ -993,7 +998,7 @@ class Sizing:
         self.result.predictions["tau_" + SHORT_RC] = tau[SHORT_RC]
         self.result.predictions["tau_" + max(tau, key=tau.get)] = max(tau.values())
         for corner in (TYPICAL, SHORT_RC):
-            self.result.predictions["hold_" + corner] = self.hold_bench(corner, tau[corner], total, mp1["l"])
+            self.result.predictions["hold_" + corner] = self.hold_bench(corner, tau[corner])
         held = on_time(tau[SHORT_RC], self.plateau, release)
         self.add("hold", SHORT_RC,
                  f"on-time {ratio:.2f} x tau {show(tau[SHORT_RC], 's')} = {show(held, 's')} >= "

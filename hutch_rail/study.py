@@ -503,6 +503,13 @@ def tau(corners=("tt_27", "ss_125", "ff_m40"), hold_corner="ss_125"):
     return summary
 
 
+def ramp_lag(time, rail_wave, rc_wave, operating, rail):
+    """tau as the largest lag of rc behind the rail over the power-up ramp
+    (past its first fifth), over the ramp's slope."""
+    ramp = (time > 0.2 * operating["powerup_time"]) & (time < operating["powerup_time"])
+    return float(np.max(rail_wave[ramp] - rc_wave[ramp])) / (operating[rail] / operating["powerup_time"])
+
+
 def extracted_tau(corners=("tt_27", "ss_125", "ff_m40")):
     """tau of the extracted block, read as the lag of rc behind VDD_H over
     the power-up ramp divided by the ramp's slope."""
@@ -516,11 +523,8 @@ def extracted_tau(corners=("tt_27", "ss_125", "ff_m40")):
     summary = {}
     for corner in corners:
         run = results[f"lag_extracted_{corner}"]
-        time, values = run["time"], run["waves"]
-        ramp = (time > 0.2 * operating["powerup_time"]) & (time < operating["powerup_time"])
-        lag = float(np.max(values["v(vddh)"][ramp] - values["v(xdut.rc)"][ramp]))
-        summary[corner] = lag / slope
-        print(f"{corner:<8} lag {lag * 1e3:6.3f} mV  tau {lag / slope * 1e9:6.1f} ns")
+        summary[corner] = ramp_lag(run["time"], run["waves"]["v(vddh)"], run["waves"]["v(xdut.rc)"], operating, "vddh")
+        print(f"{corner:<8} lag {summary[corner] * slope * 1e3:6.3f} mV  tau {summary[corner] * 1e9:6.1f} ns")
     return summary
 
 
@@ -621,7 +625,7 @@ def powered(corners=POWERED_CORNERS, workers=8):
 # stage's switch points from the kit's device data.
 
 def hold_estimate(block, corner="tt_27"):
-    from . import devices, render, size
+    from . import devices, size
 
     netlist = ROOT / "build" / "signoff" / block / "netlists" / f"{block}.spice"
     if not netlist.is_file():
@@ -640,30 +644,18 @@ def hold_estimate(block, corner="tt_27"):
     folder = BUILD / f"hold_lag_{block}_{corner}"
     sim.run(deck, point, folder, cell=netlist)
     time, values = waves(folder, probes)
-    ramp = (time > 0.2 * operating["powerup_time"]) & (time < operating["powerup_time"])
-    slope = operating[rail] / operating["powerup_time"]
-    tau_extracted = float(np.max(values[probes[0]][ramp] - values[probes[1]][ramp])) / slope
+    tau_extracted = ramp_lag(time, values[probes[0]], values[probes[1]], operating, rail)
 
     # the extracted hold
     measured = sim.run(ROOT / "benches" / f"{block}_hold.sp", point, BUILD / f"hold_{block}_{corner}", cell=netlist)
 
     # the estimate, with the tool's held rail and switch points
     sizing = size.Sizing(path, devices.load(), None)
-    result = sizing.run()
-    mp1 = result.sizes["MP1"]
-    pull = result.sizes["MR" if block == "rail_clamp_2x" else "MN1"]
-    total, length = mp1["w"] * mp1["fingers"], mp1["l"]
-
-    def switch(level):
-        return size.release_point(sizing.curves, corner, (total, length), (pull["w"] * pull["fingers"], pull["l"]), level)
-
-    held = sizing.hold_rail(corner)
-    end = operating[rail] - render.HOLD_CURRENT * render.HOLD_RESISTANCE
+    sizing.run()
+    switch, held, end = sizing.hold_switch(corner), sizing.hold_rail(corner), sizing.hold_end()
     first = switch(held)
-    estimate = size.regulated_hold(switch, tau_extracted, held, end)
-    summary = {"tau_ns": tau_extracted * 1e9, "held_v": held, "measured_held_v":
-               operating[rail] - measured["i_hold_peak_ma"] * 1e-3 * render.HOLD_RESISTANCE,
-               "switch_v": first, "end_v": end, "switch_end_v": switch(end),
+    estimate = sizing.hold_bench(corner, tau_extracted)
+    summary = {"tau_ns": tau_extracted * 1e9, "held_v": held, "switch_v": first, "end_v": end, "switch_end_v": switch(end),
                "first_phase_ns": tau_extracted * math.log(held / first) * 1e9,
                "estimate_ns": estimate * 1e9, "extracted_ns": measured["on_time_ns"]}
     summary["ratio"] = summary["extracted_ns"] / summary["estimate_ns"]
