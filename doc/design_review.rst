@@ -443,3 +443,110 @@ no simulation. The findings and their outcome are listed in the following table.
      - A 2 ps bound over the first 0.5 ns, or a stated tolerance
      - Stated. The plan's bound is 10 ps, and the reading lies 0.3 % under the
        2 ps run, far from the 5.0 V limit (report "CI time").
+
+8. Review of the 1.8 V clamp's trigger
+======================================
+
+rail_clamp_1x missed its powered row on the extracted netlist (4.22 V at ss_m40
+against 3.6 V), with a spike at 0.19 ns that the chain could not reach in time. Four
+candidates were put to a reviewer who saw only the block's table, the plan, the
+schematic, the loss table of the report "Powered pulse of rail_clamp_1x" and runs of
+the extracted netlist with ideal elements added to it. C1 is MC, an inverted pfet
+from VDD to the clamp gate that couples VDD's edge onto the gate. C2 is MF, a weak
+pfet from VDD to n1 gated by n2, which latches the chain once it fires. C3 is a MiM
+of about 35 pF from VDD to VSS. C4 is a layout change that lowers the resistance of
+rc, n1, n2 and the VDD bus. The reviewer worked failing cases through them by hand
+and with schematic runs of the reviewer's own, and the findings and their outcome
+are listed in the following table. The block's figures come from a signoff run of
+the spec group on the working copy of the commit that adds MC, on the extracted
+netlist, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 29 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Outcome
+   * - 1
+     - C1 alone peaks near 3.50 V at ss_m40 with an ideal 4 pF at one point of
+       the gate, and the drawn device adds its wiring and channel resistance
+     - High
+     - Combine C1 with C4, and confirm on the extracted netlist
+     - MC was drawn at the tool's size (149 fingers of 5/1 um, about 6 pF by
+       its oxide) with the chain re-sized around it. The powered peak is 3.17 V
+       to 3.31 V over the nine corners, 3.31 V at ss_m40. C4 was not drawn.
+   * - 2
+     - The sizing rule treats the gate as floating, while MN3 and MG pull it
+       down during a powered hit, and it leaves out MN's gate-drain overlap
+     - Medium
+     - Put the pull-down into the rule, or size MC from the extracted bench
+     - Kept as written. The spike current was rounded up from about 0.06 A
+       to 0.1 A, and the extracted runs above are the check.
+   * - 3
+     - Early in the 1 ms power-up MC's displacement current lifts the gate
+       while nothing holds it, at ff_125 and ff_m40
+     - Low
+     - Run the fastest allowed slew as well
+     - 0.335 uA at ff_125 and 0.059 uA at ff_m40, against 10 uA. The table of
+       rail_clamp_1x names only the 1 ms ramp, so no faster slew was added.
+   * - 4
+     - MC couples fast disturbances of a powered VDD onto the gate
+     - Low
+     - None
+     - No change.
+   * - 5
+     - MC slows the release, and the chain still oscillates during a powered
+       pulse, so the in-pulse ripple may set the peak
+     - Medium
+     - Report the peak after 5 ns apart from the spike
+     - The hold is 1483 ns (ss_m40) to 4143 ns (ff_125), and the release ratio
+       at most 1.0007. The oscillation stays at 27 C and -40 C with about half
+       the Newton iterations of the block before MC. The bench prints the higher
+       of the spike and the peak after 5 ns, and that peak is the reading.
+   * - 6
+     - On the pulse's falling edge MC pulls the gate below VSS
+     - Low
+     - Print the worst pair over the pulse
+     - The reviewer's runs put the gate at most 69 mV under VSS. The stress row
+       covers standby and power-up only, and read 1.80 V.
+   * - 7
+     - Area and standby
+     - Low
+     - None
+     - Area 19970 um2 against 30000 um2, standby 1.36 nA at tt_27.
+   * - 8
+     - With rc cut tenfold the hold falls to 152 ns to 174 ns in the reviewer's
+       schematic runs, close to 200 ns, and nothing plants the loss of MC
+     - Medium
+     - Rerun rc_cut_tenfold on the extracted netlist, and add a fault that
+       removes MC, caught by the powered row
+     - The fault coupling_removed was added, caught by pulse_peak_vdd_powered.
+       Both faults' figures are in the signoff run of the block.
+   * - 9, 10, 11
+     - C2 does not move the spike (MF turns on only after the chain has
+       tripped). No MF both latches at ss_m40 and stays off at ff_125 in the
+       power-up, strong ones never let go in the hold bench, and with rc cut
+       tenfold the hold becomes 290 ns to 308 ns, so that fault escapes
+     - High
+     - Drop C2
+     - Dropped.
+   * - 12, 13, 14
+     - C3 gains about 15 mV a pF, needs 45 pF to 60 pF for 3.6 V, and 35 pF
+       alone takes the block past 30000 um2
+     - High
+     - Drop C3
+     - Dropped.
+   * - 15, 16
+     - C4 alone reaches about 3.85 V to 3.95 V, since even every net's
+       resistance shorted gives 3.52 V
+     - High
+     - Not a fix on its own
+     - Not drawn. The loss table stays in the report for the ring's layout.
+   * - 17
+     - C1 with C4, about 3.35 V to 3.45 V by hand
+     - Medium
+     - Draw and extract it
+     - C1 alone, at the tool's larger size, met the row with 0.29 V to spare.

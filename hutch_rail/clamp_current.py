@@ -47,7 +47,7 @@ BLOCKS = {
     "rail_clamp_2x": Rails("VDD_H", "vddh", {"VDD_H": "vddh", "VDD": "vdd", "VSS": "vss"},
                            ("Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p")),
     "rail_clamp_1x": Rails("VDD", "vdd", {"VDD": "vdd", "VSS": "vss"},
-                           ("Vsense vss 0 0", "Rvdd vdd 0 1G", "Cvdd vdd 0 100p")),
+                           ("Vsense vss 0 0", "Rvdd vdd 0 1G")),
 }
 
 

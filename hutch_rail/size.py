@@ -53,6 +53,7 @@ CHAIN_FINGERS = {
     "MP3": (5.0, 0.25),
     "MN3": (5.0, 0.15),
     "MG":  (2.0, 0.15),
+    "MC":  (5.0, 1.0),
 }
 
 # drain and source contacts of MT and of MB, in series
@@ -64,7 +65,7 @@ PLATEAU_CEILING = 20.0
 
 CONDITIONS = ("plateau", "bias_budget", "bias_leak", "cmid_band", "mp2_pullup", "mp1_pullup", "rc_load",
               "hold", "powerup", "standby", "keeper", "release", "top_rise", "top_load", "gate_feed", "rc_area")
-CHAIN_CONDITIONS = ("plateau", "mp3_pullup", "gate_release", "keeper", "mn2_pulldown", "n2_keeper", "trip", "mp1_pullup",
+CHAIN_CONDITIONS = ("plateau", "gate_coupling", "mp3_pullup", "gate_release", "keeper", "mn2_pulldown", "n2_keeper", "trip", "mp1_pullup",
                     "n1_hold", "rc_load", "hold", "powerup", "standby", "powered_peak", "rc_area")
 
 RAIL_NAMES = {"vddh": "VDD_H", "vdd": "VDD"}
@@ -485,7 +486,7 @@ TOPOLOGIES = {
         rc_gates      = ("MP1", "MN1", "MG"),
         keeper        = ("MN3", "MP3", CHAIN_FINGERS["MN3"]),
         conditions    = CHAIN_CONDITIONS,
-        drivers       = ("last_stage", "gate_release", "keeper", "middle_stage", "first_stage"),
+        drivers       = ("gate_coupling", "last_stage", "gate_release", "keeper", "middle_stage", "first_stage"),
         finish        = ("powered_check",),
         checks        = "chain_inputs",
         release       = "switch_release",
@@ -1098,8 +1099,58 @@ class Sizing:
                  f"{show(time, 's')} = {show(needed, 'A')}",
                  carried[corner], needed, False)
 
+    def coupling_voltage(self, corner):
+        """MN's gate voltage at which it carries the spike current with its
+        drain at the powered limit less its margin."""
+        mn = self.result.sizes["MN"]
+        width, length = mn["w"] * mn["fingers"], mn["l"]
+        drain_voltage = self.need["powered_limit"] - self.margin["powered"]
+        current = self.given["spike_current"]
+
+        def excess(vgs):
+            return drain(self.curves, corner, "nfet", width, length, vgs, drain_voltage) - current
+
+        return first_root(excess, drain_voltage)
+
+    def gate_coupling(self):
+        """MC couples VDD's edge onto MN's gate, so that a powered hit
+        turns MN on before the chain has switched. A rise of VDD from its
+        standby value to the powered limit less its margin must lift the
+        gate, held by MN's own gate capacitance, to the voltage at which MN
+        carries the spike current at every corner. The drains on the gate
+        node are left out, which asks for a larger MC."""
+        vdd = self.operating["vdd"]
+        rise = self.need["powered_limit"] - self.margin["powered"] - vdd
+        needed = {corner: self.coupling_voltage(corner) for corner in self.passives.corners()}
+        corner = max(needed, key=needed.get)
+        share = needed[corner] / rise
+        if share >= 1:
+            self.fail(f"gate coupling: MN needs {show(needed[corner], 'V')} on its gate at {corner} to carry "
+                      f"{show(self.given['spike_current'], 'A')}, more than the {show(rise, 'V')} rise of VDD")
+        load = self.gate("MN")
+        capacitance = load * share / (1 - share)
+        w, l = CHAIN_FINGERS["MC"]
+        single = gate_capacitance(w, l, self.cox["pfet"])
+        fingers = max(1, math.ceil(round(capacitance / single, 9)))
+        if fingers > target.FINGERS[1]:
+            self.fail(f"MC: {target.FINGERS[1]} fingers give less than {show(capacitance, 'F')}")
+        self.settle("MC", {"w": w, "l": l, "fingers": fingers})
+
+        coupled = self.gate("MC")
+        lifted = rise * coupled / (coupled + load)
+        self.add("gate_coupling", corner,
+                 f"VDD rise {show(rise, 'V')} x MC {show(coupled, 'F')} / (MC + MN's gate {show(load, 'F')}) = "
+                 f"{show(lifted, 'V')} >= MN's gate for {show(self.given['spike_current'], 'A')} at "
+                 f"{show(vdd + rise, 'V')} = {show(needed[corner], 'V')}",
+                 lifted, needed[corner], False)
+        self.result.notes.append(
+            f"Gate coupling: MC, an inverted pfet from VDD to MN's gate, lifts the gate by MC / (MC + MN's gate) "
+            f"of a VDD edge before the chain switches. In a powered hit the port's own few pF rise "
+            f"{show(rise, 'V')} while the pulse has delivered about {show(self.given['spike_current'], 'A')}, "
+            "so MN must carry that much once VDD reaches the powered limit less its margin.")
+
     def last_stage(self):
-        self.stage("mp3_pullup", "MP3", self.gate("MN"), "MN's gate")
+        self.stage("mp3_pullup", "MP3", self.gate("MN") + self.gate("MC"), "MN's gate and MC")
 
     def gate_release(self):
         """MG pulls MN's gate down while rc is high, so that a clamp left on

@@ -4,6 +4,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 import textwrap
@@ -666,11 +667,159 @@ def hold_estimate(block, corner="tt_27"):
 
 
 # ----------------------------------------------------------------------------
+# Loss of the 1x powered spike
+# ----------------------------------------------------------------------------
+# The extracted parasitics of rail_clamp_1x taken out one group at a time,
+# and the turn-on spike of the powered pulse rerun on each copy.
+
+LOSS_BLOCK = "rail_clamp_1x"
+LOSS_CORNER = "ss_m40"
+LOSS_NETLIST = ROOT / "build" / "extracted" / f"{LOSS_BLOCK}.spice"
+SHORT = "1m"
+SPICE_NUMBER = re.compile(r"(?i)^[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:t|g|meg|k|m|u|n|p|f)?$")
+
+# key, row of the table, nets whose resistors are shorted and nets whose
+# capacitors are removed (None for every net of the netlist)
+LOSS_VARIANTS = [
+    ("extracted",       "as extracted",                                   (),           ()),
+    ("short_vdd",       "resistors of VDD shorted",                       ("VDD",),     ()),
+    ("short_vss",       "resistors of VSS shorted",                       ("VSS",),     ()),
+    ("short_gate",      "resistors of gate shorted",                      ("gate",),    ()),
+    ("short_n1_n2",     "resistors of n1 and n2 shorted",                 ("n1", "n2"), ()),
+    ("short_rc",        "resistors of rc shorted",                        ("rc",),      ()),
+    ("short_every",     "resistors of every net shorted",                 None,         ()),
+    ("open_n1_n2_gate", "wiring capacitance on n1, n2 and gate removed",  (),           ("n1", "n2", "gate")),
+]
+
+
+def net_of(node):
+    return node.split("__", 1)[0]
+
+
+def element_nodes(words):
+    if words[0][0] in "Xx":
+        return [word for word in words[1:] if "=" not in word][:-1]
+    if words[0][0] in "Mm":
+        return words[1:5]
+    return words[1:3]
+
+
+def cell_body(text, cell):
+    """Start and end line of the cell's subcircuit."""
+    lines = text.split("\n")
+    start = next((k for k, line in enumerate(lines)
+                  if re.match(rf"(?i)\.subckt\s+{re.escape(cell)}(\s|$)", line)), None)
+    if start is None:
+        raise sim.SimulationError(f"the netlist has no subcircuit {cell}")
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"(?i)\.ends\b", lines[k])), None)
+    if end is None:
+        raise sim.SimulationError(f"subcircuit {cell} has no .ends")
+    return lines, start, end
+
+
+def cell_nets(text, cell=LOSS_BLOCK):
+    lines, start, end = cell_body(text, cell)
+    found = {net_of(port) for port in lines[start].split()[2:]}
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if words and words[0][0].isalpha():
+            found.update(net_of(node) for node in element_nodes(words))
+    return found
+
+
+def parasitic_variant(text, shorted=(), removed=(), cell=LOSS_BLOCK):
+    """The extracted cell with every resistor inside one of the shorted nets
+    set to 1 mOhm, and every capacitor on one of the removed nets left out."""
+    lines, start, end = cell_body(text, cell)
+    known = cell_nets(text, cell)
+    unknown = sorted(set(shorted) - known) + sorted(set(removed) - known)
+    if unknown:
+        raise sim.SimulationError(f"subcircuit {cell} has no net {', '.join(unknown)}")
+
+    kept = lines[:start + 1]
+    for line in lines[start + 1:end]:
+        words = line.split()
+        kind = words[0][0].upper() if words else ""
+        if kind == "R":
+            if len(words) < 4 or not SPICE_NUMBER.match(words[3]):
+                raise sim.SimulationError(f"resistor value does not parse in '{line.strip()}'")
+            first, second = map(net_of, words[1:3])
+            if first == second and first in shorted:
+                line = " ".join([*words[:3], SHORT, *words[4:]])
+        elif kind == "C" and {net_of(node) for node in words[1:3]} & set(removed):
+            continue
+        kept.append(line)
+    return "\n".join(kept + lines[end:])
+
+
+def spike_deck(block=LOSS_BLOCK):
+    """The powered bench with only its fine run of the first 5 ns, which
+    prints vspike."""
+    bench = ROOT / "benches" / f"{block}_pulse_powered.sp"
+    text = bench.read_text()
+    control = re.search(r"(?ms)^\.control\n(.*?)^\.endc", text)
+    fine = control and re.search(r"(?m)^(option method=trap\n)?tran 1e-11 5e-09 0 1e-11\n", control[1])
+    measure = control and re.search(r"(?m)^meas tran vspike .*\n", control[1])
+    if not (fine and measure):
+        raise sim.SimulationError(f"{bench} has no fine run that measures vspike")
+
+    # no analysis card, so that nothing but the fine run can run
+    text = re.sub(r"(?m)^\.tran\s.*\n", "", text)
+    text = text.replace(control[0], f".control\n{fine[0]}{measure[0]}print vspike\n.endc", 1)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    path = BUILD / f"{block}_spike.sp"
+    path.write_text(text)
+    return path
+
+
+def study_path(variable, defaults):
+    """The file that the environment names, or the first default that exists."""
+    given = os.environ.get(variable)
+    candidates = [Path(given)] if given else list(defaults)
+    for path in candidates:
+        if path.is_file():
+            return path
+    raise sim.SimulationError(f"{candidates[0]} does not exist; set {variable} to the file to study")
+
+
+def loss_1x(workers=CORES):
+    netlist = study_path("HUTCH_RAIL_NETLIST", [LOSS_NETLIST])
+    schematic = study_path("HUTCH_RAIL_SCHEMATIC", [ROOT / "build" / "rendered" / "cells" / f"{LOSS_BLOCK}.spice",
+                                                    ROOT / "cells" / f"{LOSS_BLOCK}.spice"])
+    text = netlist.read_text()
+    every = sorted(cell_nets(text))
+    folder = BUILD / "loss_1x"
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # variant netlists
+    cells = {}
+    for key, _, shorted, removed in LOSS_VARIANTS:
+        cells[key] = folder / f"{key}.spice"
+        cells[key].write_text(parasitic_variant(text, every if shorted is None else shorted, removed))
+    cells["schematic"] = schematic
+    labels = {key: label for key, label, *_ in LOSS_VARIANTS} | {"schematic": "schematic"}
+
+    deck = spike_deck()
+    point = sim.corner(LOSS_CORNER, ROOT / "signoff" / f"{LOSS_BLOCK}.limits.toml")
+
+    def one(key):
+        return key, sim.run(deck, point, folder / key, cell=cells[key])["vspike"]
+
+    with ThreadPoolExecutor(workers) as pool:
+        spikes = dict(pool.map(one, cells))
+
+    table = {labels[key]: spike for key, spike in spikes.items()}
+    print(f"turn-on spike of the powered pulse at {LOSS_CORNER}, netlist {netlist}, schematic {schematic}")
+    print(rst_table(["Variant", "Spike"], [[label, f"{spike:.3f} V"] for label, spike in table.items()]))
+    return table
+
+
+# ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
 
 STUDIES = {"mim_cut": mim_cut, "powered": powered, "rail_order": rail_order, "tau": tau,
-           "extracted_tau": extracted_tau,
+           "extracted_tau": extracted_tau, "loss_1x": loss_1x,
            "hold_estimate_2x": lambda: hold_estimate("rail_clamp_2x"),
            "hold_estimate_1x": lambda: hold_estimate("rail_clamp_1x")}
 

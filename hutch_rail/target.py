@@ -68,7 +68,7 @@ BLOCKS = {
     "rail_clamp_1x": Devices(
         ("vdd", "pulse_current", "pulse_width", "pulse_edge", "powerup_time"),
         {"MN": "nfet", "MP1": "pfet", "MN1": "nfet", "MP2": "pfet", "MN2": "nfet", "MP3": "pfet", "MN3": "nfet",
-         "MG": "nfet"},
+         "MG": "nfet", "MC": "pfet"},
         ("R1",),
         ("C1",),
         "chain",
@@ -146,7 +146,8 @@ CHAIN = {
         "powered": ("V",  0.0, 2.0),
     },
     "assumptions": {
-        "trip_voltage": ("V", 0.1, 3.0),
+        "trip_voltage":  ("V", 0.1,  3.0),
+        "spike_current": ("A", 1e-3, 1.0),
     },
 }
 

@@ -175,6 +175,12 @@ def test_pulse_stimulus_follows_the_target():
     assert not [line for line in stimulus if re.match(r"(?i)[VI]\w* vdd ", line)]
 
 
+def test_pulsed_rail_of_the_1x_clamp_is_bare():
+    stimulus, _, _ = clamp_current.pulse_stimulus(OPERATING, clamp_current.BLOCKS["rail_clamp_1x"])
+    assert "Ipulse 0 vdd PULSE(0 1 0 2e-09 2e-09 9.8e-08 1)" in stimulus
+    assert not [line for line in stimulus if line.split()[0].upper().startswith("C")]
+
+
 def test_ngspice_error_fails(tmp_path):
     header = tmp_path / "no_models.spice"
     header.write_text(".temp 27\n")

@@ -23,6 +23,7 @@ ONE_RAIL_DEVICES = [
     ("MP3", "pfet_01v8",    "gate n2 VDD VDD"),
     ("MN3", "nfet_01v8",    "gate n2 VSS VSS"),
     ("MG",  "nfet_01v8",    "gate rc VSS VSS"),
+    ("MC",  "pfet_01v8",    "VDD gate VDD VDD"),
     ("R1",  "res_xhigh_po", "VDD rc VSS"),
     ("C1",  "cap_mim_m3_1", "rc VSS"),
 ]

@@ -173,19 +173,18 @@ def hold_by_hand(volts, ohms=10.0, farads=10e-9, edge=2e-9, current=10e-3):
     return (edge + tau * math.log(start / current)) * 1e9
 
 
-@pytest.mark.parametrize("block, netlist, peak, volts, rail_farads", [
-    ("rail_clamp_2x", "capacitor.spice", "vddh_peak_v_rtemp", 3.3, 0.0),
-    ("rail_clamp_1x", "capacitor_1x.spice", "vdd_peak_v_rtemp", 1.8, 100e-12)])
-def test_pulse_and_hold_on_a_capacitor(tmp_path, capsys, block, netlist, peak, volts, rail_farads):
-    # 100 nC of the 1 A pulse (2 ns edges, 100 ns wide) into 10 nF, with the
-    # rail capacitance that the block's pulse bench adds; the hold's current
-    # decays through 10 Ohm into the same 10 nF
+@pytest.mark.parametrize("block, netlist, peak, volts", [
+    ("rail_clamp_2x", "capacitor.spice", "vddh_peak_v_rtemp", 3.3),
+    ("rail_clamp_1x", "capacitor_1x.spice", "vdd_peak_v_rtemp", 1.8)])
+def test_pulse_and_hold_on_a_capacitor(tmp_path, capsys, block, netlist, peak, volts):
+    # 100 nC of the 1 A pulse (2 ns edges, 100 ns wide) into 10 nF on a bare
+    # rail; the hold's current decays through 10 Ohm into the same 10 nF
     code = rtemp.main(["--target", str(ROOT / "targets" / f"{block}.toml"), "--corner", "ss_125",
                        "--netlist", str(RTEMP / netlist), "--folder", str(tmp_path)])
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in sim.FIGURE.findall(text)}
     assert code == 0 and list(figures) == [peak, "on_time_ns_rtemp"]
-    assert figures[peak] == pytest.approx(100e-9 / (10e-9 + rail_farads), rel=2e-3)
+    assert figures[peak] == pytest.approx(100e-9 / 10e-9, rel=2e-3)
     assert figures["on_time_ns_rtemp"] == pytest.approx(hold_by_hand(volts), rel=0.01)
     assert "on 1 res_xhigh_po bodies" in text
 

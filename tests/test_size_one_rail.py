@@ -161,7 +161,8 @@ WORST = [
     (("mp3_pullup",), "shift", ("pfet", 0.25), 0.8, 0.6, ("tt_27", "ff_27")),
     (("n2_keeper",), "shift", ("nfet", 0.15), -0.3, -0.25, ("tt_125", "ss_125")),
     (("mn2_pulldown",), "gain", ("nfet", 0.15), 0.35, 0.45, ("tt_27", "ff_27")),
-    (("gate_release",), "gain", ("pfet", 0.25), 0.01, 0.02, ("tt_27", "ff_27")),
+    (("gate_release",), "gain", ("pfet", 0.25), 0.1, 0.2, ("tt_27", "ff_27")),
+    (("gate_coupling",), "shift", ("nfet", 0.18), 0.2, 0.15, ("tt_27", "tt_m40")),
 ]
 
 
@@ -183,7 +184,7 @@ def test_conditions_bind_at_the_worst_corner(names, how, device, worse, other, p
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("device, name", [("MN", "plateau"), ("MP3", "mp3_pullup"), ("MN2", "mn2_pulldown"),
-                                          ("MP1", "trip")])
+                                          ("MP1", "trip"), ("MC", "gate_coupling")])
 def test_chain_devices_take_the_fewest_fingers(tmp_path, base, device, name):
     fingers = base.sizes[device]["fingers"]
     assert fingers > 1
@@ -200,6 +201,32 @@ def test_gate_release_just_met_and_missed(tmp_path, base):
     assert condition(run(changed(tmp_path, keeper=f"{ratio * 0.99:.9g}")), "gate_release").met
     missed = run(changed(tmp_path, "over.toml", keeper=f"{ratio * 1.01:.9g}"))
     assert "gate_release" in [entry.name for entry in missed.missed()]
+
+
+def test_gate_coupling_lifts_the_gate_by_the_capacitive_divider(base):
+    """MC / (MC + MN's gate) of the VDD rise, by hand from the base's sizes."""
+    cox = size.oxide("pfet")[1], size.oxide("nfet")[1]
+    mc, mn = base.sizes["MC"], base.sizes["MN"]
+    coupled = mc["w"] * mc["l"] * mc["fingers"] * cox[0]
+    load = mn["w"] * mn["l"] * mn["fingers"] * cox[1]
+    lifted = condition(base, "gate_coupling").value
+    assert lifted == pytest.approx((3.6 - 0.5 - 1.8) * coupled / (coupled + load), rel=1e-9)
+
+
+def test_spike_current_just_carried_and_not(tmp_path, base):
+    """A spike current that MN carries with just under and just over the
+    whole VDD rise on its gate. Just under, MC grows past the finger bound
+    as the divider nears one."""
+    curves = ChainCurves()
+    mn = base.sizes["MN"]
+    rise = 3.6 - 0.5 - 1.8
+    carried = min(size.drain(curves, corner, "nfet", mn["w"] * mn["fingers"], mn["l"], rise, 3.1)
+                  for corner in curves.corners())
+    with pytest.raises(size.SizingError, match=r"under.toml: MC: 2000 fingers give less than"):
+        run(changed(tmp_path, "under.toml", spike_current=f'"{carried * 0.98:.9g} A"'))
+    with pytest.raises(size.SizingError, match=r"over.toml: gate coupling: MN needs [\d.]+ V on its gate"):
+        run(changed(tmp_path, "over.toml", spike_current=f'"{carried * 1.02:.9g} A"'))
+    assert condition(run(changed(tmp_path, spike_current=f'"{carried * 0.5:.9g} A"')), "gate_coupling").met
 
 
 def test_keepers_take_the_fewest_fingers(tmp_path, base):
@@ -242,9 +269,14 @@ def test_powered_bound_sets_the_fewest_segments(tmp_path, base):
             return max(100e-9 * trip / (peak - 1.8 - trip) / factor[corner] for corner, trip in trips.items()) - lower
         return optimize.brentq(excess, 1.8 + max(trips.values()) + 1e-6, 3.6)
 
+    # MC held at the base's size, because the powered margin also sets the
+    # gate coupling and through MP3's load every stage of the chain
+    pinned = f'\n[overrides.pinned]\ndevice  = "MC"\nfingers = {base.sizes["MC"]["fingers"]}\nreason  = "chain of the base"\n'
     for scale, expected in ((0.99, segments + 1), (1.01, segments + 2)):
         peak = bound_for((segments + 1) * unit * scale)
-        result = run(changed(tmp_path, powered=f'"{(3.6 - peak) * 1e3:.6f} mV"'))
+        path = changed(tmp_path, powered=f'"{(3.6 - peak) * 1e3:.6f} mV"')
+        path.write_text(path.read_text() + pinned)
+        result = run(path)
         assert result.sizes["R1"]["segments"] == expected
         assert condition(result, "powered_peak").met
 
@@ -332,6 +364,7 @@ def test_command_writes_the_one_rail_sizes_file(tmp_path, fake_data, capsys):
 
 @pytest.mark.parametrize("case, words", [
     ("one_rail_missing_key.toml", ["missing key 'trip'", "margins"]),
+    ("one_rail_no_spike.toml", ["missing key 'spike_current'", "assumptions"]),
     ("one_rail_wrong_unit.toml", ["assumptions.trip_voltage", "not in V"]),
     ("one_rail_garbled.toml", ["not a valid TOML"]),
     ("one_rail_stacked_key.toml", ["assumptions", "unknown key 'release_current'"]),

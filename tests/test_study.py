@@ -68,3 +68,52 @@ def test_small_release_needs_a_release(tmp_path, monkeypatch):
     monkeypatch.setattr(study, "BUILD", tmp_path)
     with pytest.raises(study.sim.SimulationError, match="no release device"):
         study.attempt_cell("trial", True, [], CASES / "stress" / "flat.spice")
+
+
+def loss_cell():
+    return (CASES / "study" / "loss.spice").read_text()
+
+
+def changed(before, after):
+    return sorted(set(before.splitlines()) ^ set(after.splitlines()))
+
+
+def test_variant_shorts_only_the_named_nets():
+    text = loss_cell()
+    after = study.parasitic_variant(text, shorted=("VDD", "n1"))
+    assert changed(text, after) == sorted([
+        "Rw0 VDD VDD__label0xt3 0.683154", "Rw0 VDD VDD__label0xt3 1m",
+        "Rw1 VDD__label0xt3 VDD__label0xt4 1.2e1", "Rw1 VDD__label0xt3 VDD__label0xt4 1m",
+        "Rw5 n1__a_2_3t1 n1__a_2_3n4 93.7178", "Rw5 n1__a_2_3t1 n1__a_2_3n4 1m",
+    ])
+    assert study.parasitic_variant(text) == text
+
+
+def test_variant_removes_the_capacitors_on_the_named_nets():
+    text = loss_cell()
+    after = study.parasitic_variant(text, removed=("n1", "n2", "gate"))
+    assert changed(text, after) == sorted([
+        "Cw1 n1__a_2_3t1 gate__a_4_5t1 3.84725e-14",
+        "Cw2 VDD__label0xt3 n2__a_6_7t1 8.62665e-15",
+    ])
+    assert "X3 rc__a_0_1t3" in after and after.rstrip().endswith(".ends rail_clamp_1x")
+
+
+def test_variant_finds_every_net():
+    assert study.cell_nets(loss_cell()) == {"VDD", "VSS", "gate", "n1", "n2", "rc"}
+
+
+def test_variant_needs_the_cell():
+    with pytest.raises(study.sim.SimulationError, match="no subcircuit rail_clamp_1x"):
+        study.parasitic_variant(loss_cell().replace("rail_clamp_1x", "rail_clamp_2x"), shorted=("VDD",))
+
+
+@pytest.mark.parametrize("arguments", [{"shorted": ("VDD", "top")}, {"removed": ("top",)}])
+def test_variant_on_an_unknown_net_fails(arguments):
+    with pytest.raises(study.sim.SimulationError, match="no net top"):
+        study.parasitic_variant(loss_cell(), **arguments)
+
+
+def test_variant_on_a_garbled_resistor_fails():
+    with pytest.raises(study.sim.SimulationError, match="does not parse in 'Rw4 "):
+        study.parasitic_variant(loss_cell().replace("1344.21", "13x4"))

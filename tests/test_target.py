@@ -188,7 +188,7 @@ def test_one_rail_case_reads():
     assert loaded.name == "rail_clamp_1x"
     assert loaded.operating == pytest.approx({"vdd": 1.8, "pulse_current": 1.0, "pulse_width": 100e-9,
                                               "pulse_edge": 2e-9, "powerup_time": 1e-3})
-    assert set(loaded.fets) == {"MN", "MP1", "MN1", "MP2", "MN2", "MP3", "MN3", "MG"}
+    assert set(loaded.fets) == {"MN", "MP1", "MN1", "MP2", "MN2", "MP3", "MN3", "MG", "MC"}
     assert loaded.fets["MN"] == {"w": 4.0, "l": 0.18, "fingers": 500}
     assert loaded.resistors == {"R1": {"w": 0.35, "l": 10.0, "segments": 2}}
     assert loaded.capacitors == {"C1": {"w": 80.0, "l": 80.0}}

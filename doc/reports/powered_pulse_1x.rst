@@ -21,7 +21,42 @@ is slower and the overshoot larger than on the schematic. The review of the bloc
 (design review, section 6, findings 1 and 2) traced the same loop on its own
 schematic.
 
-2. Attempts
+2. Where the layout's share goes
+================================
+
+To find where the extracted netlist's 0.9 V over the schematic goes, its parasitics
+were taken out one group at a time and the first 5 ns of the powered bench were run
+again at ss_m40, with a step of 10 ps at most. A group's resistors were shorted by
+setting every resistor inside its nets to 1 mOhm, and its wiring capacitance was
+removed by leaving out every capacitor with an end on its nets.
+
+The spikes are listed in the following table. The netlist is the one that signoff
+extracted in the clean-clone CI run of commit 0f3bd40, and the schematic row is that
+commit's cells/rail_clamp_1x.spice. The table was made by 'python3 -m hutch_rail.study
+loss_1x' with HUTCH_RAIL_NETLIST and HUTCH_RAIL_SCHEMATIC naming those two files.
+
+=============================================  =======
+Variant                                        Spike
+=============================================  =======
+as extracted                                   4.221 V
+resistors of VDD shorted                       4.008 V
+resistors of VSS shorted                       4.164 V
+resistors of gate shorted                      4.223 V
+resistors of n1 and n2 shorted                 4.048 V
+resistors of rc shorted                        4.021 V
+resistors of every net shorted                 3.524 V
+wiring capacitance on n1, n2 and gate removed  4.121 V
+schematic                                      3.303 V
+=============================================  =======
+
+The resistance of VDD, of rc and of n1 and n2 each cost about 0.2 V, the gate's costs
+none, and the resistance of every net together costs 0.7 V. Most of the loss is
+therefore resistance between the port and the block's capacitance and between C1 and
+MP1's gates. The 0.22 V left between the netlist with every resistance shorted and
+the schematic lies in what the table does not take out, the wiring capacitance on VDD
+and rc and the split of each device into its fingers.
+
+3. Attempts
 ===========
 
 Three versions of the block were extracted and run on the committed powered bench at
@@ -60,11 +95,46 @@ C1 left at 93.35 um, and giving the tool a shorter stage time to reach these fin
 (0.001 of the turn-on limit in place of 0.0025) asked for a 291 um C1, past the MiM's
 100 um side.
 
-3. Status
+4. Gate coupling
+================
+
+The trigger was then reviewed (design review, section 8), and the block now couples
+VDD's edge onto the clamp gate through MC, a pfet_01v8 whose source, drain and body
+sit on VDD in the chain's n-well and whose gate is the clamp gate. In standby the
+gate is at 0 V, so MC is inverted and gives its full oxide capacitance. A powered
+hit lifts the gate by MC / (MC + MN's gate) of VDD's rise before the chain has
+switched, and MN conducts from the first fraction of a nanosecond. The sizing tool
+sizes MC so that a rise of VDD to the powered limit less its margin (3.1 V) puts on
+MN's gate the voltage at which MN carries 0.1 A at every corner. With MC taking the
+spike, each stage of the chain gets 0.01 of the turn-on limit in place of 0.0025, so
+the chain and C1 shrink (MP1 from 157 to 79 fingers, MP3 from 82 to 73, C1 from
+93.44 um to 66.33 um a side, R1 from one to two segments).
+
+The peaks of the extracted block with MC (149 fingers of 5/1 um) are listed in the
+following table, beside attempt 2, the block before MC. They come from a signoff run
+of the spec group on the working copy of the commit that adds MC.
+
+======  ============  ============
+Corner  Attempt 2     With MC
+======  ============  ============
+tt_27   4.08 V        3.26 V
+tt_m40  4.15 V        3.29 V
+tt_125  3.96 V        3.22 V
+ss_m40  4.23 V        3.31 V
+ss_27   4.16 V        3.27 V
+ss_125  4.04 V        3.23 V
+ff_m40  4.01 V        3.25 V
+ff_27   3.96 V        3.21 V
+ff_125  3.86 V        3.17 V
+======  ============  ============
+
+The release ratio is at most 1.0007. At 27 C and -40 C the chain still regulates VDD
+with a loop of about 1.7 ns for the whole pulse, and that oscillation costs about
+half the Newton iterations that it cost before MC.
+
+5. Status
 =========
 
-The row is unmet and stays in the pending list with attempt 2's figures, 4.23 V at
-ss_m40. A lower trip voltage needs a lower pfet threshold in the first stage, which
-the ff 125 C standby and power-up rows forbid at 0.15 um, and a faster loop needs
-larger stages, which the MiM side forbids. A topology that holds the clamp on once
-triggered, independent of rc, is outside the plan and would need its own review.
+The row is met at every corner on the extracted netlist, with 0.29 V to spare at
+ss_m40, and its pending row is removed. The planted fault coupling_removed takes MC
+out of the schematic and the layout, and the row must catch it.

@@ -20,15 +20,19 @@ targets/rail_clamp_1x.sizes.toml. The device table gained nfet 4/0.18 um and pfe
 
 The chain's equations are listed in the following table. VDD_s is VDD while the chain
 switches in a powered hit, 1.8 V plus the trip voltage of 1.2 V, and the stage time is
-the pull-up share of 0.0025 times the 15 ns turn-on limit, 37.5 ps.
+the pull-up share of 0.01 times the 15 ns turn-on limit, 150 ps.
 
 ==============  ===============================================================
 Condition       Equation
 ==============  ===============================================================
 plateau         MN's channel at 1 A with its gate on VDD, at ss_125, plus 1 A
                 through the contacts of two sides and the buses
-mp3_pullup      MP3 at abs(vgs) = VDD_s charges MN's gate by VDD_s / 2 within the
-                stage time, at the weakest corner
+gate_coupling   A rise of VDD from 1.8 V to 3.6 V less 0.5 V, times MC / (MC +
+                MN's gate), reaches the gate voltage at which MN carries the
+                spike current of 0.1 A with 3.1 V on its drain, at the worst
+                corner
+mp3_pullup      MP3 at abs(vgs) = VDD_s charges MN's gate and MC by VDD_s / 2
+                within the stage time, at the weakest corner
 keeper          MN3 at vgs = 1.8 V and 50 mV across it sinks 10 times MP3's
                 off-state current, at the worst corner
 mn2_pulldown    MN2 discharges n2 (the gates of MP3 and MN3) by VDD_s / 2 within
@@ -54,31 +58,33 @@ while R1 charges rc over the pulse, so a short tau raises the later peaks.
 ========
 
 The block is built from the sizes in the following table, with no override.
-Transistors are fingers x w/l and resistors segments x w/l, in um. The hand-picked
-sizes are the ones the block was built from before this sizing.
+Transistors are fingers x w/l and resistors segments x w/l, in um. The block before
+the gate coupling is listed beside them, and the hand-picked sizes are the ones the
+block was built from before this sizing.
 
-======  ===============  ===============
-Device  Computed         Hand-picked
-======  ===============  ===============
-MN      397 x 4/0.18     400 x 4/0.18
-MP1     157 x 5/0.2      240 x 5/0.2
-MN1     2 x 5/0.15       3 x 5/0.15
-MP2     1 x 5/0.15       8 x 5/0.15
-MN2     9 x 5/0.15       40 x 5/0.15
-MP3     82 x 5/0.25      80 x 5/0.25
-MN3     1 x 5/0.15       1 x 5/0.15
-MG      1 x 2/0.15       none
-R1      1 x 0.35/10      1 x 0.35/8
-C1      93.44 x 93.44    100 x 100
-======  ===============  ===============
+======  ===============  ===============  ===============
+Device  Computed         Before MC        Hand-picked
+======  ===============  ===============  ===============
+MN      397 x 4/0.18     397 x 4/0.18     400 x 4/0.18
+MP1     79 x 5/0.2       157 x 5/0.2      240 x 5/0.2
+MN1     1 x 5/0.15       2 x 5/0.15       3 x 5/0.15
+MP2     1 x 5/0.15       1 x 5/0.15       8 x 5/0.15
+MN2     2 x 5/0.15       9 x 5/0.15       40 x 5/0.15
+MP3     73 x 5/0.25      82 x 5/0.25      80 x 5/0.25
+MN3     1 x 5/0.15       1 x 5/0.15       1 x 5/0.15
+MG      1 x 2/0.15       1 x 2/0.15       none
+MC      149 x 5/1        none             none
+R1      2 x 0.35/10      1 x 0.35/10      1 x 0.35/8
+C1      66.33 x 66.33    93.44 x 93.44    100 x 100
+======  ===============  ===============  ===============
 
-C1 is 8714 um2 against 10000 um2, and MP1, MN2 and MP2 are smaller. The margins and
-the pull-up share were chosen on schematic runs of the sizes that the tool wrote from
-trial targets. With a share of 0.01 the powered peak reached 4.48 V at ss_27, because
-n2 and the clamp gate followed VDD too slowly. At 0.0025, over the trials of the
-margins, the powered peak at ss_m40 lay between 3.29 V and 3.40 V. The share cannot
-go much lower, because at 0.0022 and below C1's side passed the 100 um that one MiM
-may take.
+Before MC the chain alone had to turn the clamp on in a powered hit, and its pull-up
+share was 0.0025, chosen on schematic runs of trial targets (with a share of 0.01
+the powered peak reached 4.48 V at ss_27, because n2 and the clamp gate followed VDD
+too slowly). On the extracted netlist that chain still peaked at 4.23 V (report
+"Powered pulse of rail_clamp_1x"). MC now couples VDD's edge onto the gate, and the
+chain only has to take over while MN3 drains the coupled charge, so the share is
+0.01 and every stage, MP1's gate load and C1 shrink.
 
 3. Conditions
 =============
@@ -91,27 +97,28 @@ Condition     Corner    Figures                                                 
 ============  ========  ======================================================  ========
 plateau       ss_125    channel 2.53 V + 1 A x (0.169 + 0.3) Ohm = 3.00 V       1.001
                         against 3.6 V less 0.6 V
-mp3_pullup    ss_125    MP3 95.6 mA against 2.38 pF x 1.5 V / 37.5 ps           1.004
-keeper        ff_125    MN3 222 uA against 10 x 2.76 nA                         8031
-gate_release  ff_m40    MP3 34.5 mA against 10 x MG 1.13 mA                     3.06
-mn2_pulldown  ff_125    MN2 35.5 mA against 843 fF x 1.5 V / 37.5 ps            1.05
-n2_keeper     ff_125    MP2 79.5 uA against 10 x 16.3 nA                        489
-trip          ss_m40    MP1 7.76 mA against 1.6 x MN1 4.85 mA                   1.001
-mp1_pullup    ss_m40    2.92 mA against 62.3 fF x 1.5 V / 37.5 ps               1.17
-n1_hold       ff_125    at 0.27 V, MN1 35.1 nA against 1.2 x MP1 24.8 nA        1.18
-rc_load       ss_m40    15.5 pF against 12 x 1.29 pF of gates on rc             1.00
-hold          ss_125    on-time 1.23 x 772 ns = 949 ns against 240 ns           3.96
-powerup       ff_125    lag 2.28 mV, MP1 117 nA against 10 uA / 2               42.8
-powerup       ff_m40    lag 3.51 mV, MP1 314 pA against 10 uA / 2               1.6e4
-standby       tt_27     1.59 nA against 50 nA                                   31.4
-standby       ff_125    233 nA against 1710 nA / 1.5                            4.89
-powered_peak  ss_m40    1.8 V + 1.15 V x (1 + 100 ns / 1.13 us) = 3.05 V        1.016
+gate_coupling ss_m40    1.3 V x 6.08 pF / (6.08 + 2.38) pF = 0.934 V against    1.001
+                        0.933 V for 100 mA
+mp3_pullup    ss_125    MP3 85.1 mA against 8.46 pF x 1.5 V / 150 ps            1.006
+keeper        ff_125    MN3 222 uA against 10 x 2.46 nA                         9021
+gate_release  ff_m40    MP3 30.7 mA against 10 x MG 1.13 mA                     2.72
+mn2_pulldown  ff_125    MN2 7.9 mA against 751 fF x 1.5 V / 150 ps              1.05
+n2_keeper     ff_125    MP2 79.5 uA against 10 x 3.62 nA                        2199
+trip          ss_m40    MP1 3.91 mA against 1.6 x MN1 2.42 mA                   1.008
+mp1_pullup    ss_m40    1.48 mA against 18.6 fF x 1.5 V / 150 ps                7.97
+n1_hold       ff_125    at 0.27 V, MN1 17.5 nA against 1.2 x MP1 12.5 nA        1.17
+rc_load       ss_m40    7.84 pF against 12 x 0.654 pF of gates on rc            1.00
+hold          ss_125    on-time 1.23 x 780 ns = 960 ns against 240 ns           4.00
+powerup       ff_125    lag 2.3 mV, MP1 58.8 nA against 10 uA / 2               85
+powerup       ff_m40    lag 3.55 mV, MP1 158 pA against 10 uA / 2               3.2e4
+standby       tt_27     1.37 nA against 50 nA                                   36.5
+standby       ff_125    165 nA against 1710 nA / 1.5                            6.91
+powered_peak  ss_m40    1.8 V + 1.15 V x (1 + 100 ns / 1.14 us) = 3.05 V        1.017
                         against 3.6 V less 0.5 V
-rc_area       layout    8718 um2 against 0.7 x 15000 um2                        1.20
+rc_area       layout    4407 um2 against 0.7 x 15000 um2                        2.38
 ============  ========  ======================================================  ========
 
-The powered bound sets tau, 866 ns at tt_27 against 323 ns for the hold, and R1 is one
-10 um segment, 1.28 us at tt_27.
+The powered bound sets tau, and R1 is two 10 um segments, 1.29 us at tt_27.
 
 4. Predictions against the schematic
 ====================================
@@ -140,3 +147,8 @@ the clamp gate to VSS, gated by rc, and its condition gate_release asks MP3 to c
 ten times MG's current at the start of a powered hit. Its gate on rc enters the
 gate-load rule, which moved C1 from 93.35 um to 93.44 um. The schematic figures of the
 report "Schematic of rail_clamp_1x" were run without MG.
+
+The table above was run on the sizes before MC. The gate coupling's own figure, the
+powered spike, is not predicted as a voltage. Its condition is judged on the
+extracted block's powered bench (report "Powered pulse of rail_clamp_1x", section 4),
+and the predictions test runs the present sizes.

@@ -16,6 +16,9 @@ XMN2  n2    n1    VSS   VSS   sky130_fd_pr__nfet_01v8 {{ fet("MN2") }}
 XMP3  gate  n2    VDD   VDD   sky130_fd_pr__pfet_01v8 {{ fet("MP3") }}
 XMN3  gate  n2    VSS   VSS   sky130_fd_pr__nfet_01v8 {{ fet("MN3") }}
 
+* gate coupling, an inverted pfet from VDD to the clamp gate
+XMC   VDD   gate  VDD   VDD   sky130_fd_pr__pfet_01v8 {{ fet("MC") }}
+
 * gate release, on while rc is high
 XMG   gate  rc    VSS   VSS   sky130_fd_pr__nfet_01v8 {{ fet("MG") }}
 

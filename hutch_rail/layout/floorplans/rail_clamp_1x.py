@@ -63,6 +63,7 @@ CHAIN = [
     ("MN3", "n", "vss", "gate", "n2"),
     ("MN2", "n", "vss", "n2",   "n1"),
     ("MN1", "n", "vss", "n1",   "rc"),
+    ("MC",  "p", "vdd", "vdd",  "gate"),
     ("MP3", "p", "vdd", "gate", "n2"),
     ("MP2", "p", "vdd", "n2",   "n1"),
     ("MP1", "p", "vdd", "n1",   "rc"),

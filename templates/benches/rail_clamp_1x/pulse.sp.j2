@@ -12,9 +12,8 @@ Xdut vdd vss {{ name }}
 Ipulse 0 vdd PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 Vsense vss 0 0
 
-* unpowered VDD rail
+* unpowered VDD, a bare rail with only a DC path of 1 GOhm
 Rvdd vdd 0 1G
-Cvdd vdd 0 100p
 
 * The highest point is a spike near 0.1 ns. The whole pulse runs under
 * ngspice's own step control with a 0.5 ns bound, and the first 5 ns then run

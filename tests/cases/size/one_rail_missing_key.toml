@@ -75,3 +75,4 @@ cuts_per_strip     = 11
 keeper_drop        = "50 mV"
 segment_length     = "10 um"
 trip_voltage       = "1.2 V"
+spike_current      = "0.1 A"

@@ -76,6 +76,7 @@ cuts_per_strip     = 11
 keeper_drop        = "50 mV"
 segment_length     = "10 um"
 trip_voltage       = "1.2 V"
+spike_current      = "0.1 A"
 
 [overrides.mn_wide]
 device  = "MN"

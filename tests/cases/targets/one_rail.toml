@@ -64,6 +64,11 @@ w       = "2 um"
 l       = "0.15 um"
 fingers = 1
 
+[sizes.MC]
+w       = "5 um"
+l       = "1 um"
+fingers = 100
+
 [sizes.R1]
 w        = "0.35 um"
 l        = "10 um"
