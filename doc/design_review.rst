@@ -458,8 +458,8 @@ of about 35 pF from VDD to VSS. C4 is a layout change that lowers the resistance
 rc, n1, n2 and the VDD bus. The reviewer worked failing cases through them by hand
 and with schematic runs of the reviewer's own, and the findings and their outcome
 are listed in the following table. The block's figures come from a signoff run of
-the spec group on the working copy of the commit that adds MC, on the extracted
-netlist, unless another run is named.
+the spec group on the working copy of the commit that makes MN3 and MG long (after
+finding 5), on the extracted netlist, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +476,9 @@ netlist, unless another run is named.
      - High
      - Combine C1 with C4, and confirm on the extracted netlist
      - MC was drawn at the tool's size (149 fingers of 5/1 um, about 6 pF by
-       its oxide) with the chain re-sized around it. The powered peak is 3.17 V
-       to 3.31 V over the nine corners, 3.31 V at ss_m40. C4 was not drawn.
+       its oxide) with the chain re-sized around it. The powered peak is 3.12 V
+       to 3.23 V over the nine corners, 3.23 V at ss_m40 (3.17 V to 3.31 V with
+       MC alone, in the run of commit d754c41). C4 was not drawn.
    * - 2
      - The sizing rule treats the gate as floating, while MN3 and MG pull it
        down during a powered hit, and it leaves out MN's gate-drain overlap
@@ -490,8 +491,10 @@ netlist, unless another run is named.
        while nothing holds it, at ff_125 and ff_m40
      - Low
      - Run the fastest allowed slew as well
-     - 0.335 uA at ff_125 and 0.059 uA at ff_m40, against 10 uA. The table of
-       rail_clamp_1x names only the 1 ms ramp, so no faster slew was added.
+     - 2.99 uA at ff_125 and 0.074 uA at ff_m40 (rtemp), against 10 uA. With
+       MC alone and the short MN3 the figure was 0.335 uA at ff_125, so most of
+       the rise comes from the long MN3 of finding 5. The table of rail_clamp_1x
+       names only the 1 ms ramp, so no faster slew was added.
    * - 4
      - MC couples fast disturbances of a powered VDD onto the gate
      - Low
@@ -502,10 +505,11 @@ netlist, unless another run is named.
        pulse, so the in-pulse ripple may set the peak
      - Medium
      - Report the peak after 5 ns apart from the spike
-     - The hold is 1483 ns (ss_m40) to 4143 ns (ff_125), and the release ratio
-       at most 1.0007. The oscillation stays at 27 C and -40 C with about half
-       the Newton iterations of the block before MC. The bench prints the higher
-       of the spike and the peak after 5 ns, and that peak is the reading.
+     - With MC alone the chain still rang at 27 C and -40 C, because MN3 and MG
+       drained the gate within about 2 ns while rc held the chain near its trip
+       point. MN3 and MG are now long (1.2/10 um), held by the sizing condition
+       gate_sag, and VDD settles through the pulse. The hold is 1823 ns (ss_27)
+       to 3851 ns (ff_125), and the release ratio at most 1.0103 (ff_27).
    * - 6
      - On the pulse's falling edge MC pulls the gate below VSS
      - Low
@@ -516,15 +520,18 @@ netlist, unless another run is named.
      - Area and standby
      - Low
      - None
-     - Area 19970 um2 against 30000 um2, standby 1.36 nA at tt_27.
+     - Area 19336 um2 against 30000 um2, standby 1.37 nA at tt_27.
    * - 8
      - With rc cut tenfold the hold falls to 152 ns to 174 ns in the reviewer's
        schematic runs, close to 200 ns, and nothing plants the loss of MC
      - Medium
      - Rerun rc_cut_tenfold on the extracted netlist, and add a fault that
        removes MC, caught by the powered row
-     - The fault coupling_removed was added, caught by pulse_peak_vdd_powered.
-       Both faults' figures are in the signoff run of the block.
+     - The fault coupling_removed was added and is caught by
+       pulse_peak_vdd_powered (4.20 V to 4.31 V at the corners run). With the
+       long MN3 and MG of finding 5 the hold no longer catches rc_cut_tenfold
+       (590 ns to 804 ns), which stays in as a listed miss. The same patch is
+       caught by the powered row as the fault rc_cut_tenfold_powered.
    * - 9, 10, 11
      - C2 does not move the spike (MF turns on only after the chain has
        tripped). No MF both latches at ss_m40 and stays off at ff_125 in the
@@ -549,4 +556,5 @@ netlist, unless another run is named.
      - C1 with C4, about 3.35 V to 3.45 V by hand
      - Medium
      - Draw and extract it
-     - C1 alone, at the tool's larger size, met the row with 0.29 V to spare.
+     - C1 alone, at the tool's larger size and with long MN3 and MG, met the
+       row with 0.37 V to spare.

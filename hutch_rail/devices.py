@@ -33,6 +33,7 @@ DEVICES = [
     ("nfet",       5.0, 0.15),   # MR, and MN1, MN2, MN3 of the 1.8 V clamp
     ("nfet",       2.0, 1.0),    # MR
     ("nfet",       4.0, 0.18),   # MN of the 1.8 V clamp
+    ("nfet",       1.2, 10.0),   # MN3 and MG of the 1.8 V clamp
     ("pfet",       5.0, 0.15),   # MP1, MP2
     ("pfet",       5.0, 0.18),   # MP1, MP2
     ("pfet",       5.0, 0.2),    # MP1 of the 1.8 V clamp

@@ -43,7 +43,9 @@ RM_WIDTH = 0.35
 
 # finger geometry of the 1.8 V clamp, w and l in um. MN, MP1, MN2 and MP3
 # are off in standby, so the pfets among them are long for their off-state
-# current at ff_125, where a 0.15 um pfet leaks about 90 nA per um.
+# current at ff_125, where a 0.15 um pfet leaks about 90 nA per um. MN3 and
+# MG pull the clamp gate down while a powered hit holds it up, so they are
+# narrow and long.
 CHAIN_FINGERS = {
     "MN":  (4.0, 0.18),
     "MP1": (5.0, 0.2),
@@ -51,8 +53,8 @@ CHAIN_FINGERS = {
     "MP2": (5.0, 0.15),
     "MN2": (5.0, 0.15),
     "MP3": (5.0, 0.25),
-    "MN3": (5.0, 0.15),
-    "MG":  (2.0, 0.15),
+    "MN3": (1.2, 10.0),
+    "MG":  (1.2, 10.0),
     "MC":  (5.0, 1.0),
 }
 
@@ -65,7 +67,7 @@ PLATEAU_CEILING = 20.0
 
 CONDITIONS = ("plateau", "bias_budget", "bias_leak", "cmid_band", "mp2_pullup", "mp1_pullup", "rc_load",
               "hold", "powerup", "standby", "keeper", "release", "top_rise", "top_load", "gate_feed", "rc_area")
-CHAIN_CONDITIONS = ("plateau", "gate_coupling", "mp3_pullup", "gate_release", "keeper", "mn2_pulldown", "n2_keeper", "trip", "mp1_pullup",
+CHAIN_CONDITIONS = ("plateau", "gate_coupling", "mp3_pullup", "gate_release", "keeper", "gate_sag", "mn2_pulldown", "n2_keeper", "trip", "mp1_pullup",
                     "n1_hold", "rc_load", "hold", "powerup", "standby", "powered_peak", "rc_area")
 
 RAIL_NAMES = {"vddh": "VDD_H", "vdd": "VDD"}
@@ -486,7 +488,8 @@ TOPOLOGIES = {
         rc_gates      = ("MP1", "MN1", "MG"),
         keeper        = ("MN3", "MP3", CHAIN_FINGERS["MN3"]),
         conditions    = CHAIN_CONDITIONS,
-        drivers       = ("gate_coupling", "last_stage", "gate_release", "keeper", "middle_stage", "first_stage"),
+        drivers       = ("gate_coupling", "last_stage", "gate_release", "keeper", "gate_sag", "middle_stage",
+                         "first_stage"),
         finish        = ("powered_check",),
         checks        = "chain_inputs",
         release       = "switch_release",
@@ -1067,6 +1070,27 @@ class Sizing:
                  f"{across} {show(drop, 'V')} {verb} {show(held, 'A')} >= {factor:g} x {driver} off "
                  f"{show(leak, 'A')} = {show(factor * leak, 'A')}",
                  held, factor * leak, False)
+
+    def gate_sag(self):
+        """While a powered hit holds VDD up, rc stays near its standby value
+        and the chain sits near its trip point, so MN3 (n2 at VDD) and MG
+        (rc at VDD's standby value) pull the clamp gate down. They must take
+        longer than the hold factor times the pulse to drain MN's gate and
+        MC from the switching VDD, or the chain fires again and again and
+        VDD rings through the pulse."""
+        rail, vdd = self.switching(), self.operating["vdd"]
+        width, factor = self.operating["pulse_width"], self.need["hold_factor"]
+        load = self.gate("MN") + self.gate("MC")
+        rows = []
+        for corner in self.passives.corners():
+            pull = self.fet("MN3", corner, rail, rail / 2) + self.fet("MG", corner, vdd, rail / 2)
+            rows.append((load * rail / pull, corner, pull))
+        time, corner, pull = min(rows)
+        self.add("gate_sag", corner,
+                 f"MN's gate and MC {show(load, 'F')} x {show(rail, 'V')} / (MN3 at vgs {show(rail, 'V')} + MG at "
+                 f"vgs {show(vdd, 'V')}, vds {show(rail / 2, 'V')}, {show(pull, 'A')}) = {show(time, 's')} >= "
+                 f"{factor:g} x {show(width, 's')}",
+                 time, factor * width, False)
 
     # inverter chain
 

@@ -463,7 +463,7 @@ def test_page_of_the_1x_clamp():
     config = datasheet.read_config(ROOT / "signoff" / f"{block}.toml")
     page = render(block, datasheet.load_run(FIXTURES[block], config), config)
     text = " ".join(page.split())
-    assert table_line(page, "standby_tt_27", PREDICTIONS)[1:5] == ["1.369 nA", "1.588 nA", "1.16",
+    assert table_line(page, "standby_tt_27", PREDICTIONS)[1:5] == ["1.376 nA", "1.588 nA", "1.15",
                                                                    "row standby_current at tt_27"]
     assert table_line(page, "plateau_ss_125", PREDICTIONS)[1:3] == ["2.998 V", "2.95 V"]
     assert "VDD peaks between 3.8613 V at ff_125 and 4.2276 V at ss_m40" in text

@@ -21,7 +21,7 @@ class ChainCurves(FakeCurves):
     """The fake device data with the lengths of the 1.8 V clamp. gain scales
     the current of (corner, kind, l), on and off alike."""
 
-    LENGTHS = {"nfet": (0.15, 0.18, 0.5, 1.0), "pfet": (0.15, 0.18, 0.2, 0.25, 0.5, 4.0)}
+    LENGTHS = {"nfet": (0.15, 0.18, 0.5, 1.0, 10.0), "pfet": (0.15, 0.18, 0.2, 0.25, 0.5, 4.0)}
 
     def __init__(self, shift=None, slope=None, gain=None):
         super().__init__(shift, slope)
@@ -163,6 +163,7 @@ WORST = [
     (("mn2_pulldown",), "gain", ("nfet", 0.15), 0.35, 0.45, ("tt_27", "ff_27")),
     (("gate_release",), "gain", ("pfet", 0.25), 0.1, 0.2, ("tt_27", "ff_27")),
     (("gate_coupling",), "shift", ("nfet", 0.18), 0.2, 0.15, ("tt_27", "tt_m40")),
+    (("gate_sag",), "gain", ("nfet", 10.0), 3.0, 2.0, ("tt_27", "ss_m40")),
 ]
 
 
@@ -194,13 +195,21 @@ def test_chain_devices_take_the_fewest_fingers(tmp_path, base, device, name):
 
 
 def test_gate_release_just_met_and_missed(tmp_path, base):
-    """MP3 out-drives MG by the keeper margin, or the sizes are refused."""
+    """MP3 out-drives MG by the keeper margin, or the sizes are refused. The
+    keepers are held at one finger, because a margin that far up would make
+    the long MN3 a load that no C1 can carry."""
     fight = condition(base, "gate_release")
-    assert base.sizes["MG"] == {"w": 2.0, "l": 0.15, "fingers": 1}
+    assert base.sizes["MG"] == {"w": 1.2, "l": 10.0, "fingers": 1}
     ratio = fight.value / fight.bound * 10.0
-    assert condition(run(changed(tmp_path, keeper=f"{ratio * 0.99:.9g}")), "gate_release").met
-    missed = run(changed(tmp_path, "over.toml", keeper=f"{ratio * 1.01:.9g}"))
-    assert "gate_release" in [entry.name for entry in missed.missed()]
+    pinned = "".join(f'\n[overrides.{device.lower()}]\ndevice  = "{device}"\nfingers = 1\n'
+                     'reason  = "the keeper of the base"\n' for device in ("MN3", "MP2"))
+    results = []
+    for name, scale in (("under.toml", 0.99), ("over.toml", 1.01)):
+        path = changed(tmp_path, name, keeper=f"{ratio * scale:.9g}")
+        path.write_text(path.read_text() + pinned)
+        results.append(run(path))
+    assert condition(results[0], "gate_release").met
+    assert "gate_release" in [entry.name for entry in results[1].missed()]
 
 
 def test_gate_coupling_lifts_the_gate_by_the_capacitive_divider(base):
@@ -229,14 +238,50 @@ def test_spike_current_just_carried_and_not(tmp_path, base):
     assert condition(run(changed(tmp_path, spike_current=f'"{carried * 0.5:.9g} A"')), "gate_coupling").met
 
 
+def test_gate_sag_by_hand(base):
+    """MN's gate and MC times the switching VDD over the pull-downs' current,
+    by hand at the corner where the condition binds."""
+    sag = condition(base, "gate_sag")
+    curves = ChainCurves()
+    mn3, mg = base.sizes["MN3"], base.sizes["MG"]
+    pull = (size.drain(curves, sag.corner, "nfet", mn3["w"] * mn3["fingers"], mn3["l"], 3.0, 1.5)
+            + size.drain(curves, sag.corner, "nfet", mg["w"] * mg["fingers"], mg["l"], 1.8, 1.5))
+    cox = size.oxide("pfet")[1], size.oxide("nfet")[1]
+    mc, mn = base.sizes["MC"], base.sizes["MN"]
+    load = mc["w"] * mc["l"] * mc["fingers"] * cox[0] + mn["w"] * mn["l"] * mn["fingers"] * cox[1]
+    assert sag.value == pytest.approx(load * 3.0 / pull, rel=1e-9)
+    assert sag.bound == pytest.approx(200e-9)
+
+
+def test_gate_sag_just_met_and_missed(tmp_path, base):
+    """MN3 overridden to the most fingers that still keep the sag, and one
+    more."""
+    sag = condition(base, "gate_sag")
+    curves = ChainCurves()
+    mn3, mg = base.sizes["MN3"], base.sizes["MG"]
+    finger = size.drain(curves, sag.corner, "nfet", mn3["w"], mn3["l"], 3.0, 1.5)
+    other = size.drain(curves, sag.corner, "nfet", mg["w"] * mg["fingers"], mg["l"], 1.8, 1.5)
+    most = math.floor((sag.value * (finger * mn3["fingers"] + other) / sag.bound - other) / finger)
+    assert most >= 1
+    assert condition(run(overridden(tmp_path, "MN3", most)), "gate_sag").met
+    missed = run(overridden(tmp_path, "MN3", most + 1, "more.toml"))
+    assert "gate_sag" in [entry.name for entry in missed.missed()]
+
+
 def test_keepers_take_the_fewest_fingers(tmp_path, base):
-    """MN3 holds the clamp gate and MP2 holds n2, both by the keeper margin."""
-    for device, name in (("MN3", "keeper"), ("MP2", "n2_keeper")):
+    """MN3 holds the clamp gate and MP2 holds n2, both by the keeper margin.
+    MN3 is held at one finger while MP2's margin is probed, because MN3 is
+    long and weak, and a margin that far up would make its gate a load that
+    no C1 can carry."""
+    pinned = '\n[overrides.pinned]\ndevice  = "MN3"\nfingers = 1\nreason  = "the keeper of the base"\n'
+    for device, name, other in (("MN3", "keeper", ""), ("MP2", "n2_keeper", pinned)):
         held = condition(base, name)
         ratio = held.value / held.bound * 10.0
         assert base.sizes[device]["fingers"] == 1
-        assert run(changed(tmp_path, keeper=f"{ratio * 0.99:.9g}")).sizes[device]["fingers"] == 1
-        assert run(changed(tmp_path, keeper=f"{ratio * 1.01:.9g}")).sizes[device]["fingers"] == 2
+        for scale, fingers in ((0.99, 1), (1.01, 2)):
+            path = changed(tmp_path, keeper=f"{ratio * scale:.9g}")
+            path.write_text(path.read_text() + other)
+            assert run(path).sizes[device]["fingers"] == fingers
 
 
 def test_first_stage_window_just_open_and_shut(tmp_path, base):
@@ -261,7 +306,6 @@ def test_powered_bound_sets_the_fewest_segments(tmp_path, base):
     trips = {corner: value for corner, kind, value in base.corners if kind == "trip"}
     taus = {corner: value for corner, kind, value in base.corners if kind == "tau"}
     unit = base.window["unit"]
-    segments = base.sizes["R1"]["segments"]
     factor = {corner: taus[corner] / taus["tt_27"] for corner in taus}
 
     def bound_for(lower):
@@ -272,8 +316,11 @@ def test_powered_bound_sets_the_fewest_segments(tmp_path, base):
     # MC held at the base's size, because the powered margin also sets the
     # gate coupling and through MP3's load every stage of the chain
     pinned = f'\n[overrides.pinned]\ndevice  = "MC"\nfingers = {base.sizes["MC"]["fingers"]}\nreason  = "chain of the base"\n'
-    for scale, expected in ((0.99, segments + 1), (1.01, segments + 2)):
-        peak = bound_for((segments + 1) * unit * scale)
+    # one segment's tau, so that the peak stays above VDD plus the trip
+    # voltage; the hold's own bound lies below it
+    assert base.window["bounds"]["hold at ss_125"] < 0.99 * unit
+    for scale, expected in ((0.99, 1), (1.01, 2)):
+        peak = bound_for(unit * scale)
         path = changed(tmp_path, powered=f'"{(3.6 - peak) * 1e3:.6f} mV"')
         path.write_text(path.read_text() + pinned)
         result = run(path)

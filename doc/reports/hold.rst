@@ -169,3 +169,23 @@ rail_clamp_1x (132 to 3339 points), and the resistor-temperature hold of rail_cl
 iterations a point, so its hold runs are the most expensive benches of the block after
 the powered pulse. The whole CI job took 4655 s on two cores, against 3930 s before the
 hold bench (report "CI time").
+
+9. After the gate coupling
+==========================
+
+The sections above describe rail_clamp_1x before its trigger changed (report
+"Powered pulse of rail_clamp_1x", section 4). The block now has MC, a smaller chain,
+a smaller C1 and long MN3 and MG, which drain the clamp gate over a few hundred
+nanoseconds once the chain has let go. In a signoff run of the working copy of the
+commit that makes MN3 and MG long, the hold read 1823 ns (ss_27) to 3851 ns
+(ff_125), and the hold bench took 362 to 1349 Newton iterations a run, against 998 to
+23771 with the short pull-downs (the spec run of commit d754c41's working copy),
+because the release no longer comes in bursts.
+
+The slow drain also sets a floor under the hold. With C1 cut tenfold the hold read
+590 ns (ss_m40) to 804 ns (ff_125) in the same run, so clamp_hold no longer catches
+rc_cut_tenfold. It stays in as a listed miss, and the same patch, judged on
+pulse_peak_vdd_powered as the fault rc_cut_tenfold_powered, is caught there, because
+with a tenth of tau rc follows VDD through a powered pulse and the chain lets VDD
+climb (4.23 V at ss_m40, 3.71 V at tt_27 and 3.62 V at ss_125 in runs by hand of the
+faulted netlist that signoff extracted, against 3.6 V).

@@ -108,33 +108,45 @@ sizes MC so that a rise of VDD to the powered limit less its margin (3.1 V) puts
 MN's gate the voltage at which MN carries 0.1 A at every corner. With MC taking the
 spike, each stage of the chain gets 0.01 of the turn-on limit in place of 0.0025, so
 the chain and C1 shrink (MP1 from 157 to 79 fingers, MP3 from 82 to 73, C1 from
-93.44 um to 66.33 um a side, R1 from one to two segments).
+93.44 um to 71.11 um a side, R1 from one to two segments).
 
-The peaks of the extracted block with MC (149 fingers of 5/1 um) are listed in the
-following table, beside attempt 2, the block before MC. They come from a signoff run
-of the spec group on the working copy of the commit that adds MC.
+MC alone met the row, 3.17 V to 3.31 V over the nine corners in a signoff run of the
+spec group on the working copy of commit d754c41, but the chain still rang through
+the pulse at 27 C and -40 C. rc stays near 1.8 V during a powered hit, so the chain
+sits near its trip point, and MN3 (n2 at VDD) and MG (rc at 1.8 V) drained the clamp
+gate within about 2 ns. The chain then fired again, and VDD swung between 2.4 V and
+3.1 V with a period near 1.9 ns (tt_27). MN3 and MG are now one finger of 1.2/10 um
+each, held by the sizing condition gate_sag to drain MN's gate and MC no faster than
+twice the pulse, and VDD settles near 2.9 V for the rest of the pulse. The powered
+bench's whole run took 6000 to 7000 Newton iterations at the cold corners with the
+short pull-downs and 950 to 2300 with the long ones.
 
-======  ============  ============
-Corner  Attempt 2     With MC
-======  ============  ============
-tt_27   4.08 V        3.26 V
-tt_m40  4.15 V        3.29 V
-tt_125  3.96 V        3.22 V
-ss_m40  4.23 V        3.31 V
-ss_27   4.16 V        3.27 V
-ss_125  4.04 V        3.23 V
-ff_m40  4.01 V        3.25 V
-ff_27   3.96 V        3.21 V
-ff_125  3.86 V        3.17 V
-======  ============  ============
+The peaks of the extracted block are listed in the following table, beside attempt
+2, the block before MC. The last column comes from a signoff run of the spec group on
+the working copy of the commit that makes MN3 and MG long.
 
-The release ratio is at most 1.0007. At 27 C and -40 C the chain still regulates VDD
-with a loop of about 1.7 ns for the whole pulse, and that oscillation costs about
-half the Newton iterations that it cost before MC.
+======  ============  ============  ==================
+Corner  Attempt 2     MC            MC, long MN3 and MG
+======  ============  ============  ==================
+tt_27   4.08 V        3.26 V        3.19 V
+tt_m40  4.15 V        3.29 V        3.22 V
+tt_125  3.96 V        3.22 V        3.16 V
+ss_m40  4.23 V        3.31 V        3.23 V
+ss_27   4.16 V        3.27 V        3.20 V
+ss_125  4.04 V        3.23 V        3.18 V
+ff_m40  4.01 V        3.25 V        3.18 V
+ff_27   3.96 V        3.21 V        3.15 V
+ff_125  3.86 V        3.17 V        3.12 V
+======  ============  ============  ==================
+
+The release ratio is at most 1.0103 (ff_27), against 1.1. The slower pull-downs
+lengthen the hold to 1823 ns (ss_27) to 3851 ns (ff_125) and raise the power-up
+current at ff_125 from 0.33 uA to 2.99 uA, because early in the ramp the long MN3
+holds the gate less firmly against MC and MP3. Both stay inside their rows.
 
 5. Status
 =========
 
-The row is met at every corner on the extracted netlist, with 0.29 V to spare at
+The row is met at every corner on the extracted netlist, with 0.37 V to spare at
 ss_m40, and its pending row is removed. The planted fault coupling_removed takes MC
 out of the schematic and the layout, and the row must catch it.

@@ -35,6 +35,8 @@ mp3_pullup      MP3 at abs(vgs) = VDD_s charges MN's gate and MC by VDD_s / 2
                 within the stage time, at the weakest corner
 keeper          MN3 at vgs = 1.8 V and 50 mV across it sinks 10 times MP3's
                 off-state current, at the worst corner
+gate_sag        MN's gate and MC, at VDD_s, take MN3 (vgs = VDD_s) and MG (vgs
+                = 1.8 V) longer than twice the 100 ns pulse to drain
 mn2_pulldown    MN2 discharges n2 (the gates of MP3 and MN3) by VDD_s / 2 within
                 the stage time
 n2_keeper       MP2 holds n2 against 10 times MN2's off-state current
@@ -69,13 +71,13 @@ MN      397 x 4/0.18     397 x 4/0.18     400 x 4/0.18
 MP1     79 x 5/0.2       157 x 5/0.2      240 x 5/0.2
 MN1     1 x 5/0.15       2 x 5/0.15       3 x 5/0.15
 MP2     1 x 5/0.15       1 x 5/0.15       8 x 5/0.15
-MN2     2 x 5/0.15       9 x 5/0.15       40 x 5/0.15
+MN2     3 x 5/0.15       9 x 5/0.15       40 x 5/0.15
 MP3     73 x 5/0.25      82 x 5/0.25      80 x 5/0.25
-MN3     1 x 5/0.15       1 x 5/0.15       1 x 5/0.15
-MG      1 x 2/0.15       1 x 2/0.15       none
+MN3     1 x 1.2/10       1 x 5/0.15       1 x 5/0.15
+MG      1 x 1.2/10       1 x 2/0.15       none
 MC      149 x 5/1        none             none
 R1      2 x 0.35/10      1 x 0.35/10      1 x 0.35/8
-C1      66.33 x 66.33    93.44 x 93.44    100 x 100
+C1      71.11 x 71.11    93.44 x 93.44    100 x 100
 ======  ===============  ===============  ===============
 
 Before MC the chain alone had to turn the clamp on in a powered hit, and its pull-up
@@ -84,7 +86,12 @@ the powered peak reached 4.48 V at ss_27, because n2 and the clamp gate followed
 too slowly). On the extracted netlist that chain still peaked at 4.23 V (report
 "Powered pulse of rail_clamp_1x"). MC now couples VDD's edge onto the gate, and the
 chain only has to take over while MN3 drains the coupled charge, so the share is
-0.01 and every stage, MP1's gate load and C1 shrink.
+0.01 and every stage, MP1's gate load and C1 shrink. MN3 and MG are long, because
+in a powered hit rc stays near 1.8 V and the chain near its trip point, so both pull
+the clamp gate down while the pulse holds VDD up. At 5/0.15 um and 2/0.15 um they
+drained the gate within about 2 ns, the chain fired again, and VDD rang with a
+period near 1.8 ns for the whole pulse at 27 C and -40 C. At 1.2/10 um the gate sags
+slowly enough that the chain settles, and the condition gate_sag holds them there.
 
 3. Conditions
 =============
@@ -100,25 +107,26 @@ plateau       ss_125    channel 2.53 V + 1 A x (0.169 + 0.3) Ohm = 3.00 V       
 gate_coupling ss_m40    1.3 V x 6.08 pF / (6.08 + 2.38) pF = 0.934 V against    1.001
                         0.933 V for 100 mA
 mp3_pullup    ss_125    MP3 85.1 mA against 8.46 pF x 1.5 V / 150 ps            1.006
-keeper        ff_125    MN3 222 uA against 10 x 2.46 nA                         9021
-gate_release  ff_m40    MP3 30.7 mA against 10 x MG 1.13 mA                     2.72
-mn2_pulldown  ff_125    MN2 7.9 mA against 751 fF x 1.5 V / 150 ps              1.05
-n2_keeper     ff_125    MP2 79.5 uA against 10 x 3.62 nA                        2199
+keeper        ff_125    MN3 1.1 uA against 10 x 2.46 nA                         44.7
+gate_release  ss_m40    MP3 25.4 mA against 10 x MG 20.3 uA                     125
+gate_sag      ff_m40    8.46 pF x 3 V / 95.1 uA = 267 ns against 200 ns          1.34
+mn2_pulldown  ff_125    MN2 11.8 mA against 845 fF x 1.5 V / 150 ps             1.40
+n2_keeper     ff_125    MP2 79.5 uA against 10 x 5.42 nA                        1466
 trip          ss_m40    MP1 3.91 mA against 1.6 x MN1 2.42 mA                   1.008
-mp1_pullup    ss_m40    1.48 mA against 18.6 fF x 1.5 V / 150 ps                7.97
+mp1_pullup    ss_m40    1.48 mA against 24.9 fF x 1.5 V / 150 ps                5.97
 n1_hold       ff_125    at 0.27 V, MN1 17.5 nA against 1.2 x MP1 12.5 nA        1.17
-rc_load       ss_m40    7.84 pF against 12 x 0.654 pF of gates on rc            1.00
-hold          ss_125    on-time 1.23 x 780 ns = 960 ns against 240 ns           4.00
-powerup       ff_125    lag 2.3 mV, MP1 58.8 nA against 10 uA / 2               85
-powerup       ff_m40    lag 3.55 mV, MP1 158 pA against 10 uA / 2               3.2e4
-standby       tt_27     1.37 nA against 50 nA                                   36.5
-standby       ff_125    165 nA against 1710 nA / 1.5                            6.91
-powered_peak  ss_m40    1.8 V + 1.15 V x (1 + 100 ns / 1.14 us) = 3.05 V        1.017
+rc_load       ss_m40    9.01 pF against 12 x 0.751 pF of gates on rc            1.00
+hold          ss_125    on-time 1.23 x 896 ns = 1.1 us against 240 ns           4.60
+powerup       ff_125    lag 2.65 mV, MP1 59.2 nA against 10 uA / 2              84
+powerup       ff_m40    lag 4.08 mV, MP1 158 pA against 10 uA / 2               3.2e4
+standby       tt_27     1.38 nA against 50 nA                                   36.3
+standby       ff_125    167 nA against 1710 nA / 1.5                            6.84
+powered_peak  ss_m40    1.8 V + 1.15 V x (1 + 100 ns / 1.31 us) = 3.04 V        1.021
                         against 3.6 V less 0.5 V
-rc_area       layout    4407 um2 against 0.7 x 15000 um2                        2.38
+rc_area       layout    5064 um2 against 0.7 x 15000 um2                        2.07
 ============  ========  ======================================================  ========
 
-The powered bound sets tau, and R1 is two 10 um segments, 1.29 us at tt_27.
+The powered bound sets tau, and R1 is two 10 um segments.
 
 4. Predictions against the schematic
 ====================================

@@ -4,7 +4,7 @@ hutch-rail sizes, draws and proves low-leakage power-rail ESD clamps on SKY130. 
 
 The first block, `rail_clamp_2x`, is an RC-triggered 2xVDD-tolerant clamp between VDD_H (3.3 V) and VSS, built from 1.8 V devices only and biased from VDD (1.8 V). Its datasheet page, the design review and the study reports are in doc/.
 
-The second block, `rail_clamp_1x`, is an RC-triggered clamp between VDD (1.8 V) and VSS, with an inverter chain driving one large nfet. The same sizing tool sizes it from its own target file, and its netlist, benches and layout are built from those sizes.
+The second block, `rail_clamp_1x`, is an RC-triggered clamp between VDD (1.8 V) and VSS, with an inverter chain driving one large nfet and an inverted pfet (MC) that couples VDD's edge onto that nfet's gate, so that a hit on a powered VDD turns the clamp on before the chain has switched. The same sizing tool sizes it from its own target file, and its netlist, benches and layout are built from those sizes.
 
 ## Commands
 
