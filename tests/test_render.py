@@ -203,6 +203,11 @@ def test_one_rail_pulse_into_unpowered_vdd(one_rail):
     assert not re.search(r"(?m)^V\w* vdd ", text)
 
 
+def test_one_rail_powered_bench_starts_from_the_supply(one_rail):
+    text = (one_rail / "benches" / "rail_clamp_1x_pulse_powered.sp").read_text()
+    assert re.search(r"(?m)^\.nodeset v\(vdd\)=\{vdd\}$", text)
+
+
 def test_unknown_bench_fails():
     with pytest.raises(target.TargetError, match="no bench"):
         render.bench_text(target.load(ONE_RAIL), "stress", "one_rail.toml")

@@ -266,3 +266,43 @@ The hold bench of both clamps (report "Hold after a fast edge") came after this
 section was written. In the clean-clone CI run of commit 0f3bd40 on two cores it took
 116 s of analysis on rail_clamp_2x and 2324 s on rail_clamp_1x, whose chain lets go in
 bursts, and the whole job took 4655 s.
+
+9. The trigger of rail_clamp_1x
+===============================
+
+Most of the remaining time of rail_clamp_1x was its chain ringing under a powered
+pulse and letting go in bursts in the hold bench (section 8.2). Its trigger has since
+changed (report "Powered pulse of rail_clamp_1x", section 4). MC couples VDD's edge
+onto the clamp gate, and MN3 and MG are long, so that a powered hit leaves the gate
+up and VDD settles instead of ringing. The Newton iterations of the two benches at
+the nine corners are listed in the following table. The first column comes from the
+clean-clone CI run of commit 0f3bd40, the others from signoff runs of the spec group
+on the working copies of commits d754c41 (MC with the short MN3 and MG) and 9c58cd8
+(MC with the long ones), held to six cores.
+
+==============================  ==============  ==============  ==============
+Bench, whole run                0f3bd40         d754c41         9c58cd8
+==============================  ==============  ==============  ==============
+pulse_powered, 27 C and -40 C   about 12000     5870 to 7048    848 to 2266
+pulse_powered, 125 C            under 1000      819 to 859      848 to 1377
+hold                            1225 to 33886   998 to 23771    362 to 1349
+==============================  ==============  ==============  ==============
+
+The spec group of rail_clamp_1x took 953 s on six cores at d754c41 and 540 s at
+9c58cd8. The planted fault coupling_removed takes MC out, so its nine powered runs
+ring as the block did before (2283 to 4981 iterations), and they are now the
+block's most expensive runs. The faulted netlist of rc_cut_tenfold, run by hand on
+the powered bench at four corners (ss_m40, tt_27, ss_125, ff_125), took 718 to 790
+iterations, so the powered runs of rc_cut_tenfold_powered do not ring.
+
+The clean-clone CI run of commit 9c58cd8 with an empty HOME, held to two cores on an
+otherwise idle machine, took 4820 s and failed. The signoff of rail_clamp_2x took
+3972 s and that of rail_clamp_1x 4794 s, of which 2740 s were its spec group and 2053 s
+its planted faults. In the faulted netlist of coupling_removed the powered bench's
+operating point at tt_27 settled with the clamp on and VDD near 0.75 V, the transient
+could not start, and signoff counted the fault as not caught. The bench now sets
+``.nodeset v(vdd)={vdd}``, and the same deck with that line read 4.27 V on that
+netlist. The job is still over the specification's 60 minutes on two cores. Most of
+what rail_clamp_1x gained in its spec group went to the ringing powered runs of the
+new fault coupling_removed, and rail_clamp_2x alone now takes over an hour on two
+cores shared with rail_clamp_1x.

@@ -15,6 +15,11 @@ Vsense vss 0 0
 * VDD held by its supply through the supply's resistance
 Vsupply supply 0 {vdd}
 Rsupply supply vdd {{ "%g" % source_resistance }}
+
+* The operating point starts from VDD at its supply. Without it, gmin
+* stepping on an extracted block without MC once settled with the clamp on
+* and VDD near 0.75 V, and the transient could not start.
+.nodeset v(vdd)={vdd}
 Ipulse 0 vdd PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 
 * The pulse and the tail after it run under ngspice's own step control,
