@@ -25,7 +25,7 @@ On a fresh machine, from the repository's root, `make` builds every block and `m
 
 The CI job, `.ci/run`, checks that the tools are on PATH, builds from a clean `build/` with `make test`, the test command above, and prints the open items and the verdict.
 
-The specification's limit for the whole CI job is 60 minutes on two cores. On a clean clone of commit f675ef4 with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise idle machine, the job took 3930 s, and with the hold bench of both clamps (commit 0f3bd40, the same way, with short runs by hand on the other cores) 4655 s: over the specification's 60 minutes, and over the 1800 s that would leave room for the pad ring. Both are unmet; the report "CI time", section 8, says where the remaining time goes. Commit 8834d18 took 6050 s on two cores and 2217 s on eight.
+The specification's limit for the whole CI job is 60 minutes on two cores. On a clean clone of commit f675ef4 with an empty HOME, held to two cores with `taskset -c 0,1` on an otherwise idle machine, the job took 3930 s, and with the hold bench of both clamps (commit 0f3bd40, the same way, with short runs by hand on the other cores) 4655 s: over the specification's 60 minutes, and over the 1800 s that would leave room for the pad ring. Commit 9c58cd8, the new trigger of rail_clamp_1x, took 4820 s the same way on an idle machine and failed on one planted fault's operating point, which the next commit mends. All are unmet; the report "CI time", sections 8 and 9, says where the remaining time goes. Commit 8834d18 took 6050 s on two cores and 2217 s on eight.
 
 ## Verilog-A model
 
