@@ -206,6 +206,7 @@ def test_one_rail_pulse_into_unpowered_vdd(one_rail):
 def test_one_rail_powered_bench_starts_from_the_supply(one_rail):
     text = (one_rail / "benches" / "rail_clamp_1x_pulse_powered.sp").read_text()
     assert re.search(r"(?m)^\.nodeset v\(vdd\)=\{vdd\}$", text)
+    assert re.search(r"(?m)^\.nodeset v\(xdut\.rc\)=\{vdd\}$", text)
 
 
 def test_unknown_bench_fails():

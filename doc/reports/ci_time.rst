@@ -302,7 +302,14 @@ its planted faults. In the faulted netlist of coupling_removed the powered bench
 operating point at tt_27 settled with the clamp on and VDD near 0.75 V, the transient
 could not start, and signoff counted the fault as not caught. The bench now sets
 ``.nodeset v(vdd)={vdd}``, and the same deck with that line read 4.27 V on that
-netlist. The job is still over the specification's 60 minutes on two cores. Most of
+netlist. That line alone did not hold in the clean-clone CI run of 59c8536 on eight
+cores. Magic's extraction differs from run to run, and on that run's faulted netlist
+Newton's first steps overflowed a res_xhigh_po body at tt_27 and ff_27. ngspice
+printed the overflow as an error, signoff voided both runs, and the fault was not
+caught. The bench now also sets ``.nodeset v(xdut.rc)={vdd}``. On that netlist the
+operating point at both corners then came out in standby with no error, and
+``signoff sim`` of pulse_powered on a fresh extraction of the faulted block read
+4.14 V to 4.32 V at the nine corners, also with no error. The job is still over the specification's 60 minutes on two cores. Most of
 what rail_clamp_1x gained in its spec group went to the ringing powered runs of the
 new fault coupling_removed, and rail_clamp_2x alone now takes over an hour on two
 cores shared with rail_clamp_1x.

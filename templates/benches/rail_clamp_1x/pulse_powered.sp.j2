@@ -16,10 +16,13 @@ Vsense vss 0 0
 Vsupply supply 0 {vdd}
 Rsupply supply vdd {{ "%g" % source_resistance }}
 
-* The operating point starts from VDD at its supply. Without it, gmin
-* stepping on an extracted block without MC once settled with the clamp on
-* and VDD near 0.75 V, and the transient could not start.
+* The operating point starts from standby, with VDD at its supply and rc
+* with it. On an extracted block without MC, Newton's first steps from rc at
+* 0 V overflow a res_xhigh_po body, and gmin stepping then settles with rc
+* near 1e13 V and VDD near 0.75 V. The overflow is printed as an error,
+* which voids the run even where the transient starts.
 .nodeset v(vdd)={vdd}
+.nodeset v(xdut.rc)={vdd}
 Ipulse 0 vdd PULSE(0 {ipulse} 0 {tedge} {tedge} {twidth - tedge} 1)
 
 * The pulse and the tail after it run under ngspice's own step control,
